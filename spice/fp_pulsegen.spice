@@ -1,0 +1,59 @@
+* fp_pulsegen: wordline-enable, write-enable, sense-enable and precharge timing of fatpulse.
+* CLKI rise: PCH_N high at once (NOR2 + inv_4). A kit dfrbpq_1 clocked by CLKI (D high, reset while CLKI is
+* low) gives DCK one flop clock-to-Q after the edge, as the address flops do; two kit buffers add the
+* kit gates between the flops and RD/WR/ARE/REN, so WLEN (DCKD) rises after the row decoder's NOR inputs
+* and the controls have settled.
+* Read: WLEN = DCKD . /DLY, DLY = DCK through the current-starved line fp_pg_dline (CODE bits switch its
+* binary-weighted starving devices). SAE = RD . ARM . (DWLF low): ARM is set once the dummy wordline's far
+* end (DWLF) has risen, cleared at CLKI low, so SAE rises when DWLF falls and falls at CLKI fall.
+* Write: WLEN = DCKD . CLKI: the window ends at CLKI fall. WDE = WR . (WLEN + DWLF high): it falls only
+* after the dummy (and so every) wordline's far end is low; PCH_N = CLKI + WDE_A + WDE_R falls after the
+* write enables themselves (DR-1). Array and replica outputs go through matched kit gates.
+.subckt fp_pulsegen CLKI CODE0 CODE1 CODE2 RD WR ARE REN DWLF WLEN WDE_A WDE_R SAE_A SAE_R PCH_N VDD VSS
+* --- decoder-matching start: DCK rises one kit flop clock-to-Q after CLKI, cleared at CLKI fall
+XTH HI VDD VSS sg13g2_tiehi
+XFT DCK CLKI HI RSTB VDD VSS sg13g2_dfrbpq_1
+* RSTB = /(/CLKI . DCK): a reset pulse after CLKI falls, released long before the next rise
+XRS RSTB CLKI DCK VDD VSS sg13g2_nand2b_1
+* two kit buffers: the gates between the flops and RD/WR/ARE/REN (and the address complement inverter)
+XB1 DCK1 DCK VDD VSS sg13g2_buf_1
+XB2 DCKD DCK1 VDD VSS sg13g2_buf_1
+* --- pulse width: the line starts at DCK (before the buffers) so t_pw(0) can be short; its P sections
+* take the CODE bits, its N sections their complements (each bypass is on when its bit is 0)
+XC0 C0N CODE0 VDD VSS sg13g2_inv_1
+XC1 C1N CODE1 VDD VSS sg13g2_inv_1
+XC2 C2N CODE2 VDD VSS sg13g2_inv_1
+XDLN DCK CODE0 CODE1 CODE2 C0N C1N C2N DLY VDD VSS fp_pg_dline
+XDI DLYN DLY VDD VSS sg13g2_inv_1
+* X = RD./DLY + WR ; WLEN = DCKD . CLKI . X (and3_2: WLEN drives three enable NAND2s, ~40 fF)
+XX X RD DLYN WR VDD VSS sg13g2_a21o_1
+XW WLEN DCKD CLKI X VDD VSS sg13g2_and3_2
+* --- dummy-wordline far end: low-threshold detector
+XDT DWLF DWLFN VDD VSS fp_pg_det
+XDH DWLFH DWLFN VDD VSS sg13g2_inv_1
+* ARM: NAND latch, set while DWLF is high, cleared while CLKI is low
+XL1 ARM DWLFN ARMB VDD VSS sg13g2_nand2_1
+XL2 ARMB CLKI ARM VDD VSS sg13g2_nand2_1
+* --- static qualifiers (settled with the flops, long before WLEN): read / write of the array / replica
+XQ1 RDA RD ARE VDD VSS sg13g2_and2_1
+XQ2 RDR RD REN VDD VSS sg13g2_and2_1
+XQ3 WRA WR ARE VDD VSS sg13g2_and2_1
+XQ4 WRR WR REN VDD VSS sg13g2_and2_1
+* --- sense enable: SAE_x = RDx . ARM . /DWLF; RDx . ARM settles when DWLF rises, so only /DWLF is on the
+* path: matched NAND2_2 (DWLFN on pin A, next to Y) + inv_4 (16 StrongARM tails ~40 fF on SAE_A)
+XSQ1 RAA RDA ARM VDD VSS sg13g2_and2_1
+XSQ2 RAR RDR ARM VDD VSS sg13g2_and2_1
+XSA SAEAN DWLFN RAA VDD VSS sg13g2_nand2_2
+XSB SAE_A SAEAN VDD VSS sg13g2_inv_4
+XSR SAERN DWLFN RAR VDD VSS sg13g2_nand2_2
+XSS SAE_R SAERN VDD VSS sg13g2_inv_4
+* --- write enable: WDE_x = WRx . (WLEN + DWLF high), matched O21AI + inv_4 (16 write drivers on WDE_A)
+XWA WDEAN WLEN DWLFH WRA VDD VSS sg13g2_o21ai_1
+XWB WDE_A WDEAN VDD VSS sg13g2_inv_4
+XWR WDERN WLEN DWLFH WRR VDD VSS sg13g2_o21ai_1
+XWS WDE_R WDERN VDD VSS sg13g2_inv_4
+* --- precharge release: PCH_N = CLKI + WDE_A + WDE_R, from the enables themselves, so PCH_N falls after
+* them (17 slices' precharge PMOS, ~60 fF: inv_4)
+XP1 PCHI CLKI WDE_A WDE_R VDD VSS sg13g2_nor3_1
+XP2 PCH_N PCHI VDD VSS sg13g2_inv_4
+.ends fp_pulsegen
