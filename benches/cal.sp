@@ -20,7 +20,7 @@ end
 foreach i 0 1 2 3
   save v(xm.rselq{$i}) v(xm.xrep.xa{$i}.q)
 end
-stop when v(FIN) > 0.5
+stop when v(FIN) > 0.95
 run
 meas tran vsup find v(VDD) at=2n
 let vh = vsup / 2

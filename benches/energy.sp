@@ -8,12 +8,16 @@ fatpulse energy: supply energy of one read cycle, calibrated, whole macro
 .tran 0.2n 2.2u
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(xm.sae_a) v(xm.dwlf) i(vdd)
-stop when v(FIN) > 0.5
+save v(VDD) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(CEN) v(xm.sae_a) v(xm.dwlf) i(vdd)
+stop when v(FIN) > 0.95
 run
 meas tran vsup find v(VDD) at=2n
 let vh = vsup / 2
 echo "SAMPLE vdd $&vsup"
+meas tran tdone when v(CAL_DONE)=$&vh rise=1
+echo "SAMPLE done $&tdone"
+meas tran tacc when v(CEN)=$&vh rise=1
+echo "SAMPLE access $&tacc"
 meas tran tmark when v(MARK)=$&vh rise=1
 meas tran t1 when v(CLK)=$&vh rise=1 from=$&tmark
 let t2 = t1 + 320e-9

@@ -11,7 +11,7 @@ fatpulse march: calibrate, then checkerboard and inverse over all 256 aged bits
 .tran 0.2n 3.4u
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(FIN) v(CAL_DONE) v(xm.sae_a) v(xm.dwlf) v(xm.wl0)
+save v(VDD) v(CLK) v(FIN) v(CAL_DONE) v(CEN) v(xm.sae_a) v(xm.dwlf) v(xm.wl0)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(Q{$c}) v(xm.bl{$c}) v(xm.blb{$c})
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -19,7 +19,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 set cells
-stop when v(FIN) > 0.5
+stop when v(FIN) > 0.95
 run
 source $ROOT/benches/post/samples.ctl
 * DR-1: reads 1 and 17 (row 0) follow the write of row 15 with opposite data; BL and BLB at the moment

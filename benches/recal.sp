@@ -11,11 +11,11 @@ fatpulse recal: data kept over idle cycles, reset, recalibration and test mode
 .tran 0.2n 4.4u
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(xm.sae_a) v(xm.dwlf)
+save v(VDD) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(CEN) v(xm.sae_a) v(xm.dwlf)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(Q{$c}) v(xm.bl{$c}) v(xm.blb{$c})
 end
-stop when v(FIN) > 0.5
+stop when v(FIN) > 0.95
 run
 source $ROOT/benches/post/samples.ctl
 meas tran tsae1 when v(xm.sae_a)=$&vh rise=1

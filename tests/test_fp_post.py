@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import fp_post  # noqa: E402
 
 VDD = 1.2
+ORDER = "SAMPLE done 5e-7\nSAMPLE access 9e-7"  # CAL_DONE before the first access
 
 
 def bit(row, col, inverse):
@@ -18,7 +19,7 @@ def bit(row, col, inverse):
 
 def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False, pre=None):
     """A march of 32 reads with BL-BLB of `dv` V in the expected direction everywhere."""
-    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 32"]
+    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 32", ORDER]
     for k in range(1, 33):
         row, inverse = (k - 1) % 16, (k - 1) // 16
         for c in range(16):
@@ -86,7 +87,7 @@ def test_march_wrong_read_count_fails():
 
 def read_log(cross_ns, clock_ns=100.0, none_at=None):
     """Ten reads alternating rows 15 and 0, Q right, with crossings `cross_ns` after each CLK rise."""
-    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 10"]
+    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 10", ORDER]
     for k in range(1, 11):
         start = clock_ns + 20.0 * k
         lines.append(f"SAMPLE clk {k} {start * 1e-9}")
@@ -116,16 +117,22 @@ def test_read_bit_that_never_moves_fails():
 
 
 def test_energy_known_answer_and_sign():
-    got = figures("energy", f"SAMPLE vdd {VDD}\nSAMPLE charge -4.8e-11")
+    got = figures("energy", f"SAMPLE vdd {VDD}\n{ORDER}\nSAMPLE charge -4.8e-11")
     assert got["e_read_pj"] == pytest.approx(4.8e-11 * VDD / 16 * 1e12)
     with pytest.raises(fp_post.BadInput):
-        figures("energy", f"SAMPLE vdd {VDD}\nSAMPLE charge 4.8e-11")
+        figures("energy", f"SAMPLE vdd {VDD}\n{ORDER}\nSAMPLE charge 4.8e-11")
 
 
 def test_standby_known_answer_and_sign():
-    assert figures("standby", "SAMPLE ileak -2.5e-7")["i_leak_ua"] == pytest.approx(0.25)
+    assert figures("standby", f"{ORDER}\nSAMPLE ileak -2.5e-7")["i_leak_ua"] == pytest.approx(0.25)
     with pytest.raises(fp_post.BadInput):
-        figures("standby", "SAMPLE ileak 2.5e-7")
+        figures("standby", f"{ORDER}\nSAMPLE ileak 2.5e-7")
+
+
+def test_access_before_calibration_fails():
+    # The stimulus waits a fixed time; a run whose first access came before CAL_DONE says nothing.
+    with pytest.raises(fp_post.BadInput):
+        figures("standby", "SAMPLE done 9e-7\nSAMPLE access 5e-7\nSAMPLE ileak -2.5e-7")
 
 
 def cal_log(calcode, first_pass, flip_code=None, cycles=30):

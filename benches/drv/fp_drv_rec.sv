@@ -1,6 +1,7 @@
 // fp_drv_rec: runs fp_drv (one MODE) with the bench's clock and records its outputs as an XSPICE
 // d_source vector file: a line for each change, the time in seconds, then the 30 outputs MSB first
-// (fin mark clk_en tm_code[2:0] tm_en d[15:0] a[3:0] wen cen rst_n) as 0s or 1s.
+// (fin mark clk_en tm_code[2:0] tm_en d[15:0] a[3:0] wen cen rst_n) as 0s or 1s. The first line is
+// at time 0 (XSPICE's d_source leaves every output unknown otherwise).
 // Built by `make rtl` for each MODE; run as `vvp build/rtl/drvrecMODE.vvp +out=FILE`.
 `timescale 1ns / 1ps
 module fp_drv_rec;
@@ -32,7 +33,7 @@ module fp_drv_rec;
     f = $fopen(out, "w");
     if (f == 0) $fatal(1, "fp_drv_rec can't write %s", out);
     $fdisplay(f, "* fp_drv MODE %0d recorded by benches/drv/fp_drv_rec.sv (generated; not committed)", MODE);
-    #0.001 record();
+    #0 record();  // d_source needs its first line at time 0
     forever begin
       @(d_out);
       #0.001 record();

@@ -34,6 +34,7 @@ KINDS = {
     "ileak": [float],
     "rise": [float],
     "rstrise": [float],
+    "access": [float],
     "done": [float],
     "calcode": [int],
     "rep": [int] + [float] * 16,
@@ -80,6 +81,14 @@ def every(samples, kind):
     return [values for name, values in samples if name == kind]
 
 
+def calibrated_first(samples):
+    """The stimulus waits a fixed number of cycles for calibration; an access before CAL_DONE would be
+    ignored by the macro, so such a run says nothing of the array and fails."""
+    done, access = only(samples, "done"), only(samples, "access")
+    if not done < access:
+        raise BadInput(f"CAL_DONE rose at {done:.4g} s, after the first array access at {access:.4g} s")
+
+
 def expected_bit(row, col, inverse):
     """The checkerboard of fp_array: 1 where row + col is even; the inverse pass flips it."""
     return ((row + col) % 2 == 0) != bool(inverse)
@@ -105,6 +114,7 @@ def reads(samples, count):
 
 
 def march(samples):
+    calibrated_first(samples)
     vdd = only(samples, "vdd")
     if only(samples, "nread") != 32:
         raise BadInput(f"march needs 32 array reads, found {only(samples, 'nread')}")
@@ -137,6 +147,7 @@ def dwl_figure(samples, vdd):
 
 
 def read(samples):
+    calibrated_first(samples)
     vdd = only(samples, "vdd")
     n = only(samples, "nread")
     if n != 10:
@@ -161,6 +172,7 @@ def read(samples):
 
 
 def energy(samples):
+    calibrated_first(samples)
     vdd, charge = only(samples, "vdd"), only(samples, "charge")
     if charge >= 0:
         raise BadInput(f"the supply delivered no charge ({charge} C): the sign of i(VDD) is off")
@@ -168,6 +180,7 @@ def energy(samples):
 
 
 def standby(samples):
+    calibrated_first(samples)
     current = only(samples, "ileak")
     if current > 0:
         raise BadInput(f"the supply sinks current ({current} A): the sign of i(VDD) is off")
@@ -212,6 +225,7 @@ def cal(samples):
 
 def recal(samples):
     """DR-3: one read of row 3, the pattern back after reset, recalibration and test mode, Q held."""
+    calibrated_first(samples)
     vdd = only(samples, "vdd")
     n = only(samples, "nread")
     figures = {"extra_reads": n - 17}

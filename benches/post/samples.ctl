@@ -10,6 +10,8 @@
 *                          pass of 16 reads (P from 0) (V)
 *   SAMPLE dwl K V         the dummy wordline's far end at the K-th SAE_A rise (V) (DR-4)
 *   SAMPLE nread N         the number of array reads found
+*   SAMPLE done T          the first CAL_DONE rise (s)
+*   SAMPLE access T        the first CEN rise, the first array access asked for (s)
 * A measure that finds nothing is expected here (the search for one more SAE rise, a Q that does not
 * move): the decks list tsae and tq under may_fail, and each is reset before it is taken.
 meas tran vsup find v(VDD) at=2n
@@ -57,3 +59,7 @@ while more > 0
 end
 let n = k - 1
 echo "SAMPLE nread $&n"
+meas tran tdone when v(CAL_DONE)=$&vh rise=1
+echo "SAMPLE done $&tdone"
+meas tran tacc when v(CEN)=$&vh rise=1
+echo "SAMPLE access $&tacc"
