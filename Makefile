@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl test test-rtl test-post signoff
+.PHONY: all xschem rtl test test-rtl test-post signoff long-benches
 .SECONDARY:
 all: xschem rtl
 
@@ -53,3 +53,12 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s build/xschem/.$*/$*.spice || { cat build/xschem/.$*/log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/.$*/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# The whole-macro benches too long for CI (benches/long.toml, DR-8): read, cal and recal at every corner
+# of the lock, outside CI; results in build/long/BENCH-CORNER.txt.
+LONG_CORNERS := tt ss ff fs sf
+long-benches: all
+	@mkdir -p build/long
+	@status=0; for b in read cal recal; do for c in $(LONG_CORNERS); do \
+	  echo "== $$b $$c"; signoff sim benches/long.toml $$b --corner $$c --samples 0 --out build/long/$$b-$$c \
+	    | tee build/long/$$b-$$c.txt || status=1; done; done; exit $$status

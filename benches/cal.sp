@@ -48,7 +48,7 @@ meas tran tmark when v(MARK)=$&vh rise=1
 meas tran cc0 find v(CAL_CODE0) at=$&tmark
 meas tran cc1 find v(CAL_CODE1) at=$&tmark
 meas tran cc2 find v(CAL_CODE2) at=$&tmark
-let cc = (cc0 > vh) + 2 * (cc1 > vh) + 4 * (cc2 > vh)
+let cc = (cc0 gt vh) + 2 * (cc1 gt vh) + 4 * (cc2 gt vh)
 echo "SAMPLE calcode $&cc"
 let k = 1
 let more = 1

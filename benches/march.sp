@@ -18,10 +18,21 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xm.xarr.xr{$r}c{$c}.q)
   end
 end
-set cells
 stop when v(FIN) > 0.95
 run
 source $ROOT/benches/post/samples.ctl
+* Cells after each pass of 16 reads: every cell's Q node at the CLK rise that ends reads 16 and 32.
+foreach kk 16 32
+  meas tran tsk when v(xm.sae_a)=$&vh rise=$kk
+  meas tran tend when v(CLK)=$&vh rise=1 from=$&tsk
+  let p = $kk / 16 - 1
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran vq find v(xm.xarr.xr{$r}c{$c}.q) at=$&tend
+      echo "SAMPLE cell $&p $r $c $&vq"
+    end
+  end
+end
 * DR-1: reads 1 and 17 (row 0) follow the write of row 15 with opposite data; BL and BLB at the moment
 * WL0 reaches 10 % of VDD.
 let vlo = 0.1 * vsup

@@ -1,7 +1,7 @@
 fatpulse read: access time with the calibrated code, reads of opposite data
 * The driver (MODE 1) calibrates, writes 0x5555 to row 0 and 0xAAAA to row 15, and reads them in turn
-* ten times, so that every Q bit changes on every read from the second on. t_access_ns is CLK at 50 %
-* to the last Q bit at 50 % (benches/post/fp_post.py), worst over reads 2..10.
+* four times, so that every Q bit changes on every read from the second on. t_access_ns is CLK at 50 %
+* to the last Q bit at 50 % (benches/post/fp_post.py), worst over reads 2..4.
 .model drv d_source input_file="$ROOT/build/rtl/drv1.vec"
 .include macro_tb.spice
 .include ../spice/fp_macro.spice

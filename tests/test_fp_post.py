@@ -86,9 +86,9 @@ def test_march_wrong_read_count_fails():
 
 
 def read_log(cross_ns, clock_ns=100.0, none_at=None):
-    """Ten reads alternating rows 15 and 0, Q right, with crossings `cross_ns` after each CLK rise."""
-    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 10", ORDER]
-    for k in range(1, 11):
+    """Four reads alternating rows 15 and 0, Q right, with crossings `cross_ns` after each CLK rise."""
+    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 4", ORDER]
+    for k in range(1, 5):
         start = clock_ns + 20.0 * k
         lines.append(f"SAMPLE clk {k} {start * 1e-9}")
         row = 15 if k % 2 else 0
@@ -100,9 +100,9 @@ def read_log(cross_ns, clock_ns=100.0, none_at=None):
     return "\n".join(lines)
 
 
-@pytest.mark.parametrize("late", [(3, 15), (7, 0)])
+@pytest.mark.parametrize("late", [(3, 15), (4, 0)])
 def test_read_access_is_the_latest_bit(late):
-    got = figures("read", read_log({late: 3.25, (5, 8): 2.5}))
+    got = figures("read", read_log({late: 3.25, (2, 8): 2.5}))
     assert got["t_access_ns"] == pytest.approx(3.25) and got["errors"] == 0
 
 

@@ -6,22 +6,24 @@
 // not co-simulated: benches/drv/fp_drv_rec.sv runs it in Icarus beforehand, with the bench's clock, and
 // records its outputs as an XSPICE d_source vector file (build/rtl/drvMODE.vec) that the deck plays
 // through dac bridges and kit buffers. Not seeing CAL_DONE, it waits CAL_WAIT cycles after reset release
-// before any array access. 40 cycles cover a search that passes at code 3 or lower whatever its wrong
-// reads (24 + 5 x 3 = 39); the decks check that CAL_DONE rose before `mark` (benches/post/fp_post.py
-// fails the run otherwise), so a longer calibration shows as a failed run, never as a pass. Waiting
-// the specification's 64 cycles would cost every whole-macro run 24 more cycles (DR-8). MODE picks the
+// before any array access. 32 cycles cover a search that passes at code 1 whatever its wrong reads
+// (24 + 5 = 29; the cell bench shows several hundred mV of bitline at code 0 at every corner, so the
+// search passes at 0 and takes 24); the decks check that CAL_DONE rose before the first array access
+// (benches/post/fp_post.py fails the run otherwise), so a longer calibration shows as a failed run,
+// never as a pass. Waiting the specification's 64 cycles would cost each whole-macro run 32 more cycles
+// (DR-8). MODE picks the
 // sequence; `mark` tells the deck's measurements where the phases are:
 //   0 march   write checkerboard to rows 0..15, read rows 0..15, write the inverse, read 0..15
 //             (row 15 is written just before row 0 is read with opposite data). mark: high from the
 //             first array write to the end of the last read cycle.
-//   1 read    write 0x5555 to row 0 and 0xAAAA to row 15, then ten reads alternating 15, 0, 15, ...
+//   1 read    write 0x5555 to row 0 and 0xAAAA to row 15, then four reads alternating 15, 0, 15, 0
 //             so that every Q bit changes on every read. mark as in march.
 //   2 energy  write rows 0 and 1 (checkerboard), then 16 reads alternating rows 0 and 1. mark: rises at
 //             the CLK fall before the first read's rise and falls 16 cycles later; the deck integrates
 //             the supply from the first read's CLK rise over 16 cycles.
 //   3 standby calibrate, write the checkerboard, then stop the bench clock low (clk_en) for good.
 //             mark: high from the clock stop.
-//   4 cal     calibrate, then the test-mode sweep: tm_code 0..7, 13 cycles each (a trial restarts
+//   4 cal     calibrate, then the test-mode sweep: tm_code 0..7, 9 cycles each (a trial restarts
 //             with each change: 4 writes, then reads of the four cells, over and over), then tm_en low.
 //             mark: high while tm_en is high.
 //   5 recal   DR-3 and the second review's case 3: write the checkerboard; read row 3; five idle cycles
@@ -32,7 +34,7 @@
 // d_out (MSB first): fin mark clk_en tm_code[2:0] tm_en d[15:0] a[3:0] wen cen rst_n. fin rises when
 // the sequence is over (the deck stops the transient there).
 `timescale 1ns / 1ps
-module fp_drv #(parameter int MODE = 0, parameter int CAL_WAIT = 40) (
+module fp_drv #(parameter int MODE = 0, parameter int CAL_WAIT = 32) (
     input  logic        clk,
     output logic [29:0] d_out
 );
@@ -85,7 +87,7 @@ module fp_drv #(parameter int MODE = 0, parameter int CAL_WAIT = 40) (
         mark <= 1'b1;
         op(1'b1, 1'b1, 0, 16'h5555);
         op(1'b1, 1'b1, 15, 16'hAAAA);
-        for (int k = 0; k < 10; k++) op(1'b1, 1'b0, k[0] ? 0 : 15, 16'h0000);
+        for (int k = 0; k < 4; k++) op(1'b1, 1'b0, k[0] ? 0 : 15, 16'h0000);
         idle(1);
         mark <= 1'b0;
         idle(2);
@@ -119,7 +121,7 @@ module fp_drv #(parameter int MODE = 0, parameter int CAL_WAIT = 40) (
         tm_en <= 1'b1;
         for (int c = 0; c < 8; c++) begin
           tm_code <= c[2:0];
-          idle(13);  // 4 writes and two reads of each cell, and one cycle for the change to reach fp_cal
+          idle(9);  // 4 writes and a read of each cell, and one cycle for the change to reach fp_cal
         end
         tm_en <= 1'b0;
         mark <= 1'b0;

@@ -150,8 +150,8 @@ def read(samples):
     calibrated_first(samples)
     vdd = only(samples, "vdd")
     n = only(samples, "nread")
-    if n != 10:
-        raise BadInput(f"read needs 10 array reads, found {n}")
+    if n != 4:
+        raise BadInput(f"read needs 4 array reads, found {n}")
     got = reads(samples, n)
     clocks = {k: t for k, t in every(samples, "clk")}
     if set(clocks) != set(range(1, n + 1)):
@@ -210,8 +210,6 @@ def cal(samples):
         seen.setdefault(code, []).append(cell)
     if sorted(passing) != list(range(8)) or any(sorted(set(cells)) != [0, 1, 2, 3] for cells in seen.values()):
         raise BadInput("the sweep does not read all four replica cells at each of the eight codes")
-    if any(min(cells.count(k) for k in range(4)) < 2 for cells in seen.values()):
-        raise BadInput("the sweep reads some cell fewer than twice at a code")
     shortest = min([code for code in range(8) if passing[code]], default=None)
     want = 7 if shortest is None or shortest == 7 else shortest + 1
     figures = {"cycles": cycles, "code_error": only(samples, "calcode") - want,

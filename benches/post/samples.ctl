@@ -1,3 +1,5 @@
+samples.ctl: sampling shared by the whole-macro decks (ngspice reads a sourced file's first line as its title)
+.control
 * samples.ctl: the sampling shared by the whole-macro benches, sourced from their .control part after
 * the transient. It prints raw samples as lines `SAMPLE kind ...` for benches/post/fp_post.py:
 *   SAMPLE vdd V
@@ -6,8 +8,6 @@
 *                          rise that ends that read cycle (V)
 *   SAMPLE acc K C T       time at which Q of column C first crosses VDD/2 after the K-th read's CLK
 *                          rise (s); NONE where it does not cross before the next rise
-*   SAMPLE cell P R C V    (with `set cells` in the deck) cell (R,C)'s Q node at the end of the P-th
-*                          pass of 16 reads (P from 0) (V)
 *   SAMPLE dwl K V         the dummy wordline's far end at the K-th SAE_A rise (V) (DR-4)
 *   SAMPLE nread N         the number of array reads found
 *   SAMPLE done T          the first CAL_DONE rise (s)
@@ -30,7 +30,9 @@ while more > 0
     meas tran vdwl find v(xm.dwlf) at=$&tsae
     echo "SAMPLE dwl $&k $&vdwl"
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran dv find v(xm.bl{$c},xm.blb{$c}) at=$&tsae
+      meas tran vbl find v(xm.bl{$c}) at=$&tsae
+      meas tran vblb find v(xm.blb{$c}) at=$&tsae
+      let dv = vbl - vblb
       meas tran qv find v(Q{$c}) at=$&tck
       echo "SAMPLE read $&k $c $&dv $&qv"
       let tq = -1
@@ -39,17 +41,6 @@ while more > 0
         echo "SAMPLE acc $&k $c $&tq"
       else
         echo "SAMPLE acc $&k $c NONE"
-      end
-    end
-    if $?cells
-      if k % 16 = 0
-        let p = k / 16 - 1
-        foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-            meas tran vq find v(xm.xarr.xr{$r}c{$c}.q) at=$&tck
-            echo "SAMPLE cell $&p $r $c $&vq"
-          end
-        end
       end
     end
     let k = k + 1
@@ -63,3 +54,4 @@ meas tran tdone when v(CAL_DONE)=$&vh rise=1
 echo "SAMPLE done $&tdone"
 meas tran tacc when v(CEN)=$&vh rise=1
 echo "SAMPLE access $&tacc"
+.endc

@@ -1,0 +1,62 @@
+"""Tests of the sampling in the whole-macro decks' .control parts (benches/post/samples.ctl and the decks'
+own lines), run by ngspice on waveforms with known answers under the macro's node names, then turned
+into figures by benches/post/fp_post.py. The waveforms are written here; no macro is simulated."""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import fp_post  # noqa: E402
+
+T = 20e-9
+
+
+def waveforms(drop=()):
+    """Sources on the macro's node names: CLK as the bench's; 32 SAE_A pulses at the read cycles of the
+    march (after 16 writes, and again after 16 more); BL 1.15 V and BLB 1.05 V on every column; every Q
+    at 0; every cell holding the checkerboard; CAL_DONE at 500 ns, the first access at 700 ns."""
+    lines = ["* known waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)",
+             "vdone CAL_DONE 0 pwl(0 0 500n 0 500.1n 1.2)", "vcen CEN 0 pwl(0 0 700n 0 700.1n 1.2)",
+             "vfin FIN 0 0", "vmark MARK 0 0", "vrst RST_N 0 1.2", "vdwl xm.dwlf 0 0.06",
+             "vwl0 xm.wl0 0 pulse(0 1.2 706n 50p 50p 1n 20n)"]
+    starts = [705e-9 + (16 + k if k < 16 else 32 + k) * T for k in range(32)]
+    pulses = " ".join(f"{t + 2e-9:.4e} 0 {t + 2.1e-9:.4e} 1.2 {t + 10e-9:.4e} 1.2 {t + 10.1e-9:.4e} 0" for t in starts)
+    lines.append(f"vsae xm.sae_a 0 pwl(0 0 {pulses})")
+    for c in range(16):
+        lines += [f"vbl{c} xm.bl{c} 0 1.15", f"vblb{c} xm.blb{c} 0 1.05", f"vq{c} Q{c} 0 0"]
+        lines += [f"vc{r}_{c} xm.xarr.xr{r}c{c}.q 0 {1.2 if (r + c) % 2 == 0 else 0}" for r in range(16)]
+    lines = [line for line in lines if line.split()[1] not in drop]
+    return "\n".join(lines + [".tran 0.2n 2.2u"]) + "\n"
+
+
+def run_march(tmp_path, drop=()):
+    deck = (ROOT / "benches" / "march.sp").read_text()
+    control = deck[deck.index("\n.control\n") + 1:].replace("$ROOT", str(ROOT))
+    control = re.sub(r"(?m)^stop when .*\n", "", control)
+    path = tmp_path / "march_known.sp"
+    path.write_text(waveforms(drop) + control)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return fp_post.BENCHES["march"](fp_post.parse(done.stdout + done.stderr))
+
+
+def test_march_sampling_known_answer(tmp_path):
+    got = run_march(tmp_path)
+    # Q at 0 everywhere: wrong where the expected bit is 1, half of 32 reads x 16 columns.
+    assert got["errors"] == 256
+    # The cells hold the checkerboard through both passes: right after pass 0, all wrong after pass 1.
+    assert got["flips"] == 256
+    # BL - BLB = +100 mV: +100 where the bit is 1, -100 where it is 0 (signed, DR-12).
+    assert got["dv_sense_mv"] == pytest.approx(-100.0, abs=0.5)
+    assert got["bl_precharge_mv"] == pytest.approx(150.0, abs=0.5)
+    assert got["dwl_at_sae_pct"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_march_sampling_missing_signal_fails(tmp_path):
+    # With no sense-enable waveform no read is found: the figures must not come out.
+    with pytest.raises(fp_post.BadInput):
+        run_march(tmp_path, drop=("xm.sae_a",))
