@@ -52,3 +52,23 @@ Each entry names the block and the run that showed it. Figures are from the sche
   reduction compared with x instead.
 - **ngspice caps the time step at the .tran step.** `.tran 20p` forced 20 ps steps through idle
   cycles (4 min 42 s for a 10-cycle cell bench). The whole-macro decks use `.tran 0.2n`.
+
+## Whole macro
+- **Sampling script errors found only after a whole run.** `v(a,b)` is not accepted by `meas ... find`,
+  `$?var` inside a `while` body of a sourced file failed, `>` in `let` is read as a redirection, and a
+  sourced file needs a title line and its own `.control`. Each cost a whole-macro run. Fix: the
+  sampling is run on known waveforms under the macro's node names (tests/test_samples_ctl.py, seconds).
+- **d_source outputs unknown.** XSPICE's d_source leaves every output unknown unless the vector file
+  starts at time 0; the first recorded line was at 1 ps, so no input reached the macro (one set of
+  runs). Fix: the recorder writes its first line at time 0, and bridges give 0 V for unknown.
+- **Calibration never ends (open).** In the read bench at tt the macro never raised CAL_DONE and no
+  array read fired. Not found yet. Suspects: fp_cal's reset at time 0 through the bridge (RST_N is low
+  from the start, with no edge), and the chicken-and-egg of its clock gate (GCLKC runs only while
+  `run` is high, and `run` moves only on fp_cal's clock or reset). Next step: a short deck of the
+  macro's digital path alone, probing CAL_RUN, GCLKC and CAL_DONE.
+- **Slow whole-macro runs.** About 20 thread-minutes a run (DR-8's budget is 8): the macro has about
+  4,600 PSP transistors (array 1,536; 36 kit flip-flops 1,152; slices 816), and model evaluation is
+  90 % of the time. Changes made: Q loads as their Liberty capacitance instead of flops, reltol 1e-3
+  for the whole-macro decks (25 % fewer time points), a 0.2 ns print step (ngspice caps the step at it),
+  a 32-cycle calibration wait checked by the decks, a four-read access bench and a 9-cycle sweep step.
+  Read, cal and recal still do not fit CI and run outside it.
