@@ -66,7 +66,7 @@ xccg GCLKC CLKI CALEN VDD VSS sg13g2_lgcp_1
 xcckb GCLKCB GCLKC VDD VSS sg13g2_buf_2
 * Bridges: thresholds at 45/55 % of VDD, 10 ps decision; d_cosim output delay 50 ps; edges of 80 ps,
 * each output buffered by a kit cell before it reaches any transistor.
-.model fp_a2d adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model fp_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model fp_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=80p t_fall=80p
 .model fp_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fp_cal.vvp"] delay=50p
 aclin [GCLKCB RST_N REPQ TM_EN TM_CODE0 TM_CODE1 TM_CODE2] [dclk drst drep dtm dtc0 dtc1 dtc2] fp_a2d
@@ -81,8 +81,8 @@ xbbrs2 CAL_RS2 brs2 VDD VSS sg13g2_buf_1
 xbbrs3 CAL_RS3 brs3 VDD VSS sg13g2_buf_1
 xbbren CAL_REN bren VDD VSS sg13g2_buf_1
 xbbrwe CAL_RWE brwe VDD VSS sg13g2_buf_1
-xbbdone CAL_DONE bdone VDD VSS sg13g2_buf_1
-xbbfail CAL_FAIL bfail VDD VSS sg13g2_buf_1
+xbbdone CAL_DN bdone VDD VSS sg13g2_buf_1
+xbbfail CAL_FL bfail VDD VSS sg13g2_buf_1
 xbbrun CAL_RUN brun VDD VSS sg13g2_buf_1
 xbbtma CAL_TMA btma VDD VSS sg13g2_buf_1
 xrunb RUNB CAL_RUN VDD VSS sg13g2_buf_1
@@ -96,8 +96,8 @@ xfrrselq2 RSELQ2 GCLKCB CAL_RS2 HI VDD VSS sg13g2_dfrbpq_1
 xfrrselq3 RSELQ3 GCLKCB CAL_RS3 HI VDD VSS sg13g2_dfrbpq_1
 xfrrenq RENQ GCLKCB CAL_REN HI VDD VSS sg13g2_dfrbpq_1
 xfrrweq RWEQ GCLKCB CAL_RWE HI VDD VSS sg13g2_dfrbpq_1
-xfrdoneq DONEQ GCLKCB CAL_DONE HI VDD VSS sg13g2_dfrbpq_1
-xfrfailq FAILQ GCLKCB CAL_FAIL HI VDD VSS sg13g2_dfrbpq_1
+xfrdoneq DONEQ GCLKCB CAL_DN HI VDD VSS sg13g2_dfrbpq_1
+xfrfailq FAILQ GCLKCB CAL_FL HI VDD VSS sg13g2_dfrbpq_1
 xfrtmq TMQ GCLKCB CAL_TMA HI VDD VSS sg13g2_dfrbpq_1
 
 * ---- array access gate and operation decode ----
