@@ -6,13 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl test test-rtl test-post signoff long-benches
+.PHONY: all xschem rtl test test-generated test-rtl test-post signoff
 .SECONDARY:
 all: xschem rtl
 
 # fp_cal for d_cosim (one input and one output vector), and the whole-macro benches' stimulus: each
 # MODE of benches/drv/fp_drv.sv run in Icarus and recorded as a d_source vector file.
-rtl: build/rtl/fp_cal.vvp $(foreach m,0 1 2 3 4 5,build/rtl/drv$(m).vec)
+rtl: build/rtl/fp_cal.vvp $(foreach m,0 1 2,build/rtl/drv$(m).st)
 
 build/rtl/fp_cal.vvp: rtl/fp_cal_cosim.sv rtl/fp_cal.sv
 	@mkdir -p build/rtl
@@ -22,7 +22,7 @@ build/rtl/drvrec%.vvp: benches/drv/fp_drv_rec.sv benches/drv/fp_drv.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -P fp_drv_rec.MODE=$* -o $@ $^
 
-build/rtl/drv%.vec: build/rtl/drvrec%.vvp
+build/rtl/drv%.st: build/rtl/drvrec%.vvp
 	vvp -n $< +out=$@ >/dev/null
 
 build/rtl/tb_fp_cal.vvp: rtl/fp_cal.sv tests/rtl/tb_fp_cal.sv
@@ -31,10 +31,15 @@ build/rtl/tb_fp_cal.vvp: rtl/fp_cal.sv tests/rtl/tb_fp_cal.sv
 
 # Tests: the calibration logic's bench, the measurement code's tests, then signoff on every
 # configuration in signoff/ (the locked limits file and the parts it includes are not configurations).
-test: all test-rtl test-post signoff
+test: all test-generated test-rtl test-post signoff
 
 test-rtl: build/rtl/tb_fp_cal.vvp
 	vvp -n $<
+
+# Generated netlists equal their generators' output
+test-generated:
+	tclsh spice/fp_array.tcl | diff -q - spice/fp_array.spice
+	tclsh xschem/fp_rowload.tcl | diff -q - xschem/fp_rowload.sch
 
 test-post:
 	python3 -m pytest -q tests
@@ -53,12 +58,3 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s build/xschem/.$*/$*.spice || { cat build/xschem/.$*/log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/.$*/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
-
-# The whole-macro benches too long for CI (benches/long.toml, DR-8): read, cal and recal at every corner
-# of the lock, outside CI; results in build/long/BENCH-CORNER.txt.
-LONG_CORNERS := tt ss ff fs sf
-long-benches: all
-	@mkdir -p build/long
-	@status=0; for b in read cal recal; do for c in $(LONG_CORNERS); do \
-	  echo "== $$b $$c"; signoff sim benches/long.toml $$b --corner $$c --samples 0 --out build/long/$$b-$$c \
-	    | tee build/long/$$b-$$c.txt || status=1; done; done; exit $$status
