@@ -1,26 +1,29 @@
-* macro_tb: the test harness shared by the whole-macro benches (included by each deck after it has
-* defined the d_source model `drv` of its stimulus: benches/drv/fp_drv.sv of its MODE, recorded by
-* benches/drv/fp_drv_rec.sv into build/rtl/drvMODE.vec).
-* - Supplies: VDD feeds the macro alone (its current is the macro's); VDRV feeds the bench's drivers
-*   and loads. Both follow the corner's {vdd}.
-* - Clock: a 50 MHz pulse with 100 ps edges through a kit AND (the driver's clk_en, to stop it for the
-*   standby bench) and a kit buf_4: a real source impedance and real edges.
-* - Every macro input comes from the driver through a dac_bridge and a kit buf_1.
-* - Each Q is loaded by the architecture's load, a kit flip-flop's D input and 10 fF of wire: 11.42 fF of
-*   kit wire-load capacitor (sg13g2_dfrbpq_1 pin D is 1.42 fF in the kit's typical Liberty). A capacitor
-*   in place of the flop saves 16 x 26 PSP transistors, which cost 8 % of each run's device evaluation.
-* Tolerance: the whole-macro runs use ngspice's default reltol (1e-3) in place of the project's 1e-4
-* (signoff [spice] options): on a 300 ns profile of the macro it cut time points from 2317 to 1888 and
-* the run time by 25 % (DR-8; device evaluation is 90 % of the time, about 33 ms an iteration). The block
-* benches, whose figures are sub-millivolt (offset, designed offset), keep 1e-4.
+* ----------------------------------------------------------------------------------------------------
+* macro_tb.spice: test harness of the whole-macro benches
+* ----------------------------------------------------------------------------------------------------
+* Each deck defines the d_state model `drv` of its stimulus before it includes this file.
+* Supplies: VDD feeds the macro alone, so its current is the macro's; VDRV feeds the bench.
+* Q loads: a kit flop's D pin (1.42 fF in the kit's typical Liberty) and 10 fF of wire, as 11.42 fF of
+* kit capacitor; a capacitor in place of 16 flops saves 8 % of the device evaluation.
+* The whole-macro runs take reltol 1e-3 in place of the project's 1e-4: 25 % fewer time points on a
+* 300 ns profile of the macro. The block benches, whose figures are sub-millivolt, keep 1e-4.
 .option reltol=1e-3
 vdd VDD 0 {vdd}
 vdrv VDRV 0 {vdd}
+
+* Clock through a kit gate, stopped by the driver for standby
 vclk CLKRAW 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xckg CLKG CLKRAW CLKEN VDRV 0 sg13g2_and2_1
 xckd CLK CLKG VDRV 0 sg13g2_buf_4
 .model tb_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
-adrv [d_fin d_mark d_clken d_tm_code2 d_tm_code1 d_tm_code0 d_tm_en d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1 d_a0 d_wen d_cen d_rst_n] drv
+
+* Driver: one state a cycle, stepped 5 ns after each CLK fall, clear of fp_cal's falling edge, and
+* waiting on CAL_DONE where it must
+.model tb_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+vdclk DCLK 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+vzero ZERO 0 0
+adin [DCLK CAL_DONE ZERO] [d_dclk d_caldone d_zero] tb_a2d
+adrv [d_caldone] d_dclk d_zero [d_fin d_mark d_clken d_tm_code2 d_tm_code1 d_tm_code0 d_tm_en d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1 d_a0 d_wen d_cen d_rst_n] drv
 adrvout [d_fin d_mark d_clken d_tm_code2 d_tm_code1 d_tm_code0 d_tm_en d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_a3 d_a2 d_a1 d_a0 d_wen d_cen d_rst_n]
 + [b_fin b_mark b_clken b_tm_code2 b_tm_code1 b_tm_code0 b_tm_en b_d15 b_d14 b_d13 b_d12 b_d11 b_d10 b_d9 b_d8 b_d7 b_d6 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0 b_a3 b_a2 b_a1 b_a0 b_wen b_cen b_rst_n] tb_d2a
 xdbfin FIN b_fin VDRV 0 sg13g2_buf_1

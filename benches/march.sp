@@ -1,17 +1,19 @@
-fatpulse march: calibrate, then checkerboard and inverse over all 256 aged bits
-* The macro calibrates itself after reset; the driver (benches/drv/fp_drv.sv, MODE 0) then writes the
-* checkerboard to rows 0..15, reads rows 0..15, writes the inverse and reads again; row 15 is written
-* just before row 0 is read with opposite data (DR-1). The .control part samples, at every array SAE
-* rise, each column's BL-BLB; at the CLK rise that ends each read cycle, each Q; and after each read
-* pass, every cell's storage node. benches/post/fp_post.py turns the samples into errors, flips and
-* dv_sense_mv (signed by the expected bit, DR-12).
-.model drv d_source input_file="$ROOT/build/rtl/drv0.vec"
+fatpulse march: calibration, checkerboard and inverse over 256 aged bits, standby
+* ----------------------------------------------------------------------------------------------------
+* march.sp: whole-macro part of the march command bench
+* ----------------------------------------------------------------------------------------------------
+.model drv d_state state_file="$ROOT/build/rtl/drv0.st" clk_delay=1p reset_delay=1p reset_state=0
 .include macro_tb.spice
 .include ../spice/fp_macro.spice
-.tran 0.2n 3.4u
+.tran 2n 3u
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(FIN) v(CAL_DONE) v(CEN) v(xm.sae_a) v(xm.dwlf) v(xm.wl0)
+set xtrtol=7
+save v(VDD) i(vdd) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(CEN) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
+save v(xm.sae_a) v(xm.sae_r) v(xm.dwlf) v(xm.wl0) v(xm.wlen)
+foreach s codeq0 codeq1 codeq2 rselq0 rselq1 rselq2 rselq3
+  save v(xm.$s)
+end
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(Q{$c}) v(xm.bl{$c}) v(xm.blb{$c})
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -21,7 +23,8 @@ end
 stop when v(FIN) > 0.95
 run
 source $ROOT/benches/post/samples.ctl
-* Cells after each pass of 16 reads: every cell's Q node at the CLK rise that ends reads 16 and 32.
+
+* Cells at the CLK rise that ends reads 16 and 32
 foreach kk 16 32
   meas tran tsk when v(xm.sae_a)=$&vh rise=$kk
   meas tran tend when v(CLK)=$&vh rise=1 from=$&tsk
@@ -33,8 +36,8 @@ foreach kk 16 32
     end
   end
 end
-* DR-1: reads 1 and 17 (row 0) follow the write of row 15 with opposite data; BL and BLB at the moment
-* WL0 reaches 10 % of VDD.
+
+* Bitlines at the WL0 rise of reads 1 and 17 (DR-1)
 let vlo = 0.1 * vsup
 foreach k 1 17
   meas tran tsk when v(xm.sae_a)=$&vh rise=$k
@@ -45,6 +48,75 @@ foreach k 1 17
     meas tran vb find v(xm.bl{$c}) at=$&twl
     meas tran vbb find v(xm.blb{$c}) at=$&twl
     echo "SAMPLE pre $k $c $&vb $&vbb"
+  end
+end
+
+* Supply charge of each read cycle
+let k = 1
+while k le 32
+  meas tran tsk when v(xm.sae_a)=$&vh rise=$&k
+  let tfrom = tsk - 10.5e-9
+  meas tran tck0 when v(CLK)=$&vh rise=1 from=$&tfrom
+  let tck1 = tck0 + 20e-9
+  meas tran qq integ i(vdd) from=$&tck0 to=$&tck1
+  echo "SAMPLE charge $&k $&qq"
+  let k = k + 1
+end
+
+* Standby: the last 100 ns with the clock stopped
+meas tran tfin when v(FIN)=$&vh rise=1
+let t0 = tfin - 100e-9
+meas tran il avg i(vdd) from=$&t0 to=$&tfin
+echo "SAMPLE ileak $&il"
+
+* Calibration: CLK rises from reset release to CAL_DONE, and the code held
+meas tran trst when v(RST_N)=$&vh rise=1
+echo "SAMPLE rstrise $&trst"
+let j = 1
+let more = 1
+while more > 0
+  let tr = -1
+  meas tran tr when v(CLK)=$&vh rise=$&j
+  if tr > 0
+    echo "SAMPLE rise $&tr"
+    let j = j + 1
+    if tr > tdone
+      let more = 0
+    end
+  else
+    let more = 0
+  end
+end
+meas tran cc0 find v(CAL_CODE0) at=$&tacc
+meas tran cc1 find v(CAL_CODE1) at=$&tacc
+meas tran cc2 find v(CAL_CODE2) at=$&tacc
+let cc = (cc0 gt vh) + 2 * (cc1 gt vh) + 4 * (cc2 gt vh)
+echo "SAMPLE calcode $&cc"
+
+* Replica reads of the calibration: CODE and RSEL settled before WLEN (DR-2), dummy WL at SAE (DR-4)
+let k = 1
+let more = 1
+while more > 0
+  let tsae = -1
+  meas tran tsae when v(xm.sae_r)=$&vh rise=$&k
+  if tsae > 0
+    let tstart = tsae - 10.5e-9
+    meas tran tck0 when v(CLK)=$&vh rise=1 from=$&tstart
+    meas tran vdwl find v(xm.dwlf) at=$&tsae
+    echo "SAMPLE dwlr $&k $&vdwl"
+    meas tran twl when v(xm.wlen)=$&vh rise=1 from=$&tck0
+    let tlate = tck0 - 9e-9
+    foreach s xm.codeq0 xm.codeq1 xm.codeq2 xm.rselq0 xm.rselq1 xm.rselq2 xm.rselq3
+      let tx = -1
+      meas tran tx when v($s)=$&vh cross=LAST from=$&tlate to=$&twl
+      if tx > 0
+        let m = twl - tx
+        echo "SAMPLE margin $&k $&m"
+      end
+    end
+    let k = k + 1
+  else
+    let more = 0
   end
 end
 .endc

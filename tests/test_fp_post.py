@@ -1,4 +1,6 @@
-"""Tests of benches/post/fp_post.py on sample logs with known answers, written here."""
+# -----------------------------------------------------------------------------------------------------
+# test_fp_post.py: the benches' figures on sample logs with known answers
+# -----------------------------------------------------------------------------------------------------
 
 import pathlib
 import sys
@@ -17,9 +19,14 @@ def bit(row, col, inverse):
     return ((row + col) % 2 == 0) != bool(inverse)
 
 
-def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False, pre=None):
-    """A march of 32 reads with BL-BLB of `dv` V in the expected direction everywhere."""
-    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 32", ORDER]
+def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False, pre=None, charge=-2e-12,
+              ileak=-1e-7, margins=(1.5e-9, 0.9e-9)):
+    """A march of 32 reads with BL-BLB of `dv` V in the expected direction everywhere, calibrated in 20
+    cycles to code 4."""
+    lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 32", ORDER, "SAMPLE rstrise 100e-9", "SAMPLE calcode 4"]
+    lines += [f"SAMPLE rise {(85 + 20 * j) * 1e-9}" for j in range(33)]
+    lines += [f"SAMPLE margin {k} {m}" for k, m in enumerate(margins, 1)]
+    lines += ["SAMPLE dwlr 1 0.012", "SAMPLE dwlr 2 0.024", f"SAMPLE ileak {ileak}"]
     for k in range(1, 33):
         row, inverse = (k - 1) % 16, (k - 1) // 16
         for c in range(16):
@@ -31,18 +38,25 @@ def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False,
             q = (not b) if (k, c) in wrong_q else b
             lines.append(f"SAMPLE read {k} {c} {diff} {VDD if q else 0.0}")
         lines.append(f"SAMPLE dwl {k} 0.01")
+        lines.append(f"SAMPLE charge {k} {charge if k != 7 else 2 * charge}")
     for p in (0, 1):
         for r in range(16):
             for c in range(16):
                 b = bit(r, c, p) != ((p, r, c) in flipped)
                 lines.append(f"SAMPLE cell {p} {r} {c} {VDD if b else 0.0}")
-    for k, c, bl, blb in pre or []:
+    pre = pre or []
+    for k in (1, 17):
+        for c in range(16):
+            if not any(entry[:2] == (k, c) for entry in pre):
+                pre = pre + [(k, c, VDD - 0.001, VDD - 0.001)]
+    for k, c, bl, blb in pre:
         lines.append(f"SAMPLE pre {k} {c} {bl} {blb}")
     return "\n".join(lines)
 
 
 def figures(bench, text):
-    return fp_post.BENCHES[bench](fp_post.parse(text))
+    functions = {"march": fp_post.march, "sweep": fp_post.sweep, **fp_post.BENCHES}
+    return functions[bench](fp_post.parse(text))
 
 
 def test_march_known_answer():
@@ -50,6 +64,13 @@ def test_march_known_answer():
     assert got["errors"] == 0 and got["flips"] == 0
     assert got["dv_sense_mv"] == pytest.approx(100.0)  # volts to millivolts: a factor 1000, not 2
     assert got["dwl_at_sae_pct"] == pytest.approx(100 * 0.01 / VDD, abs=1e-3)
+    assert got["dwl_at_sae_replica_pct"] == pytest.approx(2.0, abs=1e-3)
+    # 31 cycles of 2 pC and one of 4 pC at 1.2 V: 2.475 pJ a read
+    assert got["e_read_pj"] == pytest.approx(33 * 2e-12 / 32 * VDD * 1e12)
+    assert got["i_leak_ua"] == pytest.approx(0.1)
+    # CLK rises at 105..485 ns lie between the reset release and CAL_DONE
+    assert got["cal_cycles"] == 20 and got["cal_code"] == 4
+    assert got["code_margin_ns"] == pytest.approx(0.9)
 
 
 def test_march_counts_errors_and_flips():
@@ -73,6 +94,31 @@ def test_march_worst_differential_in_both_orders(order):
 def test_march_precharge_figure():
     got = figures("march", march_log(pre=[(1, 0, VDD - 0.004, VDD - 0.012), (17, 5, VDD - 0.002, VDD)]))
     assert got["bl_precharge_mv"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("above, below", [(0.025, 0.012), (0.012, 0.025)])
+def test_march_precharge_is_a_magnitude_either_side(above, below):
+    # R8: a bitline above VDD counts as much as one below it.
+    got = figures("march", march_log(pre=[(1, 3, VDD + above, VDD), (17, 9, VDD, VDD - below)]))
+    assert got["bl_precharge_mv"] == pytest.approx(1000 * max(above, below))
+
+
+@pytest.mark.parametrize("margins", [(1.5e-9, 0.9e-9), (0.9e-9, 1.5e-9)])
+def test_march_code_margin_is_the_least(margins):
+    assert figures("march", march_log(margins=margins))["code_margin_ns"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("kind", ["charge", "ileak"])
+def test_march_supply_sign_fails(kind):
+    # The supply source delivers current: i(vdd) is negative. A positive one means a wrong sign.
+    with pytest.raises(fp_post.BadInput):
+        figures("march", march_log(**{kind: 2e-12 if kind == "charge" else 1e-7}))
+
+
+def test_march_missing_charge_fails():
+    text = "\n".join(line for line in march_log().splitlines() if not line.startswith("SAMPLE charge 32 "))
+    with pytest.raises(fp_post.BadInput):
+        figures("march", text)
 
 
 def test_march_missing_read_fails():
@@ -116,32 +162,18 @@ def test_read_bit_that_never_moves_fails():
         figures("read", read_log({}, none_at=(4, 2)))
 
 
-def test_energy_known_answer_and_sign():
-    got = figures("energy", f"SAMPLE vdd {VDD}\n{ORDER}\nSAMPLE charge -4.8e-11")
-    assert got["e_read_pj"] == pytest.approx(4.8e-11 * VDD / 16 * 1e12)
-    with pytest.raises(fp_post.BadInput):
-        figures("energy", f"SAMPLE vdd {VDD}\n{ORDER}\nSAMPLE charge 4.8e-11")
-
-
-def test_standby_known_answer_and_sign():
-    assert figures("standby", f"{ORDER}\nSAMPLE ileak -2.5e-7")["i_leak_ua"] == pytest.approx(0.25)
-    with pytest.raises(fp_post.BadInput):
-        figures("standby", f"{ORDER}\nSAMPLE ileak 2.5e-7")
-
-
 def test_access_before_calibration_fails():
-    # The stimulus waits a fixed time; a run whose first access came before CAL_DONE says nothing.
+    # An access before CAL_DONE is ignored by the macro, so such a run says nothing of the array.
+    text = march_log().replace(ORDER, "SAMPLE done 9e-7\nSAMPLE access 5e-7")
     with pytest.raises(fp_post.BadInput):
-        figures("standby", "SAMPLE done 9e-7\nSAMPLE access 5e-7\nSAMPLE ileak -2.5e-7")
+        figures("march", text)
 
 
-def cal_log(calcode, first_pass, flip_code=None, cycles=30):
-    lines = [f"SAMPLE vdd {VDD}", "SAMPLE rstrise 100e-9", f"SAMPLE calcode {calcode}"]
-    lines += [f"SAMPLE rise {(85 + 20 * j) * 1e-9}" for j in range(cycles + 3)]
-    lines.append(f"SAMPLE done {(100 + 20 * cycles - 5) * 1e-9}")
+def sweep_log(first_pass, flip_code=None):
+    lines = [f"SAMPLE vdd {VDD}"]
     k = 0
     for code in range(8):
-        for cell in list(range(4)) * 2:
+        for cell in range(4):
             k += 1
             codes = [VDD if code >> b & 1 else 0.0 for b in range(3)]
             rsel = [VDD if cell == b else 0.0 for b in range(4)]
@@ -151,35 +183,77 @@ def cal_log(calcode, first_pass, flip_code=None, cycles=30):
                 after[cell] = VDD
             lines.append("SAMPLE rep " + " ".join(map(str, [k, *codes, *rsel, VDD if wrong else 0.0,
                                                                0.0, 0.0, 0.0, 0.0, *after])))
-    lines.append("SAMPLE margin 3 1.5e-9")
-    lines.append("SAMPLE margin 4 0.9e-9")
+            lines.append(f"SAMPLE repdv {k} {0.03 * code}")
     return "\n".join(lines)
 
 
-def test_cal_right_code_and_cycles():
-    got = figures("cal", cal_log(calcode=4, first_pass=3, cycles=31))
-    assert got["code_error"] == 0 and got["cycles"] == 31
-    assert got["sweep_pass_mask"] == 0b11111000
-    assert got["code_margin_ns"] == pytest.approx(0.9)
+def test_sweep_shortest_pass():
+    got = figures("sweep", sweep_log(first_pass=3))
+    assert got["shortest_pass"] == 3 and got["sweep_pass_mask"] == 0b11111000
 
 
-@pytest.mark.parametrize("calcode, error", [(5, 1), (3, -1)])
-def test_cal_code_error_sign(calcode, error):
-    assert figures("cal", cal_log(calcode=calcode, first_pass=3))["code_error"] == error
-
-
-def test_cal_flip_makes_a_code_fail():
+def test_sweep_flip_makes_a_code_fail():
     # Code 6 and up flip the read cell: the shortest passing code is still 3, and 6, 7 do not pass.
-    got = figures("cal", cal_log(calcode=4, first_pass=3, flip_code=6))
-    assert got["sweep_pass_mask"] == 0b00111000 and got["code_error"] == 0
+    got = figures("sweep", sweep_log(first_pass=3, flip_code=6))
+    assert got["sweep_pass_mask"] == 0b00111000 and got["shortest_pass"] == 3
 
 
-def test_cal_incomplete_sweep_fails():
-    text = "\n".join(line for line in cal_log(4, 3).splitlines() if not line.startswith("SAMPLE rep 64 "))
-    text = "\n".join(line for line in text.splitlines()
-                     if not (line.startswith("SAMPLE rep ") and int(line.split()[2]) > 56))
+def test_sweep_no_pass():
+    assert figures("sweep", sweep_log(first_pass=8))["shortest_pass"] == 8
+
+
+@pytest.mark.parametrize("cal_code, shortest, error", [(4, 3, 0), (5, 3, 1), (3, 3, -1), (7, 8, 0), (7, 7, 0),
+                                                       (7, 6, 0), (1, 0, 0)])
+def test_code_error(cal_code, shortest, error):
+    assert fp_post.code_error(cal_code, shortest) == error
+
+
+def test_sweep_incomplete_fails():
+    text = "\n".join(line for line in sweep_log(3).splitlines()
+                     if not (line.startswith("SAMPLE rep ") and int(line.split()[2]) > 28))
     with pytest.raises(fp_post.BadInput):
-        figures("cal", text)
+        figures("sweep", text)
+
+
+def recal_log(wrong=None, extra=0, moved=None):
+    """Reads of rows 12, 5, then 3, 5, 12; Q held between them; `extra` array reads more."""
+    rows = [12, 5] + [7] * extra + [3, 5, 12]
+    lines = [f"SAMPLE vdd {VDD}", f"SAMPLE nread {len(rows)}", ORDER]
+    for k, row in enumerate(rows, 1):
+        lines.append(f"SAMPLE clk {k} {(1000 + 100 * k) * 1e-9}")
+        for c in range(16):
+            q = bool((0xAAAA if row % 2 else 0x5555) >> c & 1) != (wrong == (k, c))
+            lines.append(f"SAMPLE read {k} {c} 0.1 {VDD if q else 0.0}")
+    for t in (1120, 1180, 1220, 1290):
+        for c in range(16):
+            word = 0x5555 if t <= 1200 else 0xAAAA
+            q = bool(word >> c & 1) != (moved == (t, c))
+            lines.append(f"SAMPLE qhold {t * 1e-9} {c} {VDD if q else 0.0}")
+    return "\n".join(lines)
+
+
+def test_recal_known_answer():
+    assert figures("recal", recal_log()) == {"extra_reads": 0, "errors": 0, "q_changes": 0}
+
+
+@pytest.mark.parametrize("wrong", [(1, 0), (2, 15), (5, 7)])
+def test_recal_counts_a_wrong_bit_in_each_read(wrong):
+    assert figures("recal", recal_log(wrong=wrong))["errors"] == 1
+
+
+@pytest.mark.parametrize("moved", [(1120, 3), (1290, 12)])
+def test_recal_counts_q_moved_on_either_side_of_read_two(moved):
+    assert figures("recal", recal_log(moved=moved))["q_changes"] == 1
+
+
+def test_recal_counts_an_extra_read():
+    assert figures("recal", recal_log(extra=1))["extra_reads"] == 1
+
+
+def test_recal_missing_reads_fail():
+    text = recal_log().replace("SAMPLE nread 5", "SAMPLE nread 4")
+    with pytest.raises(fp_post.BadInput):
+        figures("recal", text)
 
 
 @pytest.mark.parametrize("text", [
@@ -194,13 +268,15 @@ def test_garbled_lines_fail(text):
 
 
 def test_missing_input_fails(tmp_path, capsys):
-    assert fp_post.main(["fp_post.py", "march", str(tmp_path / "none.log")]) == 1
+    assert fp_post.main(["fp_post.py", "read", str(tmp_path / "none.log")]) == 1
     empty = tmp_path / "empty.log"
     empty.write_text("ngspice said nothing of use\n")
-    assert fp_post.main(["fp_post.py", "energy", str(empty)]) == 1
+    assert fp_post.main(["fp_post.py", "read", str(empty)]) == 1
     assert capsys.readouterr().out == ""
 
 
-def test_case_file_prints_figures(capsys):
-    assert fp_post.main(["fp_post.py", "energy", str(ROOT / "tests" / "cases" / "energy_run.log")]) == 0
-    assert capsys.readouterr().out.strip() == "e_read_pj = 2.25"
+def test_log_file_prints_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(recal_log())
+    assert fp_post.main(["fp_post.py", "recal", str(log)]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["extra_reads = 0", "errors = 0", "q_changes = 0"]

@@ -1,7 +1,6 @@
-"""Tests of the sampling in the whole-macro decks' .control parts (benches/post/samples.ctl and the decks'
-own lines), run by ngspice on waveforms with known answers under the macro's node names, then turned
-into figures by benches/post/fp_post.py. The waveforms are written here; no macro is simulated."""
-
+# ----------------------------------------------------------------------------------------------------
+# test_samples_ctl.py: the decks' sampling on known waveforms
+# ----------------------------------------------------------------------------------------------------
 import pathlib
 import re
 import subprocess
@@ -17,13 +16,25 @@ T = 20e-9
 
 
 def waveforms(drop=()):
-    """Sources on the macro's node names: CLK as the bench's; 32 SAE_A pulses at the read cycles of the
-    march (after 16 writes, and again after 16 more); BL 1.15 V and BLB 1.05 V on every column; every Q
-    at 0; every cell holding the checkerboard; CAL_DONE at 500 ns, the first access at 700 ns."""
-    lines = ["* known waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)",
+    """Sources on the macro's node names: CLK as the bench's; RST_N released at 65 ns, CAL_DONE at
+    500 ns, the first access at 700 ns, FIN at 2.1 us; three replica reads at 105, 125 and 145 ns with
+    WLEN 1.025 ns and CODEQ0 0.325 ns after the first one's CLK rise; CAL_CODE = 5; 32 SAE_A pulses at
+    the read cycles of the march; BL 1.15 V and BLB 1.05 V on every column; every Q at 0; every cell
+    holding the checkerboard; a 1 uA load on VDD."""
+    lines = ["* known waveforms", "vdd VDD 0 1.2", "iload VDD 0 dc 1u",
+             "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)",
+             "vrst RST_N 0 pwl(0 0 65n 0 65.1n 1.2)",
              "vdone CAL_DONE 0 pwl(0 0 500n 0 500.1n 1.2)", "vcen CEN 0 pwl(0 0 700n 0 700.1n 1.2)",
-             "vfin FIN 0 0", "vmark MARK 0 0", "vrst RST_N 0 1.2", "vdwl xm.dwlf 0 0.06",
-             "vwl0 xm.wl0 0 pulse(0 1.2 706n 50p 50p 1n 20n)"]
+             "vfin FIN 0 pwl(0 0 2100n 0 2100.1n 1.2)", "vmark MARK 0 0",
+             "vcc0 CAL_CODE0 0 1.2", "vcc1 CAL_CODE1 0 0", "vcc2 CAL_CODE2 0 1.2",
+             "vdwl xm.dwlf 0 0.06", "vwl0 xm.wl0 0 pulse(0 1.2 706n 50p 50p 1n 20n)"]
+    replica = [105.05, 125.05, 145.05]
+    lines.append("vsaer xm.sae_r 0 pwl(0 0 " + " ".join(
+        f"{t + 2}n 0 {t + 2.1}n 1.2 {t + 10}n 1.2 {t + 10.1}n 0" for t in replica) + ")")
+    lines.append("vwlen xm.wlen 0 pwl(0 0 " + " ".join(
+        f"{t + 1}n 0 {t + 1.05}n 1.2 {t + 1.5}n 1.2 {t + 1.55}n 0" for t in replica) + ")")
+    lines.append(f"vcq0 xm.codeq0 0 pwl(0 0 {replica[0] + 0.3}n 0 {replica[0] + 0.35}n 1.2)")
+    lines += [f"v{s} xm.{s} 0 0" for s in ("codeq1", "codeq2", "rselq0", "rselq1", "rselq2", "rselq3")]
     starts = [705e-9 + (16 + k if k < 16 else 32 + k) * T for k in range(32)]
     pulses = " ".join(f"{t + 2e-9:.4e} 0 {t + 2.1e-9:.4e} 1.2 {t + 10e-9:.4e} 1.2 {t + 10.1e-9:.4e} 0" for t in starts)
     lines.append(f"vsae xm.sae_a 0 pwl(0 0 {pulses})")
@@ -41,7 +52,7 @@ def run_march(tmp_path, drop=()):
     path = tmp_path / "march_known.sp"
     path.write_text(waveforms(drop) + control)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    return fp_post.BENCHES["march"](fp_post.parse(done.stdout + done.stderr))
+    return fp_post.march(fp_post.parse(done.stdout + done.stderr))
 
 
 def test_march_sampling_known_answer(tmp_path):
@@ -54,9 +65,17 @@ def test_march_sampling_known_answer(tmp_path):
     assert got["dv_sense_mv"] == pytest.approx(-100.0, abs=0.5)
     assert got["bl_precharge_mv"] == pytest.approx(150.0, abs=0.5)
     assert got["dwl_at_sae_pct"] == pytest.approx(5.0, abs=0.05)
+    assert got["dwl_at_sae_replica_pct"] == pytest.approx(5.0, abs=0.05)
+    # 1 uA over a 20 ns read cycle at 1.2 V; the same current with the clock stopped
+    assert got["e_read_pj"] == pytest.approx(0.024, abs=2e-4)
+    assert got["i_leak_ua"] == pytest.approx(1.0, abs=0.01)
+    # CLK rises at 85..485 ns lie between the reset release and CAL_DONE
+    assert got["cal_cycles"] == 21 and got["cal_code"] == 5
+    assert got["code_margin_ns"] == pytest.approx(0.7, abs=0.01)
 
 
-def test_march_sampling_missing_signal_fails(tmp_path):
-    # With no sense-enable waveform no read is found: the figures must not come out.
+@pytest.mark.parametrize("signal", ["xm.sae_a", "xm.sae_r", "FIN", "RST_N"])
+def test_march_sampling_missing_signal_fails(tmp_path, signal):
+    # A signal held at 0 leaves its samples out: the figures must not come out.
     with pytest.raises(fp_post.BadInput):
-        run_march(tmp_path, drop=("xm.sae_a",))
+        run_march(tmp_path, drop=(signal,))

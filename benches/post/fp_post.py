@@ -1,14 +1,10 @@
-"""fp_post: figures of the whole-macro benches from the raw samples their decks print.
+# -----------------------------------------------------------------------------------------------------
+# fp_post.py: figures of the whole-macro benches from their samples
+# -----------------------------------------------------------------------------------------------------
+"""Usage: python3 benches/post/fp_post.py {read|recal} [LOG]; LOG defaults to $SIGNOFF_DIR/run.log.
 
-The decks' .control parts (benches/post/samples.ctl and the decks themselves) print lines
-`SAMPLE kind ...`; this turns them into the figures that the benches own, printed as `name = value`.
-Usage: python3 benches/post/fp_post.py BENCH [LOG]; LOG defaults to $SIGNOFF_DIR/run.log.
-Any missing, garbled or short input is an error (exit 1, no figure printed).
-
-Pattern conventions (benches/drv/fp_drv.sv): in march, read K (from 1) is row (K-1) % 16 of pass
-(K-1) // 16; pass 0 holds the checkerboard (cell (R,C) is 1 when R+C is even, row 0 = 0x5555), pass 1
-its inverse. A bitline differential is signed by the expected bit (DR-12): the line that should stay
-high less the line that should discharge, so a read gone the wrong way comes out negative.
+The decks print raw samples as `SAMPLE kind values...`. Any missing, garbled or short input is an
+error: exit 1 and no figure printed.
 """
 
 import math
@@ -17,10 +13,10 @@ import sys
 
 
 class BadInput(Exception):
-    """The samples are missing, garbled or incomplete."""
+    pass
 
 
-# Fields of each kind of sample after the kind: (name, type); "t" is a time that may be NONE.
+# Fields after the kind; "t" is a time that may be NONE
 KINDS = {
     "vdd": [float],
     "nread": [int],
@@ -30,7 +26,8 @@ KINDS = {
     "cell": [int, int, int, float],
     "pre": [int, int, float, float],
     "dwl": [int, float],
-    "charge": [float],
+    "dwlr": [int, float],
+    "charge": [int, float],
     "ileak": [float],
     "rise": [float],
     "rstrise": [float],
@@ -38,13 +35,13 @@ KINDS = {
     "done": [float],
     "calcode": [int],
     "rep": [int] + [float] * 16,
+    "repdv": [int, float],
     "margin": [int, float],
-    "qhold": [int, int, float],
+    "qhold": [float, int, float],
 }
 
 
 def parse(text):
-    """Every SAMPLE line as (kind, values), in order. Other lines are ngspice's and are passed over."""
     samples = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -82,25 +79,30 @@ def every(samples, kind):
 
 
 def calibrated_first(samples):
-    """The stimulus waits a fixed number of cycles for calibration; an access before CAL_DONE would be
-    ignored by the macro, so such a run says nothing of the array and fails."""
+    """The stimulus waits a fixed count for calibration, so an access before CAL_DONE voids the run."""
     done, access = only(samples, "done"), only(samples, "access")
     if not done < access:
         raise BadInput(f"CAL_DONE rose at {done:.4g} s, after the first array access at {access:.4g} s")
 
 
 def expected_bit(row, col, inverse):
-    """The checkerboard of fp_array: 1 where row + col is even; the inverse pass flips it."""
     return ((row + col) % 2 == 0) != bool(inverse)
 
 
+def word_bit(word, col):
+    return bool(word >> col & 1)
+
+
+def board(row):
+    return 0xAAAA if row % 2 else 0x5555
+
+
 def signed_mv(dv_volts, bit):
-    """BL - BLB signed by the expected bit: positive when the line that should stay high is higher."""
+    """BL - BLB signed by the expected bit (DR-12): a read gone the wrong way is negative."""
     return 1000.0 * (dv_volts if bit else -dv_volts)
 
 
 def reads(samples, count):
-    """{(K, C): (DV, Q)} for reads 1..count, every column; anything missing or extra is an error."""
     got = {}
     for k, c, dv, q in every(samples, "read"):
         if (k, c) in got:
@@ -113,39 +115,114 @@ def reads(samples, count):
     return got
 
 
+def worst_pct(samples, kind, vdd):
+    values = every(samples, kind)
+    if not values:
+        raise BadInput(f"no {kind} samples")
+    return round(max(100.0 * v / vdd for _, v in values), 3)
+
+
+# ------------------------------------------------------------------------------------------------------
+# March
+# ------------------------------------------------------------------------------------------------------
 def march(samples):
     calibrated_first(samples)
     vdd = only(samples, "vdd")
     if only(samples, "nread") != 32:
         raise BadInput(f"march needs 32 array reads, found {only(samples, 'nread')}")
+
+    # Reads: read K is row (K-1) % 16 of pass (K-1) // 16
     got = reads(samples, 32)
     errors, worst = 0, math.inf
     for (k, c), (dv, q) in got.items():
-        row, inverse = (k - 1) % 16, (k - 1) // 16
-        bit = expected_bit(row, c, inverse)
+        bit = expected_bit((k - 1) % 16, c, (k - 1) // 16)
         errors += (q > vdd / 2) != bit
         worst = min(worst, signed_mv(dv, bit))
-    cells = {}
-    for p, r, c, v in every(samples, "cell"):
-        cells[(p, r, c)] = v
+
+    # Cells after each pass
+    cells = {(p, r, c): v for p, r, c, v in every(samples, "cell")}
     want = {(p, r, c) for p in (0, 1) for r in range(16) for c in range(16)}
     if set(cells) != want or len(every(samples, "cell")) != len(want):
         raise BadInput("cell samples do not cover both passes x 256 cells exactly once")
     flips = sum((v > vdd / 2) != expected_bit(r, c, p) for (p, r, c), v in cells.items())
-    figures = {"errors": errors, "flips": flips, "dv_sense_mv": round(worst, 3)}
+
+    # Bitlines at the wordline rise after a write (DR-1, R8: either side of VDD)
     pre = every(samples, "pre")
-    if pre:
-        figures["bl_precharge_mv"] = round(max(1000.0 * (vdd - min(bl, blb)) for _, _, bl, blb in pre), 3)
-    figures.update(dwl_figure(samples, vdd))
+    if len(pre) != 32:
+        raise BadInput(f"expected 32 precharge samples, found {len(pre)}")
+    precharge = max(1000.0 * max(abs(vdd - bl), abs(vdd - blb)) for _, _, bl, blb in pre)
+
+    # Energy of a read cycle
+    charges = every(samples, "charge")
+    if sorted(k for k, _ in charges) != list(range(1, 33)):
+        raise BadInput("charge samples do not cover the 32 read cycles")
+    if any(q >= 0 for _, q in charges):
+        raise BadInput("a read cycle drew no charge from VDD: the sign of i(vdd) is off")
+    energy = -sum(q for _, q in charges) / len(charges) * vdd
+
+    # Standby
+    current = only(samples, "ileak")
+    if current > 0:
+        raise BadInput(f"the supply sinks current ({current} A): the sign of i(vdd) is off")
+
+    figures = {"errors": errors, "flips": flips, "dv_sense_mv": round(worst, 3),
+               "bl_precharge_mv": round(precharge, 3), "dwl_at_sae_pct": worst_pct(samples, "dwl", vdd),
+               "e_read_pj": round(energy * 1e12, 4), "i_leak_ua": round(-current * 1e6, 5)}
+    figures.update(calibration(samples, vdd))
     return figures
 
 
-def dwl_figure(samples, vdd):
-    """DR-4: the dummy wordline's far end at each SAE rise, as % of VDD (worst)."""
-    dwl = every(samples, "dwl")
-    return {"dwl_at_sae_pct": round(max(100.0 * v / vdd for _, v in dwl), 3)} if dwl else {}
+def calibration(samples, vdd):
+    """CLK rises from reset release to CAL_DONE, the code held, and the replica reads' margins."""
+    release, done = only(samples, "rstrise"), only(samples, "done")
+    rises = sorted(t for (t,) in every(samples, "rise"))
+    if not rises or rises[0] > release or rises[-1] < done:
+        raise BadInput("the CLK rises sampled do not span reset release to CAL_DONE")
+    margins = every(samples, "margin")
+    if not margins:
+        raise BadInput("no replica read was sampled during calibration")
+    return {"cal_cycles": sum(release < t <= done for t in rises),
+            "cal_code": only(samples, "calcode"),
+            "code_margin_ns": round(min(m for _, m in margins) * 1e9, 4),
+            "dwl_at_sae_replica_pct": worst_pct(samples, "dwlr", vdd)}
 
 
+# ------------------------------------------------------------------------------------------------------
+# Replica sweep
+# ------------------------------------------------------------------------------------------------------
+def sweep(samples):
+    """Each replica read: K, CODE bits 0..2, RSEL bits 0..3, rep_q at the CLK fall that fp_cal samples,
+    then the four active cells before and after the read (V). Right: rep_q low, the read cell at 0
+    before and after (no flip). A code passes when every read at it is right."""
+    vdd = only(samples, "vdd")
+    passing, seen = {}, {}
+    for _, *volts in every(samples, "rep"):
+        bits = [v > vdd / 2 for v in volts]
+        code = bits[0] + 2 * bits[1] + 4 * bits[2]
+        if sum(bits[3:7]) != 1:
+            raise BadInput(f"replica read with RSEL not one-hot: {volts[3:7]}")
+        cell = bits[3:7].index(True)
+        right = not bits[7] and not bits[8 + cell] and not bits[12 + cell]
+        passing[code] = passing.get(code, True) and right
+        seen.setdefault(code, set()).add(cell)
+    if sorted(passing) != list(range(8)) or any(cells != {0, 1, 2, 3} for cells in seen.values()):
+        raise BadInput("the sweep does not read all four replica cells at each of the eight codes")
+    shortest = min([code for code in range(8) if passing[code]], default=None)
+    dv = every(samples, "repdv")
+    if not dv:
+        raise BadInput("no replica differential sampled")
+    return {"shortest_pass": 8 if shortest is None else shortest,
+            "sweep_pass_mask": sum(1 << code for code in range(8) if passing[code])}
+
+
+def code_error(cal_code, shortest_pass):
+    """fp_cal holds the shortest pass plus one, or 7 when nothing below 7 passes."""
+    return cal_code - min(shortest_pass + 1, 7)
+
+
+# ------------------------------------------------------------------------------------------------------
+# Read and recal
+# ------------------------------------------------------------------------------------------------------
 def read(samples):
     calibrated_first(samples)
     vdd = only(samples, "vdd")
@@ -159,7 +236,8 @@ def read(samples):
     crossing = {(k, c): t for k, c, t in every(samples, "acc")}
     if set(crossing) != set(got):
         raise BadInput("access samples do not cover every read and column")
-    # Reads alternate rows 15 and 0 (0xAAAA, 0x5555): from the second read on, every Q bit changes.
+
+    # Rows 15 and 0 in turn: from the second read on every Q bit changes
     errors, worst = 0, 0.0
     for (k, c), (_, q) in got.items():
         bit = expected_bit(15 if k % 2 else 0, c, False)
@@ -171,77 +249,31 @@ def read(samples):
     return {"t_access_ns": round(worst * 1e9, 4), "errors": errors}
 
 
-def energy(samples):
-    calibrated_first(samples)
-    vdd, charge = only(samples, "vdd"), only(samples, "charge")
-    if charge >= 0:
-        raise BadInput(f"the supply delivered no charge ({charge} C): the sign of i(VDD) is off")
-    return {"e_read_pj": round(-charge * vdd / 16 * 1e12, 4)}
-
-
-def standby(samples):
-    calibrated_first(samples)
-    current = only(samples, "ileak")
-    if current > 0:
-        raise BadInput(f"the supply sinks current ({current} A): the sign of i(VDD) is off")
-    return {"i_leak_ua": round(-current * 1e6, 5)}
-
-
-def cal(samples):
-    """cycles: CLK rises from reset release until CAL_DONE; code_error against the test-mode sweep."""
-    vdd = only(samples, "vdd")
-    release, done = only(samples, "rstrise"), only(samples, "done")
-    rises = sorted(t for (t,) in every(samples, "rise"))
-    if not rises or rises[0] > release or rises[-1] < done:
-        raise BadInput("the CLK rises sampled do not span reset release to CAL_DONE")
-    cycles = sum(release < t <= done for t in rises)
-    # rep: K, CODE_q bits 0..2, RSEL_q bits 0..3, rep_q at the CLK fall that fp_cal samples, then the
-    # four active replica cells' Q before the read and after it (V). A read is right when rep_q is low
-    # and the read cell held 0 before and after (no flip).
-    passing, seen = {}, {}
-    for _, *volts in every(samples, "rep"):
-        bits = [v > vdd / 2 for v in volts]
-        code = bits[0] + 2 * bits[1] + 4 * bits[2]
-        if sum(bits[3:7]) != 1:
-            raise BadInput(f"replica read with RSEL not one-hot: {volts[3:7]}")
-        cell = bits[3:7].index(True)
-        right = not bits[7] and not bits[8 + cell] and not bits[12 + cell]
-        passing[code] = passing.get(code, True) and right
-        seen.setdefault(code, []).append(cell)
-    if sorted(passing) != list(range(8)) or any(sorted(set(cells)) != [0, 1, 2, 3] for cells in seen.values()):
-        raise BadInput("the sweep does not read all four replica cells at each of the eight codes")
-    shortest = min([code for code in range(8) if passing[code]], default=None)
-    want = 7 if shortest is None or shortest == 7 else shortest + 1
-    figures = {"cycles": cycles, "code_error": only(samples, "calcode") - want,
-               "sweep_pass_mask": sum(1 << code for code in range(8) if passing[code])}
-    margins = every(samples, "margin")
-    if margins:
-        figures["code_margin_ns"] = round(min(m for _, m in margins) * 1e9, 4)
-    figures.update(dwl_figure(samples, vdd))
-    return figures
+RECAL_ROWS = [12, 5, 3, 5, 12]
 
 
 def recal(samples):
-    """DR-3: one read of row 3, the pattern back after reset, recalibration and test mode, Q held."""
+    """Reads asked for: row 12, row 5 (RST_N falls during it), then rows 3, 5 and 12 after the
+    recalibration and the test-mode writes. Q must hold row 12's word until read 2 and row 5's
+    from read 2 to read 3."""
     calibrated_first(samples)
     vdd = only(samples, "vdd")
     n = only(samples, "nread")
-    figures = {"extra_reads": n - 17}
-    if n < 17:
-        raise BadInput(f"recal needs 17 array reads, found {n}")
+    if n < len(RECAL_ROWS):
+        raise BadInput(f"recal asks for {len(RECAL_ROWS)} array reads, {n} fired")
     got = reads(samples, n)
-    errors = sum((got[(1, c)][1] > vdd / 2) != expected_bit(3, c, False) for c in range(16))
-    errors += sum((got[(k, c)][1] > vdd / 2) != expected_bit(k - n + 15, c, False)
-                  for k in range(n - 15, n + 1) for c in range(16))
+    last = [n - 2, n - 1, n]
+    errors = sum((got[(k, c)][1] > vdd / 2) != word_bit(board(row), c)
+                 for k, row in zip([1, 2] + last, RECAL_ROWS) for c in range(16))
+    clocks = {k: t for k, t in every(samples, "clk")}
     held = every(samples, "qhold")
-    if not held:
+    if not held or 2 not in clocks:
         raise BadInput("no Q samples between the first read and the final reads")
-    changes = sum((v > vdd / 2) != expected_bit(3, c, False) for _, c, v in held)
-    figures.update({"errors": errors, "q_changes": changes})
-    return figures
+    changes = sum((v > vdd / 2) != word_bit(board(12 if t <= clocks[2] else 5), c) for t, c, v in held)
+    return {"extra_reads": n - len(RECAL_ROWS), "errors": errors, "q_changes": changes}
 
 
-BENCHES = {"march": march, "read": read, "energy": energy, "standby": standby, "cal": cal, "recal": recal}
+BENCHES = {"read": read, "recal": recal}
 
 
 def main(argv):

@@ -1,22 +1,16 @@
-samples.ctl: sampling shared by the whole-macro decks (ngspice reads a sourced file's first line as its title)
+samples.ctl: sampling shared by the whole-macro decks
 .control
-* samples.ctl: the sampling shared by the whole-macro benches, sourced from their .control part after
-* the transient. It prints raw samples as lines `SAMPLE kind ...` for benches/post/fp_post.py:
-*   SAMPLE vdd V
-*   SAMPLE clk K T         time of the CLK rise that starts the K-th array read (K from 1) (s)
-*   SAMPLE read K C DV Q   BL-BLB of column C at the K-th SAE_A rise (V), and Q of column C at the CLK
-*                          rise that ends that read cycle (V)
-*   SAMPLE acc K C T       time at which Q of column C first crosses VDD/2 after the K-th read's CLK
-*                          rise (s); NONE where it does not cross before the next rise
-*   SAMPLE dwl K V         the dummy wordline's far end at the K-th SAE_A rise (V) (DR-4)
-*   SAMPLE nread N         the number of array reads found
-*   SAMPLE done T          the first CAL_DONE rise (s)
-*   SAMPLE access T        the first CEN rise, the first array access asked for (s)
-* A measure that finds nothing is expected here (the search for one more SAE rise, a Q that does not
-* move): the decks list tsae and tq under may_fail, and each is reset before it is taken.
+* ----------------------------------------------------------------------------------------------------
+* samples.ctl: sampling shared by the whole-macro decks
+* ----------------------------------------------------------------------------------------------------
+* ngspice reads a sourced file's first line as its title. Each line printed is `SAMPLE kind values`
+* for benches/post/fp_post.py; a measure that finds nothing is expected here (the search for one more
+* SAE rise, a Q that does not move), so each is reset before it is taken.
 meas tran vsup find v(VDD) at=2n
 let vh = vsup / 2
 echo "SAMPLE vdd $&vsup"
+
+* Each array read: its CLK rise, the dummy wordline, and per column BL - BLB at SAE and Q
 let k = 1
 let more = 1
 while more > 0
@@ -50,6 +44,8 @@ while more > 0
 end
 let n = k - 1
 echo "SAMPLE nread $&n"
+
+* Calibration end and first access
 meas tran tdone when v(CAL_DONE)=$&vh rise=1
 echo "SAMPLE done $&tdone"
 meas tran tacc when v(CEN)=$&vh rise=1
