@@ -1,4 +1,7 @@
 fp_colslice function: write 1 and 0, read both, hold; SA delay and energy of one firing
+* ----------------------------------------------------------------------------------------------------
+* slice.sp: column slice function, delay and energy
+* ----------------------------------------------------------------------------------------------------
 
 * timing (ns) of cycle k starts at k*20: CLK high 0..10 (operation), low 10..20 (precharge)
 .param tpw=0.1
@@ -70,11 +73,14 @@ meas tran q_r8 find v(q) at=179n
 let dbl = v(bl) - v(blb)
 meas tran dv_r2 find dbl when v(sae)=0.1 rise=1
 meas tran dv_r4 find dbl when v(sae)=0.1 rise=2
-* bitlines at the WL rise of reads after a write (DR-1), mV below VDD
-meas tran blr2 min v(bl) from=40n to=41.05n
-meas tran blbr2 min v(blb) from=40n to=41.05n
-meas tran blr4 min v(bl) from=80n to=81.05n
-meas tran blbr4 min v(blb) from=80n to=81.05n
+* bitlines at the WL rise (10 %) of the reads after a write (DR-1, R8)
+let vwl = 0.1*vs
+meas tran twl2 when v(wl)=$&vwl rise=2
+meas tran twl4 when v(wl)=$&vwl rise=4
+meas tran blr2 find v(bl) at=$&twl2
+meas tran blbr2 find v(blb) at=$&twl2
+meas tran blr4 find v(bl) at=$&twl4
+meas tran blbr4 find v(blb) at=$&twl4
 * SA decided (SN or RN below VDD/2) and Q at 50%: read 2 gives Q 0->1, read 4 gives Q 1->0
 meas tran t_sa1 trig v(sae) val=$&vh rise=1 td=40n targ v(xdut.sn) val=$&vh fall=1 td=40n
 meas tran t_sa0 trig v(sae) val=$&vh rise=1 td=80n targ v(xdut.rn) val=$&vh fall=1 td=80n
@@ -85,23 +91,19 @@ meas tran ch5 integ i(vdds) from=100n to=120n
 meas tran ch6 integ i(vdds) from=120n to=140n
 let e_fire_fj = 1e15*(ch6 - ch5)*vs
 let errors = (qc_w1 lt vh) + (qc_w0 gt vh) + (q_r2 lt vh) + (q_r4 gt vh) + (q_r5 gt vh) + (q_r6 gt vh) + (q_r8 lt vh)
-* least signed differential (the expected bit's high line less its low line), least bitline level,
-* slowest edge
+* least signed differential (the expected bit's high line less its low line), slowest edge
 let dv_min_mv = 1000*dv_r2
 if -dv_r4 lt dv_r2
   let dv_min_mv = -1000*dv_r4
 end
-let blmin = blr2
-if blbr2 lt blmin
-  let blmin = blbr2
+* largest distance of a bitline from VDD, either side
+let bl_rec_mv = 1000*abs(vs - blr2)
+foreach level blbr2 blr4 blbr4
+  let dist = 1000*abs(vs - $level)
+  if dist gt bl_rec_mv
+    let bl_rec_mv = dist
+  end
 end
-if blr4 lt blmin
-  let blmin = blr4
-end
-if blbr4 lt blmin
-  let blmin = blbr4
-end
-let bl_rec_mv = 1000*(vs - blmin)
 let t_sa_ps = 1e12*t_sa1
 if t_sa0 gt t_sa1
   let t_sa_ps = 1e12*t_sa0

@@ -1,17 +1,6 @@
-* fp_macro: the fatpulse macro, 16 words x 16 bits, single port, synchronous, IHP SG13G2 sg13_lv.
-* Hand-written SPICE above the blocks; flops, gates, clock gates and buffers are kit standard cells.
-* Ports: VDD VSS CLK RST_N CEN WEN A0..A3 D0..D15 TM_EN TM_CODE0..2 Q0..Q15 CAL_DONE CAL_FAIL CAL_CODE0..2
-* Behaviour (architecture, DR-1..DR-12, second review cases 3 and 4):
-*  - CLK rise samples A, WEN, CEN (and D on a write, through a clock gate opened by CEN.WEN: DR-9).
-*  - ARE = CEN_q . CAL_DONE_q . RST_q . !TM_q gates array rows, array WDE and array SAE (DR-3); so any
-*    access before calibration ends, during reset or during test mode is ignored and Q holds.
-*  - The replica runs on REN alone; its sense amplifier fires on replica reads only (SAE_R), the array's
-*    only on array reads (SAE_A).
-*  - fp_cal runs in Icarus through d_cosim on the gated clock; its outputs change at CLK fall and are
-*    retimed here by kit flops at CLK rise (DR-2). Each bridge output is buffered by a kit cell.
-*  - RST_N: fp_cal clears at once (code 7, CAL_DONE low); the array is blocked from the next CLK rise
-*    (CAL_DONE_q), so the cycle under way ends as it began and no stored word is touched. RST_q is
-*    RST_N through two flops (no asynchronous clear, so it never cuts a cycle short).
+* ----------------------------------------------------------------------------------------------------
+* fp_macro.spice: the fatpulse macro, 16 words x 16 bits
+* ----------------------------------------------------------------------------------------------------
 .include fp_array.spice
 .include fp_replica.spice
 .include fp_rowdec.spice
@@ -23,20 +12,19 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + CAL_DONE CAL_FAIL CAL_CODE0 CAL_CODE1 CAL_CODE2
 
-* ---- ties and clock ----
+* Ties and clock
 xhi HI VDD VSS sg13g2_tiehi
 xlo LO VDD VSS sg13g2_tielo
-* CLK drives 8 flops, two clock gates and the pulse generator: a buf_4.
 xckb CLKI CLK VDD VSS sg13g2_buf_4
 
-* ---- input flops (CLK rise) ----
+* Input flops
 xfa0 AQ0 CLKI A0 HI VDD VSS sg13g2_dfrbpq_1
 xfa1 AQ1 CLKI A1 HI VDD VSS sg13g2_dfrbpq_1
 xfa2 AQ2 CLKI A2 HI VDD VSS sg13g2_dfrbpq_1
 xfa3 AQ3 CLKI A3 HI VDD VSS sg13g2_dfrbpq_1
 xfwen WENQ CLKI WEN HI VDD VSS sg13g2_dfrbpq_1
 xfcen CENQ CLKI CEN HI VDD VSS sg13g2_dfrbpq_1
-* D flops on a clock gated by CEN.WEN (they move only on a write cycle).
+* D flops clocked on write cycles only (DR-9)
 xdgen DEN CEN WEN VDD VSS sg13g2_and2_1
 xdcg GCLKD CLKI DEN VDD VSS sg13g2_lgcp_1
 xdckb GCLKDB GCLKD VDD VSS sg13g2_buf_2
@@ -56,16 +44,16 @@ xfd12 DQ12 GCLKDB D12 HI VDD VSS sg13g2_dfrbpq_1
 xfd13 DQ13 GCLKDB D13 HI VDD VSS sg13g2_dfrbpq_1
 xfd14 DQ14 GCLKDB D14 HI VDD VSS sg13g2_dfrbpq_1
 xfd15 DQ15 GCLKDB D15 HI VDD VSS sg13g2_dfrbpq_1
-* Reset for the array gate: RST_N through two flops, no asynchronous clear.
+* RST_N through two flops for the array gate; no asynchronous clear, so a cycle is never cut short
 xfrs1 RS1 CLKI RST_N HI VDD VSS sg13g2_dfrbpq_1
 xfrs2 RSTQ CLKI RS1 HI VDD VSS sg13g2_dfrbpq_1
 
-* ---- fp_cal in Icarus (d_cosim), on a clock gated by run | TM_EN ----
+* fp_cal in Icarus through d_cosim, clocked while it runs or in test mode
 xcgen CALEN RUNB TM_EN VDD VSS sg13g2_or2_1
 xccg GCLKC CLKI CALEN VDD VSS sg13g2_lgcp_1
 xcckb GCLKCB GCLKC VDD VSS sg13g2_buf_2
-* Bridges: thresholds at 45/55 % of VDD, 10 ps decision; d_cosim output delay 50 ps; edges of 80 ps,
-* each output buffered by a kit cell before it reaches any transistor.
+* One bridge threshold at VDD/2: a band between two thresholds reads as unknown, and Icarus then sees
+* two falling edges for each CLK fall (R1). Each bridge output is buffered by a kit cell.
 .model fp_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model fp_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=80p t_fall=80p
 .model fp_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fp_cal.vvp"] delay=50p
@@ -86,7 +74,8 @@ xbbfail CAL_FL bfail VDD VSS sg13g2_buf_1
 xbbrun CAL_RUN brun VDD VSS sg13g2_buf_1
 xbbtma CAL_TMA btma VDD VSS sg13g2_buf_1
 xrunb RUNB CAL_RUN VDD VSS sg13g2_buf_1
-* Retiming flops at CLK rise (DR-2).
+* Retiming flops at CLK rise (DR-2). DONEQ and TMQ feed the array gate, so they take CLKI itself:
+* behind the clock gate they moved ARE a few hundred picoseconds into the cycle.
 xfrcodeq0 CODEQ0 GCLKCB CAL_C0 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq1 CODEQ1 GCLKCB CAL_C1 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq2 CODEQ2 GCLKCB CAL_C2 HI VDD VSS sg13g2_dfrbpq_1
@@ -96,27 +85,30 @@ xfrrselq2 RSELQ2 GCLKCB CAL_RS2 HI VDD VSS sg13g2_dfrbpq_1
 xfrrselq3 RSELQ3 GCLKCB CAL_RS3 HI VDD VSS sg13g2_dfrbpq_1
 xfrrenq RENQ GCLKCB CAL_REN HI VDD VSS sg13g2_dfrbpq_1
 xfrrweq RWEQ GCLKCB CAL_RWE HI VDD VSS sg13g2_dfrbpq_1
-xfrdoneq DONEQ GCLKCB CAL_DN HI VDD VSS sg13g2_dfrbpq_1
+xfrdoneq DONEQ CLKI CAL_DN HI VDD VSS sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB CAL_FL HI VDD VSS sg13g2_dfrbpq_1
-xfrtmq TMQ GCLKCB CAL_TMA HI VDD VSS sg13g2_dfrbpq_1
+xfrtmq TMQ CLKI CAL_TMA HI VDD VSS sg13g2_dfrbpq_1
 
-* ---- array access gate and operation decode ----
-xtmn TMN TMQ VDD VSS sg13g2_inv_1
+* Array gate and operation decode
+* Test mode blocks the array from the first CLK rise that samples TM_EN high; fp_cal's tm_act,
+* retimed, holds the block until its last replica operation has ended
+xftm TMENQ CLKI TM_EN HI VDD VSS sg13g2_dfrbpq_1
+xtmn TMN TMQ TMENQ VDD VSS sg13g2_nor2_1
 xare ARE CENQ DONEQ RSTQ TMN VDD VSS sg13g2_and4_1
 xwenn WENN WENQ VDD VSS sg13g2_inv_1
 xrwen RWEN RWEQ VDD VSS sg13g2_inv_1
-* RD = ARE.!WEN_q + REN.!RWE_q ; WR = ARE.WEN_q + REN.RWE_q (matched gates)
+* RD = ARE.!WEN_q + REN.!RWE_q, WR = ARE.WEN_q + REN.RWE_q, matched gates
 xrdn RDN ARE WENN RENQ RWEN VDD VSS sg13g2_a22oi_1
 xrd RD RDN VDD VSS sg13g2_inv_1
 xwrn WRN ARE WENQ RENQ RWEQ VDD VSS sg13g2_a22oi_1
 xwr WR WRN VDD VSS sg13g2_inv_1
 
-* ---- timing and rows ----
+* Timing and rows
 xpg CLKI CODEQ0 CODEQ1 CODEQ2 RD WR ARE RENQ DWLF WLEN WDE_A WDE_R SAE_A SAE_R PCH_N VDD VSS fp_pulsegen
 xrd0 AQ0 AQ1 AQ2 AQ3 ARE WLEN RSELQ0 RSELQ1 RSELQ2 RSELQ3 RENQ
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 DWL DWLF VDD VSS fp_rowdec
 
-* ---- array, replica and their slices ----
+* Array, replica and slices
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 VDD VSS fp_array
 xrep RWL0 RWL1 RWL2 RWL3 RBL RBLB VDD VSS fp_replica
@@ -136,10 +128,10 @@ xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A SQ12 VDD VSS fp_colslice
 xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A SQ13 VDD VSS fp_colslice
 xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A SQ14 VDD VSS fp_colslice
 xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A SQ15 VDD VSS fp_colslice
-* The replica slice writes 0 (D tied low) and drives rep_q to fp_cal.
+* Replica slice, writing 0
 xsr RBL RBLB PCH_N WDE_R LO SAE_R REPQ VDD VSS fp_repslice
 
-* ---- outputs ----
+* Outputs
 xqb0 Q0 SQ0 VDD VSS sg13g2_buf_1
 xqb1 Q1 SQ1 VDD VSS sg13g2_buf_1
 xqb2 Q2 SQ2 VDD VSS sg13g2_buf_1

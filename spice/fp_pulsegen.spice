@@ -1,18 +1,22 @@
-* fp_pulsegen: wordline-enable, write-enable, sense-enable and precharge timing of fatpulse.
-* CLKI rise: PCH_N high at once (NOR2 + inv_4). A kit dfrbpq_1 clocked by CLKI (D high, reset while CLKI is
-* low) gives DCK one flop clock-to-Q after the edge, as the address flops do; two kit buffers add the
-* kit gates between the flops and RD/WR/ARE/REN, so WLEN (DCKD) rises after the row decoder's NOR inputs
-* and the controls have settled.
-* Read: WLEN = DCKD . /DLY, DLY = DCK through the current-starved line fp_pg_dline (CODE bits switch its
-* binary-weighted starving devices). SAE = RD . ARM . (DWLF low): ARM is set once the dummy wordline's far
-* end (DWLF) has risen, cleared at CLKI low, so SAE rises when DWLF falls and falls at CLKI fall.
-* Write: WLEN = DCKD . CLKI: the window ends at CLKI fall. WDE = WR . (WLEN + DWLF high): it falls only
-* after the dummy (and so every) wordline's far end is low; PCH_N = CLKI + WDE_A + WDE_R falls after the
-* write enables themselves (DR-1). Array and replica outputs go through matched kit gates.
+* ----------------------------------------------------------------------------------------------------
+* fp_pulsegen.spice: wordline, write, sense and precharge timing
+* ----------------------------------------------------------------------------------------------------
+* The read pulse runs from DCKD to DLY, the current-starved line fp_pg_dline set by CODE. SAE rises when
+* the dummy wordline's far end (DWLF) falls, so the bitlines are frozen while the StrongARM decides
+* (DR-4). A write ends at the CLK fall: WL, then WDE, then PCH_N (DR-1).
 .subckt fp_pulsegen CLKI CODE0 CODE1 CODE2 RD WR ARE REN DWLF WLEN WDE_A WDE_R SAE_A SAE_R PCH_N VDD VSS
 * --- decoder-matching start: DCK rises one kit flop clock-to-Q after CLKI, cleared at CLKI fall
 XTH HI VDD VSS sg13g2_tiehi
-XFT DCK CLKI HI RSTB VDD VSS sg13g2_dfrbpq_1
+XTL LO VDD VSS sg13g2_tielo
+XFT DCK0 CLKI HI RSTB VDD VSS sg13g2_dfrbpq_1
+* DCK waits for RD and WR: the gates of the ARE -> RD path (and4, a22oi, inv) and two buffers for the
+* clock gate ahead of the retiming flops. Without them a read after an idle cycle lost its pulse, RD
+* rising after the line had started (recal bench at tt).
+XMA MA DCK0 HI HI HI VDD VSS sg13g2_and4_1
+XMB MBN MA HI LO LO VDD VSS sg13g2_a22oi_1
+XMC MC MBN VDD VSS sg13g2_inv_1
+XMD MD MC VDD VSS sg13g2_buf_1
+XME DCK MD VDD VSS sg13g2_buf_1
 * RSTB = /(/CLKI . DCK): a reset pulse after CLKI falls, released long before the next rise
 XRS RSTB CLKI DCK VDD VSS sg13g2_nand2b_1
 * two kit buffers: the gates between the flops and RD/WR/ARE/REN (and the address complement inverter)

@@ -8,24 +8,18 @@ T {fp_colslice: precharge/equalize, WDE-gated cross-coupled write driver, Strong
 T {offset (DR-10, kit 3.9 mV um nmos, 2.2 mV um pmos): pair 2x6u/0.13u a side = 1.56 um2, 3.1 mV each, 4.4 mV pair} -400 -1378 0 0 0.2 0.2 {}
 T {latch NMOS 1 um2: 3.9 mV each, referred x0.6-0.8 = 3.3-4.4 mV; latch PMOS 0.4 um2, referred x0.1: < 1 mV} -400 -1356 0 0 0.2 0.2 {}
 T {the pair gates load BL and BLB: ~17 fF a line at the slice pins with SAE low (AC, tt ss ff)} -400 -1334 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PCH_N}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {M1,M2 precharge 1u: a fully written BL back within 20 mV in 3 ns at ss} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1,M2 precharge 0.3u: their turn-off lifts a floating line ~30 mV per um above VDD (R8); a written BL back within 20 mV in 1.3 ns at ss} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l5 lab=BLB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=PCH_N}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VDD}
 T {M2: as M1} 360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=l9 lab=BL}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=PCH_N}
-C {lab_pin.sym} 660 -30 0 0 {name=l11 lab=BLB}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=VDD}
-T {M3 equalize: half of M1, evens what M1/M2 leave} 680 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=DB}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=D}
