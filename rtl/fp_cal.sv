@@ -1,41 +1,9 @@
-// fp_cal: the wordline-pulse calibration search of fatpulse.
-//
-// After reset it writes 0 into the four active replica cells, then reads them at rising codes of the
-// 3-bit wordline pulse through the replica sense amplifier, whose designed offset makes a right read
-// mean real bitline margin. The shortest code c at which all four cells read right, twice, and still
-// read right at c+1, twice, is taken; c+1 (one guard step) then drives every wordline.
-//
-// Timing (DR-2): the macro's replica operation of a cycle starts at CLK rise. This block samples rep_q
-// and moves at CLK fall, so its outputs are stable for half a cycle before kit flops retime them at the
-// next CLK rise. One operation a cycle: write cell rsel (ren=1, rwe=1) or read cell rsel at `code`
-// (ren=1, rwe=0), or nothing (ren=0). rep_q is the replica slice's output: 0 is a right read.
-//
-// Search (architecture DR-6, with the two cases of the second review):
-//   init   write cells 0..3                                              4 cycles
-//   c      read cells 0..3 at c; a wrong read rewrites that cell and moves to c+1   <= 5 cycles
-//   reread all four right: read them again at c (flip check)             4 cycles
-//          a wrong re-read is read once more, at c+1: wrong again is a flip (CAL_FAIL, hold c);
-//          right means c did not pass after all (a marginal read): the search goes on at c+1.
-//          This is allowed once; a second marginal re-read is taken as a flip, which bounds the count.
-//   c+1    read all four at c+1, then all four again at c+1 (a flip by the c+1 pulse)  8 cycles
-//          any wrong read here: CAL_FAIL, hold c
-//   done   code = c+1, CAL_DONE.      No pass up to c = 6: CAL_FAIL, hold 7.
-// Worst counts of replica operations: a pass at 6 after six codes that failed on their last cell,
-// 4 + 6*5 + 16 = 50; with the one marginal re-read, 4 + 5*5 + 9 + 16 = 54. Cycles from reset release
-// to CAL_DONE at the macro's pins are four more (two falling edges of the reset synchroniser, the fall
-// that judges the last read, the rise that retimes CAL_DONE): 54 and 58, within the 64 of the
-// specification (tests/rtl/tb_fp_cal.sv checks each count).
-//
-// Test mode: while tm_en is high the replica trial repeats at tm_code (write 0..3, read 0..3, and again);
-// a change of tm_code restarts it with the writes. The array is blocked (tm_act) from the cycle that
-// tm_en is seen until the cycle after the last replica operation. When tm_en falls, the calibrated code
-// and flags come back unchanged.
-//
-// Reset: rst_n low clears the search at once (asynchronous assert): code 7, no replica operation,
-// cal_done and cal_fail low, clock enable high. Its release is synchronised by two flops on the falling
-// edge. Clock gating (DR-9): run is high while the search or a trial runs and for two more cycles after
-// it (so that the retiming flops take the last outputs); the macro gates this block's clock with
-// run | tm_en through a kit clock gate.
+// -----------------------------------------------------------------------------------------------------
+// fp_cal.sv: wordline-pulse calibration search
+// -----------------------------------------------------------------------------------------------------
+// Acts on the falling edge, so its outputs are stable half a cycle before kit flops retime them at the
+// next rise (DR-2). A second marginal re-read is taken as a flip, which bounds the search at 54
+// replica operations, 58 cycles from reset release (limit 64).
 `timescale 1ns / 1ps
 module fp_cal (
     input  logic       clk,       // gated macro clock; this block acts on its falling edge

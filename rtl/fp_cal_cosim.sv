@@ -1,3 +1,6 @@
+// ----------------------------------------------------------------------------------------------------
+// fp_cal_cosim.sv: fp_cal behind one input and one output vector
+// ----------------------------------------------------------------------------------------------------
 // fp_cal_cosim: fp_cal with one input vector and one output vector, the form that ngspice's d_cosim
 // maps port by port (simulation only: the product logic is fp_cal itself).
 // d_in, MSB first in the d_cosim instance: tm_code[2:0] tm_en rep_q rst_n clk

@@ -1,3 +1,6 @@
+// ----------------------------------------------------------------------------------------------------
+// tb_fp_cal.sv: self-checking bench of fp_cal
+// ----------------------------------------------------------------------------------------------------
 // Self-checking Icarus bench of rtl/fp_cal.sv around a behavioural replica column.
 //
 // The replica model: cell k reads right at code >= pass[k]; a read at code >= flip[k] leaves the cell
