@@ -1,14 +1,17 @@
-# fatpulse build. `make` builds everything from source; `make test` runs every test and signoff.
+# ----------------------------------------------------------------------------------------------------
+# Makefile: build and tests of fatpulse
+# ----------------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl test test-generated test-rtl test-post signoff
+.PHONY: all xschem rtl layout layout-png flow test test-generated test-rtl test-layout-rules test-post signoff
 .SECONDARY:
-all: xschem rtl
+all: xschem rtl layout
 
 # fp_cal for d_cosim (one input and one output vector), and the whole-macro benches' stimulus: each
 # MODE of benches/drv/fp_drv.sv run in Icarus and recorded as a d_source vector file.
@@ -31,7 +34,7 @@ build/rtl/tb_fp_cal.vvp: rtl/fp_cal.sv tests/rtl/tb_fp_cal.sv
 
 # Tests: the calibration logic's bench, the measurement code's tests, then signoff on every
 # configuration in signoff/ (the locked limits file and the parts it includes are not configurations).
-test: all test-generated test-rtl test-post signoff
+test: all test-generated test-rtl test-layout-rules test-post signoff
 
 test-rtl: build/rtl/tb_fp_cal.vvp
 	vvp -n $<
@@ -49,6 +52,25 @@ signoff: all
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 xschem: $(NETLISTS)
+
+# Column slice and replica slice, drawn by one Magic script. A Tcl error outside its drawing loop
+# still exits 0, so the GDS files are removed first and tested after.
+layout: build/layout/fp_colslice.gds
+
+build/layout/fp_colslice.gds: layout/fp_colslice.tcl
+	@mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fp_colslice.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	test -s build/layout/fp_colslice.gds && test -s build/layout/fp_repslice.gds
+
+test-layout-rules: layout
+	python3 layout/check_rules.py build/layout/fp_colslice.gds
+	python3 layout/check_rules.py build/layout/fp_repslice.gds
+
+layout-png: layout
+	python3 layout/fp_colslice_png.py build/layout doc/fp_colslice_layout.png
+
+flow:
+	tclsh flow/flow.tcl
 
 # xschem comments out the top cell's .subckt line; it is restored so that the SPICE levels above can
 # instantiate the leaf. Each cell netlists into a folder of its own, so parallel runs never collide.
