@@ -1,4 +1,7 @@
-* aging: DR-7 check of the aging model in fp_cell (DC)
+fatpulse aging: DR-7 check of the aging model in fp_cell (DC)
+* ----------------------------------------------------------------------------------------------------
+* aging.sp: aging model check of fp_cell
+* ----------------------------------------------------------------------------------------------------
 * Two fp_cell instances, fresh (xf) and aged (xa, age_q=0.05). In each, the storage node Q is held at 0
 * and the node QB is swept; with BL at 0 as well, the pull-down and the access device on the Q side
 * have no drain-source voltage, so the current into the Q clamp is the pull-up driving Q alone

@@ -1,4 +1,7 @@
-* cellread: fp_array read through a real wordline; read current, bitline differential, flips, leakage
+fatpulse cellread: fp_array read through a real wordline; read current, bitline differential, flips, leakage
+* ----------------------------------------------------------------------------------------------------
+* cellread.sp: array read through a real wordline
+* ----------------------------------------------------------------------------------------------------
 * Array: the whole 16x16 fp_array with its wire loads, aged by the checkerboard. Row 0 is read (word
 * 0x5555: cell r0c0 holds 1, r0c1 holds 0). WL0 is driven by a kit buffer (sg13g2_buf_4) from a 50 ps
 * source edge; the other 15 wordlines are held low by kit inverters. Every bitline is precharged by a

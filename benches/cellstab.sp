@@ -1,4 +1,7 @@
-* cellstab: static read stability of the aged fp_cell, as a wordline-overdrive margin (DC)
+fatpulse cellstab: static read stability of the aged fp_cell, as a wordline-overdrive margin (DC)
+* ----------------------------------------------------------------------------------------------------
+* cellstab.sp: read stability of the aged cell
+* ----------------------------------------------------------------------------------------------------
 * The cell holds 0 on the BL side (Q low) with the pull-up driving QB aged (age_qb=0.05), as the
 * replica cells do. Both bitlines are clamped at VDD (the worst case of a read: no bitline droop), and
 * the wordline is swept from 0 up to 2.2 V. wl_flip_v is the wordline voltage at which the cell flips

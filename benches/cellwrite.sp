@@ -1,4 +1,7 @@
-* cellwrite: write of a fresh fp_cell through a real wordline and a write-driver stand-in
+fatpulse cellwrite: write of a fresh fp_cell through a real wordline and a write-driver stand-in
+* ----------------------------------------------------------------------------------------------------
+* cellwrite.sp: write of a fresh cell
+* ----------------------------------------------------------------------------------------------------
 * The cell holds 1 (Q high) with no aging (the fresh pull-up is the harder one to overpower). A kit
 * NMOS write-driver stand-in (w=1u l=0.13u, enabled by a kit buffer) pulls BL to VSS; a kit PMOS
 * (w=1u) holds BLB at VDD. WL is driven high for 1 ns from 1 ns by a kit buffer (sg13g2_buf_4) loaded

@@ -1,4 +1,7 @@
 fp_colslice input-referred offset: bisection on the frozen bitline differential
+* ----------------------------------------------------------------------------------------------------
+* offset.sp: column slice input offset
+* ----------------------------------------------------------------------------------------------------
 * Figure: vos_mv, signed: BL must exceed BLB by vos_mv for Q=1. One value per run (one mismatch sample).
 * Each trial is one transient: the bitlines are set from level sources through kit PMOS pass devices
 * (a real source impedance, ~3 kOhm); the pass devices turn off 0.4 ns before SAE rises, so the

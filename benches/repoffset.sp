@@ -1,4 +1,7 @@
 fp_repslice designed offset: bisection on the frozen bitline differential
+* ----------------------------------------------------------------------------------------------------
+* repoffset.sp: replica slice designed offset
+* ----------------------------------------------------------------------------------------------------
 * Figure: d_mv = -(input offset): V(BLB) - V(BL) must exceed d_mv for Q=0 (a replica read of 0).
 * Each trial is one transient: the bitlines are set from level sources through kit PMOS pass devices
 * (a real source impedance, ~3 kOhm); the pass devices turn off 0.4 ns before SAE rises, so the

@@ -1,4 +1,7 @@
-* repread: fp_replica read of active cell xa0 through RWL0, with the row load and 12 leaking dummies
+fatpulse repread: fp_replica read of active cell xa0 through RWL0, with the row load and 12 leaking dummies
+* ----------------------------------------------------------------------------------------------------
+* repread.sp: replica column read
+* ----------------------------------------------------------------------------------------------------
 * RWL0 is driven by a kit buffer (sg13g2_buf_4) from a 50 ps source edge; RWL1..3 are held low by kit
 * inverters. RBL/RBLB are precharged and equalized by kit PMOS and loaded with the sense amplifier's
 * input-gate stand-in, as in benches/cellread.sp. The active cells hold 0 on RBL (Q low).

@@ -1,4 +1,7 @@
-* rowdec: fp_rowdec driven by kit flops and fp_pulsegen, every address decoded, replica rows, ARE low
+fatpulse rowdec: fp_rowdec driven by kit flops and fp_pulsegen, every address decoded, replica rows, ARE low
+* ----------------------------------------------------------------------------------------------------
+* rowdec.sp: row decoder, every address
+* ----------------------------------------------------------------------------------------------------
 * 22 cycles at 50 MHz (CLK rise at k*20 ns, k = 1..22; every D changes 5 ns before its capturing edge):
 *   1-16  array reads, A = 0..15 (A bits count: kit flops fed through 1 kOhm with 100 ps edges)
 *   17-20 replica reads, ARE low, REN high, RSEL one-hot 0..3 (A keeps counting 0..3: no WL may rise)

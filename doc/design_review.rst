@@ -1,30 +1,238 @@
-Second review of the plan: the cases that held
-==============================================
+fatpulse design review
+======================
 
-Cases found by reading the plan and the specification, entered here in the project's own words. The
-project's whole review table, with the first review's DR-1..DR-12, is docs/review.md.
+The plan and the first cut were reviewed by readers who had no part in them. Each finding below names
+its failing case, its severity (A: a locked row or the function fails; B: a budget, the CI time or
+the project's form), the fix or the reason for none, and the bench, row or test that covers it now
+with its status. Rows are locked (signoff/fatpulse.limits.toml) or the project's own
+(signoff/parts/*.toml); open items stand in signoff/pending.
 
-1. **A flip caused by the reads at the code to be used went unseen.** After four right reads at c+1,
-   nothing read the cells again, so a cell that the c+1 pulse flipped after its sense amplifier had
-   decided was never found. Held. fp_cal now reads all four cells a second time at c+1 and takes a wrong
-   result there as a flip (CAL_FAIL, code c). Test: tests/rtl/tb_fp_cal.sv, case "late flip at c+1".
+1. Review of the architecture
+-----------------------------
 
-2. **A marginal re-read at c was taken for a flip.** fp_cal sees only rep_q, so one wrong re-read of a
-   cell whose margin at c is within noise of D ended the search in CAL_FAIL without the guard step.
-   Held. A wrong re-read at c is now read once more at c+1: wrong again is a flip; right means c did not
-   pass, and the search goes on at c+1. This is allowed once, so that the worst count stays bounded
-   (58 cycles from reset release, within 64); a second one is taken as a flip. ngspice transients have
-   no device noise, so the case is shown in the logic bench only: cases "marginal re-read at c", "two
-   marginal re-reads" and "worst with marginal".
+The first review read the architecture alone and worked concrete cases through it.
 
-3. **An array access in test mode could overwrite the word read.** CAL_DONE stays high in test mode, so
-   ARE let array accesses through while fp_cal rewrote the replica with the one shared write enable.
-   Held. fp_cal raises tm_act from the cycle it sees TM_EN until the cycle after the last replica
-   operation; retimed, it takes ARE low (ARE = CEN_q.CAL_DONE_q.RST_q.!TM_q), and the write and sense
-   enables are split into array and replica ones. Array accesses in test mode are ignored (Q holds).
-   Bench: benches/recal.sp tries six writes in test mode; rows dr3_recal_errors and dr3_no_stray_reads.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
 
-4. **Replica reads fired the array's sense amplifiers.** One SAE went to all seventeen slices, so every
-   replica read (recalibration, test mode) put the array StrongARMs' offsets on Q. Held. fp_pulsegen
-   gives SAE_A = SAE.ARE and SAE_R = SAE.REN through matched gates. Bench: benches/recal.sp samples Q on
-   every CLK rise from the first read to the final reads; row dr3_q_held.
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - DR-1
+     - The write driver took the registered WE level and pulled a bitline low through the precharge:
+       a read of opposite data after a write started on a discharged line.
+     - A
+     - WDE spans the write window; WL falls, then WDE, then PCH_N.
+     - March writes row 15, then reads row 0; own row dr1_precharge_after_write (BL and BLB within
+       20 mV of VDD, either side, at the WL rise); slice_precharge_recovery. Open: see R8.
+   * - DR-2
+     - fp_cal's outputs moved at CLK rise and reached the pulse generator mid-pulse.
+     - A
+     - fp_cal moves at CLK fall; kit flops retime its outputs at CLK rise; bridge and d_cosim delays
+       set.
+     - Locked row cal_code; own row dr2_code_settled (CODE and RSEL settled 0.1 ns before WLEN over
+       the calibration's replica reads), both on the march.
+   * - DR-3
+     - Nothing blocked the array: idle cycles and a recalibration read and wrote word A.
+     - A
+     - ARE = CEN_q . CAL_DONE_q . RST_q . !TM_q gates rows, array WDE and array SAE.
+     - Bench recal at tt; own rows dr3_recal_errors, dr3_q_held, dr3_no_stray_reads.
+   * - DR-4
+     - SAE fired while the wordline was still high, so the StrongARM saw a moving differential.
+     - A
+     - A dummy wordline with a full row's load; SAE at its far end's fall.
+     - Locked row bitline_differential; own rows dr4_dwl_off_at_sae and dr4_dwl_off_at_sae_replica
+       (far end below 10 % of VDD at each SAE rise), on the march.
+   * - DR-5
+     - After layout the replica slice would stay schematic while the array slices are extracted.
+     - A
+     - One layout script draws both slices, the replica's offset capacitor the only change.
+     - signoff/colslice.toml; the macro does not take the extracted slices yet (signoff/pending).
+   * - DR-6
+     - The flip checks stopped at c; a wrong read was never rewritten; any flip sent the code to 7.
+     - A
+     - Rewrite after a wrong read; re-read at c, read twice at c+1; a flip holds c with CAL_FAIL.
+     - tests/rtl/tb_fp_cal.sv (69 checks) and the logic bench around the model (logic_bench).
+   * - DR-7
+     - delvto cannot age a kit PMOS without erasing its mismatch draw.
+     - A
+     - A 50 mV source in series with the aged pull-up's gate (Vage), the kit device untouched.
+     - Own rows aging_shift (50 +- 2 mV) and aging_keeps_mismatch.
+   * - DR-8
+     - About 30 whole-macro transients would not fit CI's time.
+     - B
+     - Every whole-macro figure rides on the march; eight whole-macro runs in CI.
+     - README, run times.
+   * - DR-9
+     - 22 kit flops clocked every cycle and 17 StrongARMs left no energy margin.
+     - B
+     - D flops clock-gated by CEN.WEN; the replica SA fires only on replica reads; fp_cal's clock
+       gated after CAL_DONE.
+     - Locked row energy_per_read on the march at tt. Open: see R9.
+   * - DR-10
+     - 8 mV of offset spent on the input pair alone; the latch added up to 17 mV.
+     - B
+     - Pair, latch NMOS and latch PMOS areas split and written beside the devices.
+     - Locked row sa_offset_sigma, 50 samples at five corners.
+   * - DR-11
+     - 272 cells at 0.6 nA and the periphery reached the 0.3 uA standby stretch.
+     - B
+     - Cells at most 0.5 nA, periphery at most 0.13 uA.
+     - Stretch row standby_leakage on the march at ff. Open: see R10.
+   * - DR-12
+     - dv_sense_mv as a magnitude counted a read gone the wrong way as margin.
+     - B
+     - The differential is signed by the expected bit.
+     - tests/test_fp_post.py, test_march_wrong_sign_differential_is_negative.
+
+2. Review of the calibration search
+-----------------------------------
+
+A second reading of the plan worked the search and the port table through four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - Case 1
+     - A flip caused by the reads at c+1 went unseen.
+     - A
+     - fp_cal reads all four cells twice at c+1; a wrong result there is a flip.
+     - tb_fp_cal "late flip at c+1"; logic bench.
+   * - Case 2
+     - A marginal re-read at c was taken for a flip.
+     - A
+     - A wrong re-read is read once more at c+1; allowed once, 58 cycles worst.
+     - tb_fp_cal "marginal re-read at c", "two marginal re-reads", "worst with marginal"; logic bench.
+   * - Case 3
+     - An array access in test mode could overwrite the word read.
+     - A
+     - fp_cal's tm_act, retimed, takes ARE low; write and sense enables split for array and replica.
+     - Bench recal (three writes tried in test mode); own rows dr3_recal_errors, dr3_no_stray_reads.
+   * - Case 4
+     - Replica reads fired the array's sense amplifiers and moved Q.
+     - A
+     - SAE_A = SAE.ARE and SAE_R = SAE.REN through matched gates.
+     - Bench recal; own row dr3_q_held.
+
+3. Review of the first cut
+--------------------------
+
+The first cut's waveforms and netlists were read, and a 900 ns whole-macro run at tt and a deck of
+fp_cal's path alone were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - R1
+     - The adc bridges' band between two thresholds gave two falling edges a CLK fall: fp_cal stepped
+       twice and the search failed through every code.
+     - A
+     - One bridge threshold at VDD/2.
+     - Locked rows function_typical and cal_cycles on the march; the cycle count of the macro at tt
+       against the RTL bench's count for a pass at code 0 (24).
+   * - R2
+     - CAL_DONE and CAL_FAIL had two kit drivers each; DONEQ never took a 1.
+     - A
+     - Internal nets renamed CAL_DN and CAL_FL; every net of the SPICE levels checked for two
+       kit-cell outputs.
+     - Locked row function_typical (the march calibrates and serves its accesses).
+   * - R3
+     - XSPICE cut trtol to 1 and a 0.2 ns print step forced time points: 1,761 s for 700 ns.
+     - A
+     - xtrtol=7 and a 2 ns print step in every whole-macro deck.
+     - README, run times.
+   * - R4
+     - read, cal and recal ran outside CI, so three locked rows were never judged.
+     - A
+     - The march is one command bench carrying every whole-macro figure and the replica sweep; read
+       and recal run in CI; the driver follows CAL_DONE.
+     - signoff/fatpulse.toml judges every locked row.
+   * - R5
+     - One code step is 100-170 mV of bitline; the search stops at code 0 and tracks nothing.
+     - A
+     - Planned: a slower read (about 0.4 mV/ps at ss) and codes re-set so the shortest pass lies in
+       1..5. Not built.
+     - Own row shortest_pass_in_range on the march's sweep: open (signoff/pending).
+   * - R6
+     - A generated netlist presented as hand-written; stray files; two documentation folders.
+     - B
+     - spice/fp_array.tcl and xschem/fp_rowload.tcl beside their outputs; one doc/ folder.
+     - make test-generated.
+   * - R7
+     - Files opened with long summaries and comments were paragraphs.
+     - B
+     - Restyled as the specification's Style section asks.
+     - Reading.
+   * - R8
+     - BL and BLB stood 35-45 mV above VDD at the WL rise of a read after a write; the own row met
+       only by being negative.
+     - B
+     - The DR-1 figure is now the larger distance from VDD on either side.
+     - Own row dr1_precharge_after_write. Open: the coupling is not mended yet (signoff/pending).
+   * - R9
+     - Energy per read 3.60 pJ at tt against 3 pJ.
+     - A
+     - Planned: R5's smaller swing and a lighter StrongARM. Not built.
+     - Locked row energy_per_read: open (signoff/pending).
+   * - R10
+     - Standby 2.65 uA at ff 85 C against the 0.3 uA stretch; the periphery draws about 2.3 uA.
+     - B
+     - Planned: a per-block tally and the cheap cuts. Not built.
+     - Stretch row standby_leakage (gates nothing).
+
+4. Review of the revised plan
+-----------------------------
+
+One reader checked the revised plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - RV-1
+     - 1,280 whole-macro cycles would take 107 minutes on a 2-core machine.
+     - A
+     - Whole-macro rows at tt, ss, ff and two mismatch samples at fs; sweep and model runs inside the
+       march's command bench; fs and sf marches outside CI.
+     - README, run times and CPU-minutes.
+   * - RV-2
+     - Code steps shorter than the wordline's edges.
+     - A
+     - As R5.
+     - As R5: open.
+   * - RV-3
+     - Model agreement only at ss leaves 3 ns of the path without a per-corner parameter.
+     - A
+     - model_agreement on the march at tt, ss and ff, its parameters from block runs at each corner.
+     - Locked row model_agreement: the model is built (rtl/fp_model.sv) but the march does not run
+       it yet (signoff/pending).
+   * - RV-4
+     - A test-mode sweep after the march would see fp_cal's clock gated.
+     - B
+     - None needed: the gate opens on run or TM_EN, and the sweep is a block run.
+     - Bench recal (test mode after calibration).
+   * - RV-5
+     - The replica's own mismatch can move the calibrated code up one step.
+     - A
+     - Flip budget t_flip(aged 3-sigma cell, fs) >= t_pw(shortest pass + 3).
+     - Locked rows march_mismatch_errors and march_mismatch_flips (two samples at fs).

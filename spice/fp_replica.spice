@@ -1,13 +1,9 @@
-* fp_replica: the calibration replica column. 16 cells on one bitline pair RBL/RBLB with the same wire
-* load as an fp_array column (0.42 fF and 4.8 ohm per 1.89 um pitch on each line, Metal2; arithmetic
-* in spice/fp_array.spice), read by the replica slice at the RBL/RBLB ports (position 0).
-* Positions 0..11: fp_dcell dummies xd0..xd11, WL at VSS, holding 0 on RBLB by construction: their
-* access leakage pulls RBLB down, against the replica read.
-* Positions 12..15: active fp_cell xa0..xa3 on RWL0..RWL3, the far end of the line from the slice
-* (the longest path). In operation they hold 0 on RBL (Q low, QB high), so the pull-up driving QB
-* held its gate at 0: age_qb=0.05 (DR-7).
-* Each RWL carries a full array row's gate and wire load: an fp_rowload on the far side of its active
-* cell (its far end WLF is left open, as an array row's far end is).
+* ----------------------------------------------------------------------------------------------------
+* fp_replica.spice: calibration replica column
+* ----------------------------------------------------------------------------------------------------
+* Sixteen cells on one pair with the wire load of an array column. Dummies xd0..xd11 hold 0 on RBLB, so
+* their leakage works against the replica read. The active cells xa0..xa3 sit at the far end and hold 0
+* on RBL, so the pull-up driving QB is aged (DR-7). Each RWL carries a full array row's load.
 .subckt fp_replica RWL0 RWL1 RWL2 RWL3 RBL RBLB VDD VSS
 xd0 RBL RBLB VSS VDD VSS fp_dcell
 xd1 rbl_1 rblb_1 VSS VDD VSS fp_dcell

@@ -1,10 +1,8 @@
-* fp_rowdec: static NAND-NOR row decoder of fatpulse with its wordline drivers.
-* A[3:0] from kit flops (Q only): complements by kit inverters. NAND2 predecode of A1A0 (PAN*) and A3A2
-* (PBN*), active low; one enable gate a group, EN_N = /(WLEN.ARE) for the 16 rows, ER_N = /(WLEN.REN) for
-* the 4 replica rows, ED_N = /(WLEN.1) for the dummy wordline; NOR3 row select (PA, PB, EN); the same driver
-* fp_rd_drv behind every NOR3. Each enable gate carries 16 NOR3 C inputs (dummies where fewer are live),
-* so WL, RWL and DWL see one delay. The dummy wordline carries a full row's gate and wire load (stand-in
-* fp_rd_rowload until fp_rowload exists: same ports); DWLF is its far end, for the pulse generator.
+* ----------------------------------------------------------------------------------------------------
+* fp_rowdec.spice: NAND-NOR row decoder and wordline drivers
+* ----------------------------------------------------------------------------------------------------
+* Each enable gate carries 16 NOR3 inputs, dummies where fewer are live, so WL, RWL and DWL see one
+* delay. The dummy wordline carries a full row's load; DWLF, its far end, goes to the pulse generator.
 .subckt fp_rowdec A0 A1 A2 A3 ARE WLEN RSEL0 RSEL1 RSEL2 RSEL3 REN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 DWL DWLF VDD VSS
 * complements of the flop outputs (kit inv_1: each drives 2 NAND2 inputs)
 XIA0 A0N A0 VDD VSS sg13g2_inv_1

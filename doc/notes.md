@@ -1,74 +1,168 @@
-# Design failures met, with cause and fix
+# fatpulse design notes
 
-Each entry names the block and the run that showed it. Figures are from the schematic unless stated.
+Each design failure met while building fatpulse, with its cause and its fix, grouped by block. Figures
+come from the schematic unless a note says otherwise, and each names the run that gave it.
 
-## fp_cell, fp_array, fp_replica
-- **Aging parameters missing from the cell's .subckt line.** xschem 3.4.7 writes no template
-  parameters on a top cell's `.subckt` line, so `fp_cell age_q=0.05` would not parse. Fix: the symbol
-  xschem/fp_cell.sym carries them as format tokens (`@age_q=0 @age_qb=0`), which xschem does write.
-- **False flips from cells left in arbitrary states.** A first cellread bench set `.ic` on two cells;
-  the other 254 came up from the operating point in arbitrary states and counted as 14 flips. Fix:
-  `.ic` on every cell from the checkerboard.
-- **Rparasitic refused in a leaf.** signoff reads a leaf's schematic with the kit's netlists and finds
-  no `.subckt Rparasitic`, so fp_rowload's wire segments are plain 4.1 ohm resistors (their RC is below
-  1 ps); fp_array, a SPICE level above the leaves, keeps the kit's Rparasitic.
-- **Leakage bench counted its driver.** The wordline inverter returned its current through the cell's
-  measuring source. Fix: a supply of its own.
-- **Cell leakage over its budget (not fixed).** 1.28 nA per cell at ff, 1.32 V, 85 C against 0.5 nA:
-  two off NMOS at about 0.52 nA each and the pull-up at 0.16 nA. NMOS off-current in sg13_lv does not
-  fall with width below 0.3 um and rises with length (0.13 -> 0.30 um: 0.52 -> 3.5 nA), so no cell size
-  meets it; 272 cells alone are 0.35 uA against the 0.3 uA stretch row.
-- **Fast bitline (open).** With the least-leaking access device the cell discharges its bitline at
-  1.9-2.8 mV/ps (cellread, ss to tt), so one 20-40 mV step of the pulse generator is 10-20 ps of
-  wordline pulse. Stated in the pulse generator's design and in signoff/pending.
+## 1. Bit cell, array and replica
 
-## fp_colslice, fp_repslice
-- **Output latch on the StrongARM nodes.** A NAND SR latch straight on SN/RN gave +-19 mV of
-  hysteresis and 11 mV of systematic offset from its state-dependent load. Fix: two inverters on each
-  side between the StrongARM and the latch (hysteresis 0.12 mV, the search's resolution).
-- **Offset search read Q too early at ss.** Decisions near threshold had not settled: a false -1.4 mV.
-  Fix: Q is read 2.1 ns after SAE.
-- **Latch offset reached the input x1.5.** With a 2x2u/0.25u pair and a 2u tail the pair ran at high
-  overdrive (sigma 9.4 mV, 10 samples). Fix: pair 2x6u/0.13u fingers a side and a 0.8u tail: referral
-  x0.6-0.8, sigma 5.4-6.9 mV over the five corners (50 samples each).
-- **Designed offset as a current device.** A transistor from X to the tail with its gate on BL had the
-  wrong sign (+7 mV); with its gate on VDD, D spread 21-34 mV over corners and moved steeply with width;
-  a MOS cap on Y spread 15-37 mV. Fix: a kit MIM capacitor (cap_cmim, about 2 fF) from SAE to BL, which
-  lifts BL as SAE rises: D = 82-93 mV at the five corners.
-- **Slow first buffer.** A weak-PMOS first inverter after the StrongARM slowed the active edge. Fix:
-  that PMOS is three times the NMOS.
-- **Energy of a firing over its split (open).** 108 fJ at tt against 65 fJ: about 50 fJ is the
-  precharge restoring the bitline kick-back of the large input pair that the offset split needs.
+1. **Aging parameters missing from the cell's .subckt line.** xschem 3.4.7 writes no template
+   parameters on a top cell's `.subckt` line, so `fp_cell age_q=0.05` would not parse. The symbol
+   xschem/fp_cell.sym now carries them as format tokens (`@age_q=0 @age_qb=0`), which xschem writes.
+2. **False flips from cells left in arbitrary states.** A first cell bench set `.ic` on two cells; the
+   other 254 came up from the operating point in arbitrary states and counted as 14 flips. Every cell
+   now gets its `.ic` from the checkerboard.
+3. **Rparasitic refused in a leaf.** signoff reads a leaf's schematic with the kit's netlists and finds
+   no `.subckt Rparasitic`, so fp_rowload's wire segments are plain 4.1 ohm resistors (their RC is below
+   1 ps). fp_array, a SPICE level above the leaves, keeps the kit's Rparasitic.
+4. **Leakage bench counted its driver.** The wordline inverter returned its current through the cell's
+   measuring source. It now has a supply of its own.
+5. **Cell leakage over its budget (open).** 1.28 nA a cell at ff, 1.32 V, 85 C against 0.5 nA: two off
+   NMOS at about 0.52 nA each and the pull-up at 0.16 nA. NMOS off-current in sg13_lv does not fall with
+   width below 0.3 um and rises with length (0.13 to 0.30 um: 0.52 to 3.5 nA), so no cell size meets
+   it. The 272 cells alone draw 0.35 uA against the 0.3 uA stretch row.
+6. **Fast bitline (open, R5).** The cell discharges its bitline at 1.9-2.8 mV/ps (cellread, ss to tt),
+   so a 20-40 mV step would be 10-20 ps of wordline pulse. In the replica sweep of the march at ss
+   (1.08 V, -40 C) the frozen replica differential is 204-232 mV at code 0 and 600 mV at code 7 against a
+   designed offset of about 90 mV: every code passes and the search decides nothing. Slowing the read
+   current is the fix planned; it is not built.
+7. **First read at a new code is longer.** In the same sweep the first read at each code shows more
+   differential than the three that follow (code 4: 550 mV, then 444 mV). The delay line's internal
+   nodes keep the state of the previous code for one cycle. The calibration reads each code four times,
+   so a pass needs the shorter reads too; the effect is recorded here and not mended.
+8. **Ways to slow the read, first study (R5, attempt 1).** Block runs on scratch copies of the cell,
+   the replica sweep and the delay line (schematic, ss is 1.08 V and -40 C):
+   - A longer access device lowers the read current only 2.3 times (0.13 to 1.0 um: 29.8 to 12.9 uA
+     at ss) while the cell's leakage at ff 85 C rises from 1.28 to 6.75 nA. Rejected.
+   - A thick-oxide access device reads at 7.1 uA but leaves a 23 mV write trip at sf. Rejected.
+   - A thin-oxide MOS capacitor on each bitline leaks 4.2 nA/um2 through its gate at ff 85 C, about
+     20 nA a line. Rejected.
+   - 55 fF of MIM on each line (0.37 mV/ps at ss) still passes code 0 at tt: t_pw(0) has a floor, since
+     a shorter pulse no longer arms SAE through the dummy wordline.
+   - A thick-oxide NMOS capacitor of about 150 fF on each line (5u/7u), a replica offset capacitor of
+     3.2 x 3.2 um and re-weighted starving devices make code 0 fail everywhere, with the shortest pass
+     2 at tt, ff, fs and 3 at ss, sf; but steps fall to 12-17 mV at ss and sf where two bits of the line
+     toggle together, a read costs about 0.3 pJ more and a write about 3.4 pJ more, and the array area
+     roughly doubles. Not taken yet: the energy row is already open and the step spread is unmended.
 
-## Benches and tools
-- **Two co-simulations in one ngspice process.** ngspice holds one Icarus simulation a process ("This
-  VVP simulation has already run and can not be reused"), and an Icarus with a Verilator instance, or
-  two Verilator instances, crashed ngspice-45 (segmentation fault). fp_cal inside the macro is the one
-  co-simulation; the benches' stimulus, benches/drv/fp_drv.sv, is run in Icarus beforehand and played
-  as an XSPICE d_source file. Without sight of CAL_DONE it waits the specification's 64 cycles.
-- **Keywords as names.** `cell` (Verilog configurations) and `checker` (SystemVerilog) are reserved;
-  a task argument and a function so named failed to compile. Renamed.
-- **Icarus $isunknown on a concatenation** returned true for known bits; the reset checks use an XOR
-  reduction compared with x instead.
-- **ngspice caps the time step at the .tran step.** `.tran 20p` forced 20 ps steps through idle
-  cycles (4 min 42 s for a 10-cycle cell bench). The whole-macro decks use `.tran 0.2n`.
+## 2. Column slice and replica slice
 
-## Whole macro
-- **Sampling script errors found only after a whole run.** `v(a,b)` is not accepted by `meas ... find`,
-  `$?var` inside a `while` body of a sourced file failed, `>` in `let` is read as a redirection, and a
-  sourced file needs a title line and its own `.control`. Each cost a whole-macro run. Fix: the
-  sampling is run on known waveforms under the macro's node names (tests/test_samples_ctl.py, seconds).
-- **d_source outputs unknown.** XSPICE's d_source leaves every output unknown unless the vector file
-  starts at time 0; the first recorded line was at 1 ps, so no input reached the macro (one set of
-  runs). Fix: the recorder writes its first line at time 0, and bridges give 0 V for unknown.
-- **Calibration never ends (open).** In the read bench at tt the macro never raised CAL_DONE and no
-  array read fired. Not found yet. Suspects: fp_cal's reset at time 0 through the bridge (RST_N is low
-  from the start, with no edge), and the chicken-and-egg of its clock gate (GCLKC runs only while
-  `run` is high, and `run` moves only on fp_cal's clock or reset). Next step: a short deck of the
-  macro's digital path alone, probing CAL_RUN, GCLKC and CAL_DONE.
-- **Slow whole-macro runs.** About 20 thread-minutes a run (DR-8's budget is 8): the macro has about
-  4,600 PSP transistors (array 1,536; 36 kit flip-flops 1,152; slices 816), and model evaluation is
-  90 % of the time. Changes made: Q loads as their Liberty capacitance instead of flops, reltol 1e-3
-  for the whole-macro decks (25 % fewer time points), a 0.2 ns print step (ngspice caps the step at it),
-  a 32-cycle calibration wait checked by the decks, a four-read access bench and a 9-cycle sweep step.
-  Read, cal and recal still do not fit CI and run outside it.
+1. **Output latch on the StrongARM nodes.** A NAND SR latch straight on SN/RN gave +-19 mV of
+   hysteresis and 11 mV of systematic offset from its state-dependent load. Two inverters on each side
+   now sit between the StrongARM and the latch (hysteresis 0.12 mV, the search's resolution).
+2. **Offset search read Q too early at ss.** Decisions near threshold had not settled: a false
+   -1.4 mV. Q is now read 2.1 ns after SAE.
+3. **Latch offset reached the input x1.5.** With a 2 x 2u/0.25u pair and a 2u tail the pair ran at
+   high overdrive (sigma 9.4 mV, 10 samples). The pair is now 2 x 6u/0.13u fingers a side with a 0.8u
+   tail: referral x0.6-0.8, sigma 5.4-6.9 mV over the five corners (50 samples each).
+4. **Designed offset as a current device.** A transistor from X to the tail with its gate on BL had
+   the wrong sign (+7 mV); with its gate on VDD, D spread 21-34 mV over corners and moved steeply with
+   width; a MOS cap on Y spread 15-37 mV. A kit MIM capacitor (cap_cmim, about 2 fF) from SAE to BL now
+   lifts BL as SAE rises: D = 82-93 mV at the five corners.
+5. **Slow first buffer.** A weak-PMOS first inverter after the StrongARM slowed the active edge. That
+   PMOS is now three times the NMOS.
+6. **Bitlines above VDD at the wordline rise (R8).** The precharge and equalise PMOS (1u, 1u and 0.5u)
+   dropped their channel and overlap charge on the floating line as PCH_N rose: 1.05 fC on 25.8 fF, 41 mV
+   above VDD at tt, on every read and not only after a write (column deck, tt, ss, ff). A slower PCH_N
+   edge removed only 40 % of it. The slice bench had missed it by taking the lowest level in a window
+   that ended before precharge released. The precharge devices are now 0.3u and the equaliser is gone:
+   8-12 mV above VDD in the slice bench (tt, ss, ff), a written line back within 20 mV in 1.3 ns at ss,
+   D = 85.5-97.1 mV (repoffset, five corners). The slice bench now samples the lines at the WL rise.
+7. **Energy of a firing over its split (open).** 108 fJ at tt against 65 fJ: about 50 fJ is the
+   precharge restoring the bitline kick-back of the large input pair that the offset split needs.
+
+## 3. Calibration path and macro
+
+1. **fp_cal stepped twice a clock edge (R1).** The adc bridges into d_cosim had two thresholds (0.45
+   and 0.55 VDD) and gave "unknown" between them, so each CLK fall reached Icarus as 1, x, 0: two
+   falling edges, two steps of fp_cal. Every replica operation was replaced by the next one and the
+   search ran through every code to CAL_FAIL. The bridges now have one threshold at VDD/2. In the read
+   bench at tt (1.08 V, -40 C, signoff sim) the macro then raised CAL_DONE at 526 ns and read right.
+2. **CAL_DONE and CAL_FAIL driven twice (R2).** The bridge buffers drove the nets named CAL_DONE and
+   CAL_FAIL, which are also the macro's ports, driven by the output buffers: DONEQ sampled the fight and
+   never took a 1. The internal nets are now CAL_DN and CAL_FL; no other net of the SPICE levels has two
+   kit-cell outputs on it (every `x...` instance's first port checked).
+3. **Stimulus raced fp_cal's falling edge.** The bench driver changed RST_N and TM_EN at the CLK fall,
+   the edge at which fp_cal samples them, so the calibration's cycle count depended on a few tens of
+   picoseconds of buffer delay. The driver now steps 5 ns after each CLK fall.
+4. **Fixed wait for calibration.** The driver waited 32 cycles after reset release, 10 more than a pass
+   at code 0 needs and fewer than the worst search needs, and a longer calibration failed the run. The
+   driver is now an XSPICE d_state machine recorded from benches/drv/fp_drv.sv, one state a cycle,
+   whose wait state is left when CAL_DONE is high, so the first access follows CAL_DONE by one cycle.
+
+5. **A read after an idle cycle lost its pulse.** The line of the pulse generator started one flop
+   delay after CLK, while RD settled through the array gate (CENQ, and4, a22oi, inv) about 30 ps later
+   at tt, so X = RD./DLY never rose and the read fired no wordline (recal bench, tt: the read of row 5
+   after three idle cycles). The march never showed it, since its reads follow writes with CEN held.
+   DCK now passes the same gates, plus two buffers for the clock gate ahead of the retiming flops,
+   before the line and WLEN start; the spurious WLEN pulses of idle cycles after a read went with it.
+6. **The array gate moved inside a cycle.** DONEQ and TMQ were clocked behind fp_cal's clock gate, so
+   ARE rose about 0.7 ns after CLK when a calibration ended, and a read already under way fired SAE_A on
+   unread bitlines. Both flops now take CLKI; the bench driver also holds CEN low while it waits.
+7. **Test mode took two cycles to block the array.** fp_cal sees TM_EN at a CLK fall and its tm_act is
+   retimed at the next rise, so accesses of the first two cycles of test mode were served (a write of
+   the inverse reached row 5). TM_EN is now also sampled by a kit flop at CLK rise and takes ARE low
+   from the first rise that sees it.
+
+## 4. Layout of the column slice
+
+Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.toml).
+
+1. **Slice offset of -37 mV.** SAE ran on Metal3 beside RN and coupled 1.1 fF into RN against 0.2 fF
+   into SN. SAE now runs on Metal4 down the column centre, with the rows mirrored: -4.1 mV.
+2. **Offset of +33 mV with TAIL on Metal4 beside BL** (4.3 fF to BL, 0.8 fF to BLB). TAIL went back to
+   Metal3.
+3. **Replica D fell to 64 mV.** Its SAE wire to the offset capacitor coupled 4.3 fF into each bitline on
+   Metal4. SAE now climbs on TopMetal1 above the Metal5 supplies, which shield it.
+4. **D of 74.8 mV at fs.** BL and BLB links sat on neighbouring Metal2 levels (4.4 fF between them);
+   they are now one level apart.
+5. **Metal2 minimum area.** Links came out 0.715 um long after rounding; the least link is now 0.73 um.
+6. **Systematic offset of the extracted slice (open).** -2.1 to -7.6 mV without mismatch over the five
+   corners before the R8 mend (schematic -0.06 mV), from unequal coupling of SN and RN to SAE and TAIL.
+   It does not count in the sigma row but takes bitline margin.
+
+## 5. Calibration logic through the OpenROAD flow
+
+1. **Slow routing.** The platform's tracks miss the cells' pin grid: pin access took 63 s and global
+   routing 70 s. Tracks of 0.48 x 0.42 um and a layer adjustment of 0.3 brought them to 9 s and 10 s.
+2. **A truncated extraction still gave slack.** OpenSTA prints an error and carries on; flow/flow.tcl
+   now fails on any error line and on any loaded driver without parasitics.
+3. **TM_EN and TM_CODE are not synchronised.** fp_cal samples them at the CLK fall; the constraints
+   assume they settle within 2 ns of the CLK rise, and the datasheet must say so.
+
+## 6. Benches and tools
+
+1. **Two co-simulations in one ngspice process.** ngspice holds one Icarus simulation a process ("This
+   VVP simulation has already run and can not be reused"), and an Icarus with a Verilator instance, or
+   two Verilator instances, crashed ngspice-45. fp_cal inside the macro is the one co-simulation; the
+   stimulus is recorded beforehand.
+2. **Keywords as names.** `cell` (Verilog configurations), `checker` and `before` (SystemVerilog) are
+   reserved; names so spelt failed to compile.
+3. **Icarus traps.** `$isunknown` on a concatenation returned true for known bits, so the reset checks
+   compare each bit with `===`. `case` on strings compiled wrongly (a VVP width error and a false
+   match), so strings are compared with `==`. `fork ... join_none` evaluated a task's arguments after
+   the parent had changed them; the logic bench uses nonblocking assignments with an intra-assignment
+   delay instead. A loop variable declared with an initialiser inside a procedural loop is static and
+   kept its first value; it is now declared outside the loop.
+4. **The logic bench repeated accesses.** Its cycle task left CEN high, so each access ran again at
+   the next rise, and a write held over from test mode landed in word 10 once TM_q fell. The task now
+   drops CEN 1 ns after the rise.
+5. **Sampling script errors found only after a whole run.** `v(a,b)` is not accepted by
+   `meas ... find`, `$?var` inside a `while` body of a sourced file failed, `>` in `let` is read as a
+   redirection, and a sourced file needs a title line and its own `.control`. Each cost a whole-macro
+   run. The sampling of every whole-macro deck is now run on known waveforms under the macro's node
+   names (tests/test_samples_ctl.py, seconds).
+6. **d_source outputs unknown.** XSPICE's d_source left every output unknown unless the vector file
+   started at time 0. The d_state driver starts in its reset state 0.
+7. **Time step capped by the print step.** ngspice caps the time step at the .tran step unless TMAX is
+   given; `.tran 20p` forced 20 ps steps through idle cycles.
+
+## 7. Run time of a whole-macro run
+
+1. **XSPICE devices cut trtol to 1 (R3).** With any 'A' device ngspice cuts trtol from 7 to 1 for the
+   whole circuit. Every whole-macro deck sets `xtrtol=7` before the analysis and a print step of 2 ns;
+   the same 700 ns run took 764 s in place of 1761 s (tool notes). Looser settings (xtrtol 15, reltol
+   2e-3, trap) saved 18 % but moved the calibration by 10 cycles, so they are not used.
+2. **Model evaluation dominates.** The macro has about 4,600 PSP transistors and device evaluation is
+   90 % of the time. Q loads are capacitors in place of kit flops, and each run carries only the cycles
+   its figures need: the march carries the energy, standby current, calibration cycles and the replica
+   sweep that the first cut ran as separate whole-macro benches.
