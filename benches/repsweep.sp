@@ -26,10 +26,8 @@ xfa1 AQ1 CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 xfa2 AQ2 CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 xfa3 AQ3 CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 xfwen WENQ CLKI LO HI VDD 0 sg13g2_dfrbpq_1
-xfcen CENQ CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 xfrs1 RS1 CLKI LO HI VDD 0 sg13g2_dfrbpq_1
-xfrs2 RSTQ CLKI RS1 HI VDD 0 sg13g2_dfrbpq_1
-xftm TMENQ CLKI LO HI VDD 0 sg13g2_dfrbpq_1
+xare ARE CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 xdcg GCLKD CLKI LO VDD 0 sg13g2_lgcp_1
 xccg GCLKC CLKI HI VDD 0 sg13g2_lgcp_1
 xcckb GCLKCB GCLKC VDD 0 sg13g2_buf_2
@@ -60,7 +58,6 @@ xfrrenq RENQ GCLKCB CAL_REN HI VDD 0 sg13g2_dfrbpq_1
 xfrrweq RWEQ GCLKCB CAL_RWE HI VDD 0 sg13g2_dfrbpq_1
 xfrdoneq DONEQ CLKI HI HI VDD 0 sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB LO HI VDD 0 sg13g2_dfrbpq_1
-xfrtmq TMQ CLKI LO HI VDD 0 sg13g2_dfrbpq_1
 
 * Operation gates, array blocked
 xwenn WENN WENQ VDD 0 sg13g2_inv_1
@@ -98,42 +95,44 @@ meas tran vsup find v(VDD) at=2n
 let vh = vsup / 2
 echo "SAMPLE vdd $&vsup"
 
-* Each replica read: code, row, rep_q at the CLK fall, the cells before and after
+* Each replica read cycle, known from the stimulus: whether SAE_R fired, code, row, rep_q at the CLK
+* fall, the cells before and after. A read whose pulse is too short to arm SAE_R decides nothing, and
+* rep_q then holds the previous read's value, so it is taken from the cycle, not from SAE_R.
 let k = 1
-let more = 1
-while more > 0
-  let tsae = -1
-  meas tran tsae when v(SAE_R)=$&vh rise=$&k
-  if tsae > 0
-    let tstart = tsae - 10.5e-9
-    meas tran tck0 when v(CLK)=$&vh rise=1 from=$&tstart
-    meas tran tfall when v(CLK)=$&vh fall=1 from=$&tsae
-    meas tran tck when v(CLK)=$&vh rise=1 from=$&tsae
-    meas tran c0 find v(CODEQ0) at=$&tsae
-    meas tran c1 find v(CODEQ1) at=$&tsae
-    meas tran c2 find v(CODEQ2) at=$&tsae
-    meas tran s0 find v(RSELQ0) at=$&tsae
-    meas tran s1 find v(RSELQ1) at=$&tsae
-    meas tran s2 find v(RSELQ2) at=$&tsae
-    meas tran s3 find v(RSELQ3) at=$&tsae
-    meas tran rq find v(REPQ) at=$&tfall
-    meas tran b0 find v(xrep.xa0.q) at=$&tck0
-    meas tran b1 find v(xrep.xa1.q) at=$&tck0
-    meas tran b2 find v(xrep.xa2.q) at=$&tck0
-    meas tran b3 find v(xrep.xa3.q) at=$&tck0
-    meas tran a0 find v(xrep.xa0.q) at=$&tck
-    meas tran a1 find v(xrep.xa1.q) at=$&tck
-    meas tran a2 find v(xrep.xa2.q) at=$&tck
-    meas tran a3 find v(xrep.xa3.q) at=$&tck
-    echo "SAMPLE rep $&k $&c0 $&c1 $&c2 $&s0 $&s1 $&s2 $&s3 $&rq $&b0 $&b1 $&b2 $&b3 $&a0 $&a1 $&a2 $&a3"
-    meas tran vrbl find v(RBL) at=$&tsae
-    meas tran vrblb find v(RBLB) at=$&tsae
-    let dv = vrblb - vrbl
-    echo "SAMPLE repdv $&k $&dv"
-    let k = k + 1
-  else
-    let more = 0
+while k le 32
+  let tfrom = 83e-9 + 20e-9 * k
+  meas tran tck0 when v(CLK)=$&vh rise=1 from=$&tfrom
+  let tsae = tck0 + 5e-9
+  meas tran tfall when v(CLK)=$&vh fall=1 from=$&tck0
+  meas tran tck when v(CLK)=$&vh rise=1 from=$&tfall
+  meas tran saemax max v(SAE_R) from=$&tck0 to=$&tfall
+  let fired = saemax gt vh
+  meas tran c0 find v(CODEQ0) at=$&tsae
+  meas tran c1 find v(CODEQ1) at=$&tsae
+  meas tran c2 find v(CODEQ2) at=$&tsae
+  meas tran s0 find v(RSELQ0) at=$&tsae
+  meas tran s1 find v(RSELQ1) at=$&tsae
+  meas tran s2 find v(RSELQ2) at=$&tsae
+  meas tran s3 find v(RSELQ3) at=$&tsae
+  meas tran rq find v(REPQ) at=$&tfall
+  meas tran b0 find v(xrep.xa0.q) at=$&tck0
+  meas tran b1 find v(xrep.xa1.q) at=$&tck0
+  meas tran b2 find v(xrep.xa2.q) at=$&tck0
+  meas tran b3 find v(xrep.xa3.q) at=$&tck0
+  meas tran a0 find v(xrep.xa0.q) at=$&tck
+  meas tran a1 find v(xrep.xa1.q) at=$&tck
+  meas tran a2 find v(xrep.xa2.q) at=$&tck
+  meas tran a3 find v(xrep.xa3.q) at=$&tck
+  echo "SAMPLE rep $&k $&fired $&c0 $&c1 $&c2 $&s0 $&s1 $&s2 $&s3 $&rq $&b0 $&b1 $&b2 $&b3 $&a0 $&a1 $&a2 $&a3"
+  let tdv = tck0 + 3e-9
+  if fired gt 0
+    meas tran tdv when v(SAE_R)=$&vh rise=1 from=$&tck0
   end
+  meas tran vrbl find v(RBL) at=$&tdv
+  meas tran vrblb find v(RBLB) at=$&tdv
+  let dv = vrblb - vrbl
+  echo "SAMPLE repdv $&k $&dv"
+  let k = k + 1
 end
 .endc
 .end

@@ -38,7 +38,8 @@ The first review read the architecture alone and worked concrete cases through i
    * - DR-3
      - Nothing blocked the array: idle cycles and a recalibration read and wrote word A.
      - A
-     - ARE = CEN_q . CAL_DONE_q . RST_q . !TM_q gates rows, array WDE and array SAE.
+     - ARE gates rows, array WDE and array SAE; it is one flop whose D is CEN . CAL_DONE . RST . !(tm_act
+       + TM_EN), so it settles one clock-to-Q after CLK.
      - Bench recal at tt; own rows dr3_recal_errors, dr3_q_held, dr3_no_stray_reads.
    * - DR-4
      - SAE fired while the wordline was still high, so the StrongARM saw a moving differential.
@@ -236,3 +237,47 @@ One reader checked the revised plan's budgets.
      - A
      - Flip budget t_flip(aged 3-sigma cell, fs) >= t_pw(shortest pass + 3).
      - Locked rows march_mismatch_errors and march_mismatch_flips (two samples at fs).
+
+5. Findings of the project's own benches
+----------------------------------------
+
+These faults were found by the whole-macro and block benches while the review's fixes were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - B1
+     - A read after an idle cycle fired no wordline: the pulse generator's line started before RD had
+       settled through the array gate.
+     - A
+     - The line and WLEN start after the gates of the ARE to RD path and two buffers.
+     - Bench recal (a read after three idle cycles); own rows dr3_*.
+   * - B2
+     - ARE rose up to 0.8 ns into a cycle when calibration or test mode ended; a read fired SAE_A on
+       unread bitlines or lost its pulse.
+     - A
+     - ARE is one flop on CLKI.
+     - Bench recal (reads right after recalibration and after test mode); own rows dr3_*.
+   * - B3
+     - Array accesses in the first two cycles of test mode were served.
+     - A
+     - TM_EN enters the array gate's flop directly.
+     - Bench recal (writes tried from the first test-mode cycle); own row dr3_recal_errors.
+   * - B4
+     - With mismatch at fs a code-0 pulse can be too short to arm SAE_R; the replica slice then holds
+       its previous decision, which fp_cal takes as a read.
+     - B
+     - None yet: the sweep counts such a read as wrong. A replica latch that resets to "wrong" before
+       each read is the planned fix.
+     - march.sweep_unfired; signoff/pending.
+   * - B5
+     - The first read at a new code carries more differential than the next ones.
+     - B
+     - None yet; the search reads each code four times.
+     - doc/notes.md; signoff/pending.

@@ -23,7 +23,6 @@ xfa1 AQ1 CLKI A1 HI VDD VSS sg13g2_dfrbpq_1
 xfa2 AQ2 CLKI A2 HI VDD VSS sg13g2_dfrbpq_1
 xfa3 AQ3 CLKI A3 HI VDD VSS sg13g2_dfrbpq_1
 xfwen WENQ CLKI WEN HI VDD VSS sg13g2_dfrbpq_1
-xfcen CENQ CLKI CEN HI VDD VSS sg13g2_dfrbpq_1
 * D flops clocked on write cycles only (DR-9)
 xdgen DEN CEN WEN VDD VSS sg13g2_and2_1
 xdcg GCLKD CLKI DEN VDD VSS sg13g2_lgcp_1
@@ -44,9 +43,8 @@ xfd12 DQ12 GCLKDB D12 HI VDD VSS sg13g2_dfrbpq_1
 xfd13 DQ13 GCLKDB D13 HI VDD VSS sg13g2_dfrbpq_1
 xfd14 DQ14 GCLKDB D14 HI VDD VSS sg13g2_dfrbpq_1
 xfd15 DQ15 GCLKDB D15 HI VDD VSS sg13g2_dfrbpq_1
-* RST_N through two flops for the array gate; no asynchronous clear, so a cycle is never cut short
+* RST_N through a flop into the array gate's flop; no asynchronous clear, so a cycle is never cut short
 xfrs1 RS1 CLKI RST_N HI VDD VSS sg13g2_dfrbpq_1
-xfrs2 RSTQ CLKI RS1 HI VDD VSS sg13g2_dfrbpq_1
 
 * fp_cal in Icarus through d_cosim, clocked while it runs or in test mode
 xcgen CALEN RUNB TM_EN VDD VSS sg13g2_or2_1
@@ -74,8 +72,7 @@ xbbfail CAL_FL bfail VDD VSS sg13g2_buf_1
 xbbrun CAL_RUN brun VDD VSS sg13g2_buf_1
 xbbtma CAL_TMA btma VDD VSS sg13g2_buf_1
 xrunb RUNB CAL_RUN VDD VSS sg13g2_buf_1
-* Retiming flops at CLK rise (DR-2). DONEQ and TMQ feed the array gate, so they take CLKI itself:
-* behind the clock gate they moved ARE a few hundred picoseconds into the cycle.
+* Retiming flops at CLK rise (DR-2); DONEQ, for the CAL_DONE pin, on CLKI with the array gate
 xfrcodeq0 CODEQ0 GCLKCB CAL_C0 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq1 CODEQ1 GCLKCB CAL_C1 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq2 CODEQ2 GCLKCB CAL_C2 HI VDD VSS sg13g2_dfrbpq_1
@@ -87,14 +84,15 @@ xfrrenq RENQ GCLKCB CAL_REN HI VDD VSS sg13g2_dfrbpq_1
 xfrrweq RWEQ GCLKCB CAL_RWE HI VDD VSS sg13g2_dfrbpq_1
 xfrdoneq DONEQ CLKI CAL_DN HI VDD VSS sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB CAL_FL HI VDD VSS sg13g2_dfrbpq_1
-xfrtmq TMQ CLKI CAL_TMA HI VDD VSS sg13g2_dfrbpq_1
 
 * Array gate and operation decode
-* Test mode blocks the array from the first CLK rise that samples TM_EN high; fp_cal's tm_act,
-* retimed, holds the block until its last replica operation has ended
-xftm TMENQ CLKI TM_EN HI VDD VSS sg13g2_dfrbpq_1
-xtmn TMN TMQ TMENQ VDD VSS sg13g2_nor2_1
-xare ARE CENQ DONEQ RSTQ TMN VDD VSS sg13g2_and4_1
+* ARE comes out of one flop, so that it settles one clock-to-Q after CLK like CEN_q: as an AND of
+* flops with several clock paths it rose late inside the cycle and cut reads short (recal bench).
+* Its D is the AND of the values the flops take at the same edge; TM_EN blocks from the first rise
+* that samples it, fp_cal's tm_act until its last replica operation has ended.
+xtmd TMND CAL_TMA TM_EN VDD VSS sg13g2_nor2_1
+xared ARED CEN CAL_DN RS1 TMND VDD VSS sg13g2_and4_1
+xare ARE CLKI ARED HI VDD VSS sg13g2_dfrbpq_1
 xwenn WENN WENQ VDD VSS sg13g2_inv_1
 xrwen RWEN RWEQ VDD VSS sg13g2_inv_1
 * RD = ARE.!WEN_q + REN.!RWE_q, WR = ARE.WEN_q + REN.RWE_q, matched gates

@@ -169,7 +169,7 @@ def test_access_before_calibration_fails():
         figures("march", text)
 
 
-def sweep_log(first_pass, flip_code=None):
+def sweep_log(first_pass, flip_code=None, unfired=()):
     lines = [f"SAMPLE vdd {VDD}"]
     k = 0
     for code in range(8):
@@ -181,7 +181,8 @@ def sweep_log(first_pass, flip_code=None):
             after = [0.0] * 4
             if flip_code is not None and code >= flip_code:
                 after[cell] = VDD
-            lines.append("SAMPLE rep " + " ".join(map(str, [k, *codes, *rsel, VDD if wrong else 0.0,
+            fired = 0 if (code, cell) in unfired else 1
+            lines.append("SAMPLE rep " + " ".join(map(str, [k, fired, *codes, *rsel, VDD if wrong else 0.0,
                                                                0.0, 0.0, 0.0, 0.0, *after])))
             lines.append(f"SAMPLE repdv {k} {0.03 * code}")
     return "\n".join(lines)
@@ -198,6 +199,12 @@ def test_sweep_flip_makes_a_code_fail():
     assert got["sweep_pass_mask"] == 0b00111000 and got["shortest_pass"] == 3
 
 
+def test_sweep_read_without_sense_enable_fails_its_code():
+    # rep_q holds the previous read when SAE_R never fires: such a read is not a right read.
+    got = figures("sweep", sweep_log(first_pass=0, unfired={(0, 1), (0, 2)}))
+    assert got["shortest_pass"] == 1 and got["sweep_unfired"] == 2 and got["sweep_pass_mask"] == 0b11111110
+
+
 def test_sweep_no_pass():
     assert figures("sweep", sweep_log(first_pass=8))["shortest_pass"] == 8
 
@@ -210,7 +217,7 @@ def test_code_error(cal_code, shortest, error):
 
 def test_sweep_incomplete_fails():
     text = "\n".join(line for line in sweep_log(3).splitlines()
-                     if not (line.startswith("SAMPLE rep ") and int(line.split()[2]) > 28))
+                     if not (line.startswith("SAMPLE rep") and int(line.split()[2]) > 28))
     with pytest.raises(fp_post.BadInput):
         figures("sweep", text)
 

@@ -79,3 +79,43 @@ def test_march_sampling_missing_signal_fails(tmp_path, signal):
     # A signal held at 0 leaves its samples out: the figures must not come out.
     with pytest.raises(fp_post.BadInput):
         run_march(tmp_path, drop=(signal,))
+
+
+def sweep_waveforms(unfired=2, first_pass=2):
+    """The replica sweep's nodes: read K (1..32) starts at the CLK rise at 85.05 + 20 K ns, at code
+    (K-1) // 4 on cell (K-1) % 4; SAE_R fires in every read but read `unfired`; REPQ is high (a wrong
+    read) until the reads of `first_pass` begin; the cells hold 0; RBLB - RBL = 0.2 V."""
+    lines = ["* known sweep waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)",
+             "vfin FIN 0 0", "vrbl RBL 0 1.0", "vrblb RBLB 0 1.2"]
+    starts = {k: 85.05 + 20 * k for k in range(1, 33)}
+    pulses = " ".join(f"{t + 2}n 0 {t + 2.1}n 1.2 {t + 8}n 1.2 {t + 8.1}n 0"
+                      for k, t in starts.items() if k != unfired)
+    lines.append(f"vsae SAE_R 0 pwl(0 0 {pulses})")
+    for name, value in [("CODEQ0", lambda k: (k - 1) // 4 & 1), ("CODEQ1", lambda k: (k - 1) // 4 >> 1 & 1),
+                        ("CODEQ2", lambda k: (k - 1) // 4 >> 2 & 1)] + [
+                        (f"RSELQ{b}", lambda k, b=b: int((k - 1) % 4 == b)) for b in range(4)]:
+        points = " ".join(f"{t - 1}n {1.2 * value(k)} {t - 0.9}n {1.2 * value(k)}" for k, t in starts.items())
+        lines.append(f"v{name} {name} 0 pwl(0 0 {points})")
+    lines.append(f"vrepq REPQ 0 pwl(0 1.2 {starts[4 * first_pass + 1] - 1}n 1.2 {starts[4 * first_pass + 1] - 0.9}n 0)")
+    lines += [f"vc{i} xrep.xa{i}.q 0 0" for i in range(4)]
+    return "\n".join(lines + [".tran 0.2n 800n"]) + "\n"
+
+
+def run_sweep(tmp_path, **kwargs):
+    deck = (ROOT / "benches" / "repsweep.sp").read_text()
+    control = deck[deck.index("\n.control\n") + 1:]
+    control = re.sub(r"(?m)^stop when .*\n", "", control)
+    path = tmp_path / "sweep_known.sp"
+    path.write_text(sweep_waveforms(**kwargs) + control)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return fp_post.sweep(fp_post.parse(done.stdout + done.stderr))
+
+
+def test_sweep_sampling_known_answer(tmp_path):
+    got = run_sweep(tmp_path)
+    assert got == {"shortest_pass": 2, "sweep_pass_mask": 0b11111100, "sweep_unfired": 1}
+
+
+def test_sweep_sampling_unfired_read_fails_its_code(tmp_path):
+    # Read 10 is at code 2: without SAE_R it decides nothing, so code 2 fails and 3 is the shortest pass.
+    assert run_sweep(tmp_path, unfired=10)["shortest_pass"] == 3

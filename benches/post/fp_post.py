@@ -34,7 +34,7 @@ KINDS = {
     "access": [float],
     "done": [float],
     "calcode": [int],
-    "rep": [int] + [float] * 16,
+    "rep": [int, int] + [float] * 16,
     "repdv": [int, float],
     "margin": [int, float],
     "qhold": [float, int, float],
@@ -191,28 +191,29 @@ def calibration(samples, vdd):
 # Replica sweep
 # ------------------------------------------------------------------------------------------------------
 def sweep(samples):
-    """Each replica read: K, CODE bits 0..2, RSEL bits 0..3, rep_q at the CLK fall that fp_cal samples,
-    then the four active cells before and after the read (V). Right: rep_q low, the read cell at 0
-    before and after (no flip). A code passes when every read at it is right."""
+    """Each replica read: K, whether SAE_R fired, CODE bits 0..2, RSEL bits 0..3, rep_q at the CLK fall
+    that fp_cal samples, then the four active cells before and after the read (V). Right: SAE_R fired,
+    rep_q low, the read cell at 0 before and after (no flip). A code passes when every read at it is
+    right."""
     vdd = only(samples, "vdd")
     passing, seen = {}, {}
-    for _, *volts in every(samples, "rep"):
+    for _, fired, *volts in every(samples, "rep"):
         bits = [v > vdd / 2 for v in volts]
         code = bits[0] + 2 * bits[1] + 4 * bits[2]
         if sum(bits[3:7]) != 1:
             raise BadInput(f"replica read with RSEL not one-hot: {volts[3:7]}")
         cell = bits[3:7].index(True)
-        right = not bits[7] and not bits[8 + cell] and not bits[12 + cell]
+        right = fired == 1 and not bits[7] and not bits[8 + cell] and not bits[12 + cell]
         passing[code] = passing.get(code, True) and right
         seen.setdefault(code, set()).add(cell)
     if sorted(passing) != list(range(8)) or any(cells != {0, 1, 2, 3} for cells in seen.values()):
         raise BadInput("the sweep does not read all four replica cells at each of the eight codes")
     shortest = min([code for code in range(8) if passing[code]], default=None)
-    dv = every(samples, "repdv")
-    if not dv:
-        raise BadInput("no replica differential sampled")
+    if len(every(samples, "repdv")) != len(every(samples, "rep")):
+        raise BadInput("a replica read has no differential sample")
     return {"shortest_pass": 8 if shortest is None else shortest,
-            "sweep_pass_mask": sum(1 << code for code in range(8) if passing[code])}
+            "sweep_pass_mask": sum(1 << code for code in range(8) if passing[code]),
+            "sweep_unfired": sum(fired == 0 for _, fired, *_ in every(samples, "rep"))}
 
 
 def code_error(cal_code, shortest_pass):

@@ -1,97 +1,117 @@
 # fatpulse
 
 fatpulse is a 256-bit SRAM macro (16 words of 16 bits, single port, synchronous) on IHP SG13G2 sg13_lv
-MOS, for the always-on frame-statistics buffer of an image-sensor chip: 1.08-1.32 V, -40..85 C,
-50 MHz, reads in 5 ns at the slow corner. Its wordline pulse sets itself after reset: a replica column
-of the array's own aged cells, read through a sense amplifier with a designed offset, tries the 3-bit
-pulse codes from the shortest up; the shortest code that reads right without a flip, plus one guard
-step, then drives every wordline, so that a read ends before an aged cell can flip.
+MOS for the always-on frame-statistics buffer of an image-sensor chip. It runs from 1.08 to 1.32 V and
+-40 to 85 C at 50 MHz and reads in 5 ns at the slow corner. Its read wordline pulse sets itself after
+reset: a replica column of the array's own aged cells is read through a sense amplifier with a
+designed offset at rising codes of a 3-bit pulse, and the shortest code that reads right without a
+flip, plus one guard step, then drives every wordline.
+
+## 1. Block diagram
 
 ```
- A[3:0] WEN CEN D[15:0]          TM_EN TM_CODE[2:0]   RST_N
-   |                                    |               |
- [kit input flops; D flops        [fp_cal, SystemVerilog in Icarus (d_cosim): search at CLK fall]
-  clock-gated by CEN.WEN]           | code rsel ren rwe cal_done cal_fail tm_act -> [kit retiming flops]
-   |  ARE = CEN_q.CAL_DONE_q.RST_q.!TM_q         |                                 ^ rep_q
- [fp_rowdec: NAND predecode, NOR rows (ARE, WLEN), WL drivers; RWL drivers (REN); dummy WL]
-   | WL[15:0]            | RWL[3:0]              [fp_pulsegen: current-starved delay line ->
- [fp_array 16x16,     [fp_replica: 4 active      WLEN, WDE_A/WDE_R, SAE_A/SAE_R, PCH_N;
-  aged checkerboard,   + 12 dummy cells,          SAE at the dummy WL's far-end fall]
-  wire loads]          same BL load]
+ A[3:0] WEN CEN D[15:0]  TM_EN TM_CODE[2:0]          RST_N
+   |                       |                           |
+ [kit input flops; D flops clock-gated by CEN.WEN]   [fp_cal (SystemVerilog, Icarus via d_cosim):
+   |  ARE: a flop of CEN.CAL_DONE.RST.!(tm_act+TM_EN)   search at CLK fall]
+   |                                                   | code rsel ren rwe -> [kit retiming flops]
+ [fp_rowdec: NAND predecode, NOR rows, WL drivers; RWL drivers; dummy WL]        ^ rep_q
+   | WL[15:0]            | RWL[3:0]          [fp_pulsegen: current-starved line -> WLEN, WDE_A/R,
+ [fp_array 16x16,     [fp_replica: 4 active   SAE_A/R at the dummy WL's far-end fall, PCH_N]
+  aged checkerboard]   + 12 dummy cells]
    | BL/BLB x16          | RBL/RBLB
  [fp_colslice x16]    [fp_repslice: the slice + designed offset D] -> rep_q
-   -> Q[15:0]                                          CAL_DONE CAL_FAIL CAL_CODE[2:0]
+   -> Q[15:0]                                      CAL_DONE CAL_FAIL CAL_CODE[2:0]
 ```
 
-Ports, cycle and behaviour: spice/fp_macro.spice's header states the macro's responses: accesses
-before CAL_DONE, during reset or in test mode are ignored and Q holds; RST_N blocks the array from the
-next CLK rise and loses no stored word; a replica read never fires the array's sense amplifiers).
+## 2. Ports
 
-## Results
+The macro's pins and their responses are listed below. Every input is sampled at the CLK rise except
+TM_EN and TM_CODE, which fp_cal also samples at the CLK fall and which must settle within 2 ns of the
+CLK rise.
 
-This is a first cut: every block exists as transistors and the whole macro is assembled, but the whole
-macro does not work yet (see below), so no whole-macro row is met. Figures come from the schematic
-(no block is drawn yet), each from the `signoff sim signoff/fatpulse.toml BENCH --corner C` runs made
-while designing the blocks (folders build/signoff/fatpulse.sim.BENCH/), not from a whole `signoff run`.
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | one supply, 1.08-1.32 V |
+| CLK | in | 50 MHz; an operation starts at its rising edge |
+| RST_N | in | low: the array is blocked from the next CLK rise, the code is held at 7, no stored word is lost; rising: calibration starts (synchronised into fp_cal) |
+| CEN | in | high: this cycle accesses the array; low: nothing moves and Q holds |
+| WEN | in | high: write D to word A; low: read word A to Q |
+| A[3:0], D[15:0] | in | address and write data |
+| Q[15:0] | out | read data, held until the next array read |
+| TM_EN, TM_CODE[2:0] | in | test mode: the replica trial repeats at TM_CODE, a change of TM_CODE restarts it; array accesses are ignored from the first CLK rise that samples TM_EN high until the last replica operation has ended |
+| CAL_DONE, CAL_FAIL, CAL_CODE[2:0] | out | calibration finished; no code passed its checks; the code in use |
 
-| figure | limit | result (schematic) | run |
+Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
+
+## 3. Results
+
+The table below gives each locked figure and the run that made it. Every figure comes from the
+schematic: the column slice is drawn and signed off on its own (signoff/colslice.toml), but the macro
+does not take the extracted slices yet. Runs named `signoff sim` are single benches made while
+designing, with the design as committed; the CI run of section 5 judges every row again.
+
+| figure | limit | result | run |
 |---|---|---|---|
-| SA offset sigma, 50 fixed-seed samples | <= 12 mV (8 stretch) | 6.05 tt, 5.42 ss, 6.94 ff, 6.33 fs, 5.53 sf | offset, each corner |
-| replica designed offset D (own row) | 75-110 mV | 93.2 tt, 90.5 ss, 92.7 ff, 82.1 fs, 85.9 sf | repoffset, each corner |
-| aging shift of the aged pull-up (DR-7, own row) | 50 +- 2 mV | 50.0 mV; aged-device sigma 6.6 mV over 10 samples | aging, tt |
-| WL rise 10-90 %, far end (own row) | <= 150 ps at ss | 106 ps ss, 78 tt, 62 ff | rowdec, ss/tt/ff |
-| t_pw code 0..7 (WLEN) | monotonic | 203-522 ps tt, 338-828 ps ss, 131-372 ps ff | pulsegen, tt/ss/ff |
-| bitline slew of a cell read | (budget: 20-40 mV a step) | 1.9 ss to 2.8 tt mV/ps: the step is missed | cellread, each corner |
-| cell leakage | (budget 0.5 nA) | 1.28 nA at ff 85 C: missed | cellread, ff |
-| SA firing energy | (budget 65 fJ) | 108 fJ at tt: missed | slice, tt |
-| calibration logic, five DR-6 cases and the second review's | code, CAL_FAIL, cycles <= 64 | 69 checks pass; 24 to 58 cycles by case | make test-rtl (Icarus) |
-| march, read, cal, energy, standby (whole macro) | locked rows | not met: in the first integrated runs at tt CAL_DONE never rose (read bench: no array read fired) | read, tt, signoff sim |
+| march errors and flips, 256 aged bits | 0 | see the CI run | march at tt, ss, ff; two mismatch samples at fs |
+| access time at 1.08 V | <= 5 ns | 3.84 ns at -40 C, 3.73 ns at 85 C | `signoff sim ... read --corner ss` |
+| bitline differential at SAE | >= 80 mV | see the CI run | march |
+| calibrated code less (shortest pass + 1) | 0 | see the CI run | march, sweep of all eight codes on the replica path |
+| calibration cycles | <= 64 | see the CI run | march |
+| SA offset sigma, 50 samples | <= 12 mV | 5.4-6.9 mV over five corners (first cut); 5.40 mV at tt on the extracted slice, 20 samples | offset; colslice |
+| energy per read at tt | <= 3 pJ | see the CI run | march |
+| standby current at ff 85 C (stretch) | <= 0.3 uA | see the CI run | march |
+| model agreement | <= 15 % | not built: signoff/pending | |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | logic |
+| flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | flow |
 
-The whole-macro failure is open: in the read bench at tt (three runs) the macro never raised CAL_DONE
-and served no access. The cause is not found yet; fp_cal's clock gate (run | TM_EN, through the d_cosim
-bridges) and its reset at time 0 are the first suspects (docs/notes.md).
+Open items stand in signoff/pending with their reasons: the read pulse's range (the shortest passing
+code is 0 at every corner, R5), the model's agreement, the extracted slices in the macro, two planted
+circuit faults, the code sweep and skew records, the crossings and the datasheet.
 
-## Commands
+## 4. Commands
 
-    make        # builds everything from source: xschem netlists, fp_cal for d_cosim, the benches' stimulus
-    make test   # the calibration logic's Icarus bench, the measurement code's tests, signoff on signoff/*.toml
-    make long-benches   # read, cal and recal at every corner, outside CI (benches/long.toml)
+    make        # builds everything from source: xschem netlists, fp_cal for d_cosim, the benches' driver, the drawn slices
+    make test   # generated files, RTL bench, layout rules, measurement tests, then signoff run on every signoff/*.toml
 
-`signoff` is the project's sign-off and a tool this project needs (installed on the machine, with
-ngspice 45 with d_cosim, Icarus Verilog, xschem and the IHP SG13G2 kit under PDK_ROOT); `.ci/run`
-checks that they are there, installs pytest, and runs the two commands above. The last line of
-`signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
-in signoff/pending, with its reason; this first cut is open.
+`signoff` is the project's sign-off and a tool this project needs; it is installed on the machine with
+ngspice 45 (d_cosim), Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts and the IHP SG13G2
+kit under PDK_ROOT. `.ci/run` checks that they are there, installs pytest and the klayout module, and
+runs the two commands above. The last line of `signoff run` decides: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
 
 While designing, one bench at one corner:
 
     signoff sim signoff/fatpulse.toml BENCH --corner tt --samples 0
 
-## Layout of the repository
+Other targets: `make flow` (fp_cal through the stock OpenROAD flow), `make layout-png`.
 
-| path | what |
+## 5. Run times
+
+Whole-macro runs cost about 17-27 s of one core a simulated cycle. CI holds eight of them: the march
+at tt, ss, ff and two mismatch samples at fs (about 100 cycles each, with the replica sweep of 40
+cycles of the replica path), the read bench at ss at both temperature ends (about 45 cycles) and
+recal at tt (about 70 cycles). The times below were measured on this machine's 8 cores with six to
+eight such runs side by side.
+
+| run | wall time |
 |---|---|
-| xschem/ | leaf cells (xschem): fp_cell, fp_dcell, fp_rowload, fp_colslice, fp_repslice, fp_rd_*, fp_pg_* |
-| spice/ | hand-written SPICE above the leaves: fp_array, fp_replica, fp_rowdec, fp_pulsegen, fp_macro |
-| rtl/ | fp_cal.sv (the calibration search), fp_cal_cosim.sv (its d_cosim wrapper) |
-| benches/ | ngspice decks; macro_tb.spice (whole-macro harness), drv/ (stimulus), post/ (figures from samples) |
-| signoff/ | fatpulse.toml (every locked row), fatpulse.limits.toml (the locked copy), parts/, pending |
-| tests/ | rtl/tb_fp_cal.sv, test_fp_post.py, cases/ (inputs written here) |
-| docs/ | review.md (DR-1..DR-12 and the second review), notes.md (design failures) |
+| march at ss, sweep and whole macro | 38 min |
+| read at ss, 1.08 V, -40 and 85 C, two runs side by side | 15 min |
+| flow (fp_cal, one core) | 3 min 40 s |
+| signoff run signoff/colslice.toml | 1 min 30 s |
+| CI, .ci/run on a clean clone | see below |
 
-## Run times
+## 6. Layout of the repository
 
-Measured on this machine's 8 cores, eight runs side by side (so each ran at about a third of its
-solo speed); the first integrated runs of this cut:
-
-| run | cycles | wall time |
-|---|---|---|
-| 300 ns profile of the march deck, alone | 15 | 2 min 35 s (reltol 1e-3), 3 min 28 s (1e-4); device evaluation is 90 % |
-| read bench at tt, 1.08 V, -40 and 85 C (eight runs at once) | 45 | 25 min each |
-| march bench (eight runs at once, first CI attempt) | 111 | over 56 min each |
-
-A whole-macro run costs about 20 thread-minutes against DR-8's budget of 8 (about 4,600 PSP transistors;
-33 ms of model evaluation an iteration). CI therefore runs the march (five corners and three mismatch
-samples), energy and standby; read, cal and recal are in benches/long.toml and run with
-`make long-benches`. CI's whole time has not been measured yet: the march alone is about an hour on
-8 cores.
+| path | contents |
+|---|---|
+| xschem/ | leaf cells: fp_cell, fp_dcell, fp_rowload (written by fp_rowload.tcl), fp_colslice, fp_repslice, fp_rd_*, fp_pg_* |
+| spice/ | SPICE above the leaves: fp_array (written by fp_array.tcl), fp_replica, fp_rowdec, fp_pulsegen, fp_macro |
+| rtl/ | fp_cal.sv (the calibration search), fp_cal_cosim.sv (its d_cosim wrapper), fp_model.sv (real-number model) |
+| layout/ | fp_colslice.tcl (Magic), check_rules.py (LU.b and wide-line spacing), fp_colslice_png.py |
+| flow/ | config.mk, constraint.sdc and flow.tcl: fp_cal through the stock OpenROAD flow |
+| benches/ | ngspice decks; march.py (the march command bench), macro_tb.spice, drv/ (driver), post/ (figures) |
+| signoff/ | fatpulse.toml, the locked fatpulse.limits.toml, parts/, colslice.toml, pending |
+| tests/ | pytest tests, rtl/ (Icarus benches), cases/ (inputs written here), faults/ (planted bugs) |
+| doc/ | notes.md (design failures), design_review.rst (review table), the layout plot |

@@ -95,13 +95,16 @@ come from the schematic unless a note says otherwise, and each names the run tha
    after three idle cycles). The march never showed it, since its reads follow writes with CEN held.
    DCK now passes the same gates, plus two buffers for the clock gate ahead of the retiming flops,
    before the line and WLEN start; the spurious WLEN pulses of idle cycles after a read went with it.
-6. **The array gate moved inside a cycle.** DONEQ and TMQ were clocked behind fp_cal's clock gate, so
-   ARE rose about 0.7 ns after CLK when a calibration ended, and a read already under way fired SAE_A on
-   unread bitlines. Both flops now take CLKI; the bench driver also holds CEN low while it waits.
+6. **The array gate moved inside a cycle.** ARE was an AND of flops behind different clock paths:
+   DONEQ and TMQ sat behind fp_cal's clock gate and TMQ passed one more gate, so ARE rose up to 0.8 ns
+   after CLK when a calibration or test mode ended. A read already under way then fired SAE_A on
+   unread bitlines, or lost its pulse (recal bench at tt, with the waveforms of a rerun). ARE now comes
+   out of one kit flop on CLKI whose D is the AND of what those flops take at the same edge, so it
+   settles one clock-to-Q after CLK; the bench driver also holds CEN low while it waits.
 7. **Test mode took two cycles to block the array.** fp_cal sees TM_EN at a CLK fall and its tm_act is
    retimed at the next rise, so accesses of the first two cycles of test mode were served (a write of
-   the inverse reached row 5). TM_EN is now also sampled by a kit flop at CLK rise and takes ARE low
-   from the first rise that sees it.
+   the inverse reached row 5). TM_EN now enters the array gate's flop directly and blocks from the
+   first rise that samples it.
 
 ## 4. Layout of the column slice
 
