@@ -7,6 +7,8 @@
 * kit capacitor; a capacitor in place of 16 flops saves 8 % of the device evaluation.
 * The whole-macro runs take reltol 1e-3 in place of the project's 1e-4: 25 % fewer time points on a
 * 300 ns profile of the macro. The block benches, whose figures are sub-millivolt, keep 1e-4.
+* Each deck gives .tran a TMAX of 0.5 ns: with the 2 ns default the read at ss -40 C and the march at ss
+* stopped at 9.2 ns on 'timestep too small' (node xckd.net1); 0.5 ns added 12 % time points over 200 ns.
 .option reltol=1e-3
 vdd VDD 0 {vdd}
 vdrv VDRV 0 {vdd}

@@ -6,7 +6,7 @@ fatpulse read: access time with the calibrated code, reads of opposite data
 .model drv d_state state_file="$ROOT/build/rtl/drv1.st" clk_delay=1p reset_delay=1p reset_state=0
 .include macro_tb.spice
 .include ../spice/fp_macro.spice
-.tran 2n 2.4u
+.tran 2n 2.4u 0 0.5n
 .control
 set num_threads=1
 set xtrtol=7

@@ -5,7 +5,7 @@ fatpulse recal: data kept over idle cycles, reset mid-read, recalibration and te
 .model drv d_state state_file="$ROOT/build/rtl/drv2.st" clk_delay=1p reset_delay=1p reset_state=0
 .include macro_tb.spice
 .include ../spice/fp_macro.spice
-.tran 2n 3u
+.tran 2n 3u 0 0.5n
 .control
 set num_threads=1
 set xtrtol=7
