@@ -183,8 +183,11 @@ fp_cal's path alone were run.
      - BL and BLB stood 35-45 mV above VDD at the WL rise of a read after a write; the own row met
        only by being negative.
      - B
-     - The DR-1 figure is now the larger distance from VDD on either side.
-     - Own row dr1_precharge_after_write. Open: the coupling is not mended yet (signoff/pending).
+     - The DR-1 figure is now the larger distance from VDD on either side. The charge was the
+       precharge and equaliser gates' coupling as PCH_N rose (doc/notes.md, 2.6): precharge devices
+       0.3u, equaliser removed.
+     - Own row dr1_precharge_after_write on the march (10.6 mV at tt, signoff sim, schematic); slice
+       bench row slice_precharge_recovery.
    * - R9
      - Energy per read 3.60 pJ at tt against 3 pJ.
      - A

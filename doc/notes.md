@@ -169,3 +169,11 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    90 % of the time. Q loads are capacitors in place of kit flops, and each run carries only the cycles
    its figures need: the march carries the energy, standby current, calibration cycles and the replica
    sweep that the first cut ran as separate whole-macro benches.
+3. **'Timestep too small' at ss.** In the first clean-clone CI run with the design of the previous
+   commit, the march at ss and the read at ss and -40 C stopped at 9.16 ns ("trouble with node
+   xckd.net1", the bench's clock buffer), while tt, ff and fs ran through. With the default TMAX (the 2
+   ns print step) the solver took a step across the first CLK edge that it could not recover from;
+   the same deck ending at 200 ns in place of 2.4 us ran through, so the failure hangs on the step
+   sequence, not on the circuit. TMAX 0.5 ns, reltol 1e-4 or trtol 1 each ran past it; TMAX 0.5 ns is
+   the cheapest (12 % more time points over the first 200 ns of the read at ss -40 C, one run, no
+   change of wall time beyond the machine's noise) and every whole-macro deck now gives it.
