@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl layout layout-png flow skew test test-generated test-rtl test-layout-rules test-post signoff
+.PHONY: all xschem rtl layout layout-png flow skew sweep test test-generated test-rtl test-layout-rules test-post signoff
 .SECONDARY:
 all: xschem rtl layout
 
@@ -50,6 +50,28 @@ test-post:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
+
+# Replica sweep, outside CI: all eight codes and the held-RWL flip at each corner of the lock, ss also
+# at 85 C (RUN_TEMP names a temperature other than the corner's). The runs go one after another on one
+# core, each timed into its wall_s; a run that fails leaves none, so runs/sweep.csv is not written.
+SWEEP_RUNS := tt ss ff fs sf ss_85
+SWEEP_SOURCES := benches/sweep.py benches/march.py benches/repsweep.sp benches/repflip.sp \
+	benches/post/fp_post.py spice/fp_replica.spice spice/fp_rowdec.spice spice/fp_pulsegen.spice \
+	signoff/parts/sweep.toml $(NETLISTS)
+.NOTPARALLEL: runs/sweep.csv
+sweep: runs/sweep.csv
+
+runs/sweep.csv: benches/post/sweep_csv.py $(foreach run,$(SWEEP_RUNS),build/sweep/$(run)/wall_s)
+	@mkdir -p runs
+	python3 benches/post/sweep_csv.py $@ $(addprefix build/sweep/,$(SWEEP_RUNS))
+
+build/sweep/%/wall_s: $(SWEEP_SOURCES) | all
+	@rm -rf build/sweep/$* && mkdir -p build/sweep
+	@corner=$(firstword $(subst _, ,$*)); at="$(if $(findstring _,$*),--at temp=$(lastword $(subst _, ,$*)))"; \
+	echo "== sweep $*: signoff sim signoff/fatpulse.toml sweep --corner $$corner $$at"; \
+	start=$$(date +%s); \
+	signoff sim signoff/fatpulse.toml sweep --corner $$corner $$at --out build/sweep/$* && \
+	echo $$(( $$(date +%s) - start )) > $@
 
 xschem: $(NETLISTS)
 

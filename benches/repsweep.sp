@@ -87,8 +87,9 @@ foreach s CODEQ0 CODEQ1 CODEQ2 RSELQ0 RSELQ1 RSELQ2 RSELQ3
   save v($s)
 end
 foreach i 0 1 2 3
-  save v(xrep.xa{$i}.q)
+  save v(xrep.xa{$i}.q) v(xrep.rwlf{$i})
 end
+save v(WLEN) v(xsr.SN) v(xsr.RN)
 stop when v(FIN) > 0.95
 run
 meas tran vsup find v(VDD) at=2n
@@ -132,6 +133,75 @@ while k le 32
   meas tran vrblb find v(RBLB) at=$&tdv
   let dv = vrblb - vrbl
   echo "SAMPLE repdv $&k $&dv"
+
+* Read delays from the CLK rise: SAE_R, the StrongARM's decision (SN or RN falling) and rep_q moving.
+* rep_q holds when the decision equals the last one, so it is settled at the decision then.
+  let tsr = -1
+  meas tran tsr when v(SAE_R)=$&vh rise=1 from=$&tck0 to=$&tfall
+  if tsr > 0
+    let dsae = tsr - tck0
+    echo "SAMPLE repsae $&k $&dsae"
+  else
+    echo "SAMPLE repsae $&k NONE"
+  end
+  let tsn = -1
+  let trn = -1
+  meas tran tsn when v(xsr.SN)=$&vh fall=1 from=$&tck0 to=$&tfall
+  meas tran trn when v(xsr.RN)=$&vh fall=1 from=$&tck0 to=$&tfall
+  let tdec = tsn
+  if trn > 0
+    if tsn < 0
+      let tdec = trn
+    end
+    if trn < tdec
+      let tdec = trn
+    end
+  end
+  if tdec > 0
+    let ddec = tdec - tck0
+    echo "SAMPLE repdec $&k $&ddec"
+  else
+    echo "SAMPLE repdec $&k NONE"
+  end
+  let tq = -1
+  meas tran tq when v(REPQ)=$&vh cross=1 from=$&tck0 to=$&tfall
+  if tq > 0
+    let dq = tq - tck0
+    echo "SAMPLE repqmove $&k $&dq"
+  else
+    echo "SAMPLE repqmove $&k NONE"
+  end
+
+* Pulse widths: WLEN, and the far end of the RWL that rose
+  let ton = -1
+  let toff = -1
+  meas tran ton when v(WLEN)=$&vh rise=1 from=$&tck0 to=$&tfall
+  if ton > 0
+    meas tran toff when v(WLEN)=$&vh fall=1 from=$&ton
+  end
+  if toff > 0
+    let pw = toff - ton
+    echo "SAMPLE reppw $&k $&pw"
+  else
+    echo "SAMPLE reppw $&k NONE"
+  end
+  let rpw = -1
+  foreach i 0 1 2 3
+    let ron = -1
+    let roff = -1
+    meas tran ron when v(xrep.rwlf{$i})=$&vh rise=1 from=$&tck0 to=$&tfall
+    if ron > 0
+      meas tran roff when v(xrep.rwlf{$i})=$&vh fall=1 from=$&ron
+      if roff > 0
+        let rpw = roff - ron
+      end
+    end
+  end
+  if rpw > 0
+    echo "SAMPLE reprwl $&k $&rpw"
+  else
+    echo "SAMPLE reprwl $&k NONE"
+  end
   let k = k + 1
 end
 .endc

@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import fp_post  # noqa: E402
+import sweep_csv  # noqa: E402
 
 T = 20e-9
 
@@ -98,17 +99,33 @@ def sweep_waveforms(unfired=2, first_pass=2):
         lines.append(f"v{name} {name} 0 pwl(0 0 {points})")
     lines.append(f"vrepq REPQ 0 pwl(0 1.2 {starts[4 * first_pass + 1] - 1}n 1.2 {starts[4 * first_pass + 1] - 0.9}n 0)")
     lines += [f"vc{i} xrep.xa{i}.q 0 0" for i in range(4)]
+
+    # WLEN from 1 ns, 0.5 ns + 0.1 ns a code wide; the read row's far end 0.1 ns later and 0.05 ns
+    # shorter; SN falls at 2.3 ns, RN stays high
+    def pulse(start, width, keep=lambda k: True):
+        return " ".join(f"{t + start:.3f}n 0 {t + start + 0.05:.3f}n 1.2 {t + start + width(k):.3f}n 1.2 "
+                        f"{t + start + width(k) + 0.05:.3f}n 0" for k, t in starts.items() if keep(k))
+    lines.append(f"vwlen WLEN 0 pwl(0 0 {pulse(1, lambda k: 0.5 + 0.1 * ((k - 1) // 4))})")
+    for i in range(4):
+        lines.append(f"vrwlf{i} xrep.rwlf{i} 0 pwl(0 0 "
+                     f"{pulse(1.1, lambda k: 0.45 + 0.1 * ((k - 1) // 4), lambda k, i=i: (k - 1) % 4 == i)})")
+    dips = " ".join(f"{t + 2.3}n 1.2 {t + 2.4}n 0 {t + 8}n 0 {t + 8.1}n 1.2" for t in starts.values())
+    lines += [f"vsn xsr.SN 0 pwl(0 1.2 {dips})", "vrn xsr.RN 0 1.2"]
     return "\n".join(lines + [".tran 0.2n 800n"]) + "\n"
 
 
-def run_sweep(tmp_path, **kwargs):
+def sweep_samples(tmp_path, **kwargs):
     deck = (ROOT / "benches" / "repsweep.sp").read_text()
     control = deck[deck.index("\n.control\n") + 1:]
     control = re.sub(r"(?m)^stop when .*\n", "", control)
     path = tmp_path / "sweep_known.sp"
     path.write_text(sweep_waveforms(**kwargs) + control)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    return fp_post.sweep(fp_post.parse(done.stdout + done.stderr))
+    return fp_post.parse(done.stdout + done.stderr)
+
+
+def run_sweep(tmp_path, **kwargs):
+    return fp_post.sweep(sweep_samples(tmp_path, **kwargs))
 
 
 def test_sweep_sampling_known_answer(tmp_path):
@@ -119,3 +136,49 @@ def test_sweep_sampling_known_answer(tmp_path):
 def test_sweep_sampling_unfired_read_fails_its_code(tmp_path):
     # Read 10 is at code 2: without SAE_R it decides nothing, so code 2 fails and 3 is the shortest pass.
     assert run_sweep(tmp_path, unfired=10)["shortest_pass"] == 3
+
+
+def test_sweep_sampling_delays_and_widths(tmp_path):
+    # Read 6 (code 1) has no SAE_R: its code's SAE_R and decision come from the other three reads.
+    rows, shortest = sweep_csv.code_rows(sweep_samples(tmp_path, unfired=6))
+    assert shortest == 2
+    for code, row in rows.items():
+        assert row["t_pw"] == pytest.approx((0.5 + 0.1 * code) * 1e-9, abs=0.02e-9)
+        assert row["t_rwl"] == pytest.approx((0.45 + 0.1 * code) * 1e-9, abs=0.02e-9)
+        assert row["t_sae"] == pytest.approx(2.05e-9, abs=0.02e-9)
+        assert row["t_dec"] == pytest.approx(2.35e-9, abs=0.02e-9)
+        assert row["t_q"] == pytest.approx(2.35e-9, abs=0.02e-9)
+        assert row["dv"] == pytest.approx(0.2, abs=1e-6)
+        assert row["fired"] == (3 if code == 1 else 4)
+
+
+def flip_samples(tmp_path, cross=None, rwl_drop=False):
+    """The held-RWL deck's nodes: the far-end RWL0 rises through VDD/2 at 6 ns (and falls at 50 ns when
+    `rwl_drop`); Q and QB of cell 0 swap over 0.2 ns from `cross` - 0.1 ns, or hold 0."""
+    rwl = "pwl(0 0 5.95n 0 6.05n 1.08" + (" 50n 1.08 50.1n 0)" if rwl_drop else ")")
+    lines = ["* known flip waveforms", "vdd VDD 0 1.08", f"vrwl xrep.rwlf0 0 {rwl}"]
+    if cross is None:
+        lines += ["vq xrep.xa0.q 0 0", "vqb xrep.xa0.qb 0 1.08"]
+    else:
+        lines += [f"vq xrep.xa0.q 0 pwl(0 0 {cross - 0.1}n 0 {cross + 0.1}n 1.08)",
+                  f"vqb xrep.xa0.qb 0 pwl(0 1.08 {cross - 0.1}n 1.08 {cross + 0.1}n 0)"]
+    deck = (ROOT / "benches" / "repflip.sp").read_text()
+    path = tmp_path / "flip_known.sp"
+    path.write_text("\n".join(lines + [".tran 1n 105n"]) + "\n" + deck[deck.index("\n.control\n") + 1:])
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return fp_post.parse(done.stdout + done.stderr)
+
+
+def test_flip_sampling_known_answer(tmp_path):
+    got = fp_post.flip(flip_samples(tmp_path, cross=30.1))
+    assert got["flipped"] == 1 and got["t_flip_ns"] == pytest.approx(24.1, abs=0.01)
+    assert got["flip_window_ns"] == pytest.approx(99.0, abs=0.01)
+
+
+def test_flip_sampling_no_flip(tmp_path):
+    assert fp_post.flip(flip_samples(tmp_path)) == {"flip_window_ns": 99.0, "flipped": 0, "t_flip_ns": None}
+
+
+def test_flip_sampling_rwl_not_held_fails(tmp_path):
+    with pytest.raises(fp_post.BadInput):
+        fp_post.flip(flip_samples(tmp_path, rwl_drop=True))

@@ -36,6 +36,13 @@ KINDS = {
     "calcode": [int],
     "rep": [int, int] + [float] * 16,
     "repdv": [int, float],
+    "repsae": [int, "t"],
+    "repdec": [int, "t"],
+    "repqmove": [int, "t"],
+    "reppw": [int, "t"],
+    "reprwl": [int, "t"],
+    "flipcell": [float] * 5,
+    "flip": [float, float, "t"],
     "margin": [int, float],
     "qhold": [float, int, float],
 }
@@ -190,30 +197,64 @@ def calibration(samples, vdd):
 # ------------------------------------------------------------------------------------------------------
 # Replica sweep
 # ------------------------------------------------------------------------------------------------------
-def sweep(samples):
+def replica_reads(samples):
     """Each replica read: K, whether SAE_R fired, CODE bits 0..2, RSEL bits 0..3, rep_q at the CLK fall
     that fp_cal samples, then the four active cells before and after the read (V). Right: SAE_R fired,
-    rep_q low, the read cell at 0 before and after (no flip). A code passes when every read at it is
-    right."""
+    rep_q low, the read cell at 0 before and after (no flip). Gives (K, fired, code, cell, right)."""
     vdd = only(samples, "vdd")
-    passing, seen = {}, {}
-    for _, fired, *volts in every(samples, "rep"):
+    found = []
+    for k, fired, *volts in every(samples, "rep"):
         bits = [v > vdd / 2 for v in volts]
         code = bits[0] + 2 * bits[1] + 4 * bits[2]
         if sum(bits[3:7]) != 1:
             raise BadInput(f"replica read with RSEL not one-hot: {volts[3:7]}")
         cell = bits[3:7].index(True)
         right = fired == 1 and not bits[7] and not bits[8 + cell] and not bits[12 + cell]
+        found.append((k, fired, code, cell, right))
+    return found
+
+
+def sweep(samples):
+    """A code passes when every read at it is right."""
+    passing, seen = {}, {}
+    found = replica_reads(samples)
+    for _, _, code, cell, right in found:
         passing[code] = passing.get(code, True) and right
         seen.setdefault(code, set()).add(cell)
     if sorted(passing) != list(range(8)) or any(cells != {0, 1, 2, 3} for cells in seen.values()):
         raise BadInput("the sweep does not read all four replica cells at each of the eight codes")
     shortest = min([code for code in range(8) if passing[code]], default=None)
-    if len(every(samples, "repdv")) != len(every(samples, "rep")):
+    if len(every(samples, "repdv")) != len(found):
         raise BadInput("a replica read has no differential sample")
     return {"shortest_pass": 8 if shortest is None else shortest,
             "sweep_pass_mask": sum(1 << code for code in range(8) if passing[code]),
-            "sweep_unfired": sum(fired == 0 for _, fired, *_ in every(samples, "rep"))}
+            "sweep_unfired": sum(fired == 0 for _, fired, *_ in found)}
+
+
+def flip(samples):
+    """An active replica cell with its RWL held: it must start holding 0 (Q low, QB high) and its far-end
+    RWL must stay above VDD/2 over the window, or the run says nothing. t_flip from the far-end RWL's
+    rise to the crossing of Q and QB, None when they did not cross in the window."""
+    vdd = only(samples, "vdd")
+    q0, qb0, q1, qb1, rwl_min = only_row(samples, "flipcell")
+    if not (q0 < vdd / 2 < qb0):
+        raise BadInput(f"the held cell did not start at 0 (Q {q0:.3g} V, QB {qb0:.3g} V)")
+    if rwl_min < vdd / 2:
+        raise BadInput(f"the held RWL fell to {rwl_min:.3g} V within the window")
+    t_rwl, window, t_flip = only_row(samples, "flip")
+    if t_rwl <= 0 or window <= 0:
+        raise BadInput("the held RWL never rose")
+    if (t_flip is None) != (q1 < vdd / 2 < qb1):
+        raise BadInput("the held cell's final state disagrees with its crossing")
+    return {"flip_window_ns": round(window * 1e9, 3), "flipped": int(t_flip is not None),
+            "t_flip_ns": None if t_flip is None else round(t_flip * 1e9, 4)}
+
+
+def only_row(samples, kind):
+    found = every(samples, kind)
+    if len(found) != 1:
+        raise BadInput(f"expected one {kind} sample, found {len(found)}")
+    return found[0]
 
 
 def code_error(cal_code, shortest_pass):
