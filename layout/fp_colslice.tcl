@@ -43,7 +43,8 @@ set balanced_nets {SAE TAIL}
 # on the side named by up|down, the S/D straps on the other.  Rows are centred
 # in the column, so that true and complement nets see mirrored wiring.
 # The input pair runs ABBA along each row and alternates ABBA, BAAB down the
-# rows, mirrored about the middle, with a dummy row at each end.  LEVEL: a Metal2
+# rows, mirrored about the middle, with a dummy row at each end, wholly on VSS
+# (on TAIL their junctions cost 27 fJ a firing).  LEVEL: a Metal2
 # bar at that level, R into the next rail, J joined by Metal1 to the same pin
 # of the facing row, - nothing (uncontacted diffusion or a joined pad).
 
@@ -69,12 +70,12 @@ set floorplan {
     {row latn2 nmos 2.00 up   {{Y 0} {SN 0 0.25} {RN 1} {SN 0 0.25} {Y 0}}}
     {row tailn nmos 0.80 down {{TAIL 0} {SAE 0} {VSS R}}}
     {rail VSS}
-    {row dum1  nmos 1.50 down {{TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0}}}
+    {row dum1  nmos 1.50 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
     {row pair1 nmos 1.50 down {{X 1} {BL 0} {TAIL 2} {BLB 2} {Y 0} {BLB 2} {TAIL 2} {BL 0} {X 1}}}
     {row pair2 nmos 1.50 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
     {row pair3 nmos 1.50 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
     {row pair4 nmos 1.50 up   {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row dum2  nmos 1.50 up   {{TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0} {VSS R} {TAIL 0}}}
+    {row dum2  nmos 1.50 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
     {rail VSS}
     {row wrn2  nmos 1.00 up   {{BLB 0} {WDE J} {- -} {D J} {VSS R} {DB 0} {- -} {WDE 1} {BL 2}}}
     {row wrn1  nmos 0.30 down {{WDEB 0} {WDE 1} {VSS R} {D 0} {DB 1}} left}
@@ -358,6 +359,7 @@ proc draw_slice {cell replica} {
         set track [dict get $track_of $net]
         set tx [lindex $tracks $track]
         set ys {}
+        set rail_ys {}
         foreach point $list {
             lassign $point track y kind
             if {$kind eq "rail"} {
@@ -370,6 +372,7 @@ proc draw_slice {cell replica} {
                 rect via4 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]
                 lappend segments [list $track $net [expr {$y - 0.36}] [expr {$y + 0.36}]]
                 rect m3 [expr {$tx - 0.10}] [expr {$y - 0.36}] [expr {$tx + 0.10}] [expr {$y + 0.36}]
+                lappend rail_ys $y
             } else {
                 lappend ys $y
             }
@@ -392,6 +395,16 @@ proc draw_slice {cell replica} {
             }
         } else {
             set groups [list $ys]
+        }
+        # a supply's bars (the pair's dummies) reach its nearest rail down the track
+        if {$rail_ys ne {}} {
+            set group [lindex $groups 0]
+            set best [lindex $rail_ys 0]
+            foreach r $rail_ys {
+                if {min(abs($r - [lindex $group 0]), abs($r - [lindex $group end])) <
+                    min(abs($best - [lindex $group 0]), abs($best - [lindex $group end]))} {set best $r}
+            }
+            set groups [list [lsort -real [concat $group $best]]]
         }
         foreach group $groups {
             set y1 [expr {[lindex $group 0] - 0.15}]

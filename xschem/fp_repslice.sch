@@ -124,17 +124,17 @@ C {lab_pin.sym} 980 510 0 0 {name=l79 lab=TAIL}
 C {lab_pin.sym} 980 480 0 0 {name=l80 lab=VSS}
 T {M20 pair A2} 1000 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=M21 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 450 0 0 {name=l81 lab=TAIL}
+C {lab_pin.sym} 1300 450 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1260 480 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1300 510 0 0 {name=l83 lab=TAIL}
+C {lab_pin.sym} 1300 510 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 480 0 0 {name=l84 lab=VSS}
-T {M21 dummy at the row end (off)} 1320 420 0 0 0.2 0.2 {}
+T {M21 dummy at the row end, every terminal on VSS: no junction on TAIL (-27 fJ a firing, extracted)} 1320 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=M22 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 0 {name=l85 lab=TAIL}
+C {lab_pin.sym} 1620 450 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1580 480 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 1620 510 0 0 {name=l87 lab=TAIL}
+C {lab_pin.sym} 1620 510 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1620 480 0 0 {name=l88 lab=VSS}
-T {M22 dummy at the other end (off)} 1640 420 0 0 0.2 0.2 {}
+T {M22 dummy at the other end, as M21} 1640 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=M23 l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 450 0 0 {name=l89 lab=SN}
 C {lab_pin.sym} 1900 480 0 0 {name=l90 lab=RN}

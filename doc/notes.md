@@ -67,8 +67,17 @@ come from the schematic unless a note says otherwise, and each names the run tha
    that ended before precharge released. The precharge devices are now 0.3u and the equaliser is gone:
    8-12 mV above VDD in the slice bench (tt, ss, ff), a written line back within 20 mV in 1.3 ns at ss,
    D = 85.5-97.1 mV (repoffset, five corners). The slice bench now samples the lines at the WL rise.
-7. **Energy of a firing over its split (open).** 108 fJ at tt against 65 fJ: about 50 fJ is the
-   precharge restoring the bitline kick-back of the large input pair that the offset split needs.
+7. **Energy of a firing over its split (open, R9).** 108 fJ at tt against 65 fJ (schematic), 135 fJ on
+   the extracted slice; the split bench (benches/split.sp, signoff sim at tt, extracted slices) put the
+   17 slices at 2.43 pJ of a 4.48 pJ read, the pulse generator at 0.85 pJ. Attempt 2, slice bench at tt
+   on scratch copies: the pair's dummy rows sat with every diffusion on TAIL, whose swing charged their
+   junctions on each firing; with every terminal on VSS (schematic and layout; the layout script now
+   runs a supply's bars down its track to the nearest rail) a firing takes 84.5 fJ on the schematic and
+   108.3 fJ extracted (134.9 before), t_q 582 ps (670 before), dv at SAE unchanged, D 82.3 mV and
+   offset sigma 5.53 mV at tt (signoff run signoff/colslice.toml). Studied and not taken: the pair
+   halved to 2 x 3u a side gives 68.8 fJ on the schematic, but the lighter bitline lifts the replica's D
+   to 113.8 mV at tt (limit 110; the MIM is at its least size) and speeds the bitline, against R5; it
+   belongs with R5's added bitline capacitance, which lowers D again.
 
 ## 3. Calibration path and macro
 
