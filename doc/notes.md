@@ -186,3 +186,31 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    sequence, not on the circuit. TMAX 0.5 ns, reltol 1e-4 or trtol 1 each ran past it; TMAX 0.5 ns is
    the cheapest (12 % more time points over the first 200 ns of the read at ss -40 C, one run, no
    change of wall time beyond the machine's noise) and every whole-macro deck now gives it.
+
+## 8. Energy and standby current per block
+
+The split bench (benches/split.sp: the read path of fp_macro with one supply source a block group,
+fp_cal's settled outputs played from sources; `signoff sim signoff/fatpulse.toml split --corner C`,
+extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2) gave, per read cycle
+(mean of five reads of alternating data) and in standby (clock stopped, mean over 100 ns):
+
+| block group | read tt (pJ) | read ff (pJ) | standby tt (nA) | standby ff 85 C (nA) |
+|---|---|---|---|---|
+| clock and control gates | 0.147 | 0.198 | 5.5 | 234 |
+| input flops (23) | 0.186 | 0.265 | 10.7 | 549 |
+| retiming flops (11) | 0.020 | 0.034 | 4.2 | 239 |
+| decoder, WL, RWL and dummy WL drivers | 0.420 | 0.549 | 12.5 | 513 |
+| pulse generator | 0.849 | 1.103 | 6.7 | 292 |
+| bitlines (charge the cells took from them) | 0.204 | 0.224 | | |
+| 17 slices | 2.432 | 3.189 | 77.2 | 478 |
+| 272 cells | 0.000 | 0.005 | 5.0 | 348 |
+| Q buffers | 0.217 | 0.264 | 1.4 | 88 |
+| total | 4.476 | 5.832 | 123 | 2,742 |
+
+1. **Energy per read over its limit (open, R9).** Against the architecture's split (clock and control
+   0.3, flops 0.25, decode and WL 0.35, BL 0.1, 16 SA and latch 1.1, Q 0.3 pJ) the slices and the pulse
+   generator carry the excess: 2.43 pJ and 0.85 pJ. Attempt 2 on the slices is item 2.7.
+2. **Standby current (open, R10; a stretch row).** 2.74 uA at ff 85 C against 0.3 uA: the 34 kit
+   flops leak 0.79 uA (23-24 nA each, a cell of the kit that is not resized here), the wordline
+   drivers 0.51 uA, the slices 0.48 uA, the cells 0.35 uA (1.28 nA each, item 1.5). No cut is built
+   yet beyond the slices' dummy rows (item 2.7), whose standby figure is not measured again.
