@@ -214,3 +214,13 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    flops leak 0.79 uA (23-24 nA each, a cell of the kit that is not resized here), the wordline
    drivers 0.51 uA, the slices 0.48 uA, the cells 0.35 uA (1.28 nA each, item 1.5). No cut is built
    yet beyond the slices' dummy rows (item 2.7), whose standby figure is not measured again.
+
+## 9. Crossings, skew and code sweep
+
+1. **Crossings (`make crossings`, runs/crossings_*).** Each block's shortest bench (cellread, cellstab,
+   cellwrite, aging, rowdec, pulsegen, slice, repoffset, and offset with 5 mismatch samples) ran once at
+   slow and cold (ss, 1.08 V, -40 C), fast and hot at low supply (ff, 1.08 V, 85 C), ss MOS with the best
+   passives (bcs) and ff MOS with the worst (wcs), on the design of commit 0bdfe80 with the slices
+   extracted (their dummy rows still on TAIL): 46 minutes of one core. Every row that these runs judge
+   was met; none failed. The closest: the replica's D at 78.2 mV (ff, 1.08 V; limit 75-110) and 102.9
+   mV (ff, wcs). No block stopped working, so no row was added.
