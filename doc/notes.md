@@ -224,3 +224,13 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    extracted (their dummy rows still on TAIL): 46 minutes of one core. Every row that these runs judge
    was met; none failed. The closest: the replica's D at 78.2 mV (ff, 1.08 V; limit 75-110) and 102.9
    mV (ff, wcs). No block stopped working, so no row was added.
+2. **Skew corners (`make skew`, runs/skew.txt).** The march at fs (1.08 V, 85 C) and sf (1.08 V, -40 C)
+   on the design of commit 85d2e16 with both slices extracted (dummy rows on TAIL): errors 0, flips 0,
+   24 calibration cycles to code 1, bitline differential 234 and 209 mV; 55 minutes of two cores. Its
+   misses are the open rows: the shortest pass is 0 (R5), and the energy (3.70, 3.51 pJ) and standby
+   figures (0.52 uA at fs) that the lock judges at tt and ff are printed over their limits here too.
+3. **Code sweep (`make sweep`, runs/sweep.csv).** All eight codes and the held-RWL flip at tt, ss (-40
+   and 85 C), ff, fs and sf, the replica slice extracted: every code passes at every corner, with 81-152
+   mV at code 0 (sf, fs) against a designed D of 78-103 mV, so the search stops at code 0 (R5, open);
+   steps between codes run 11-112 mV against the 20-40 mV of the budget; no held cell flipped in
+   about 99 ns. About 5 minutes of one core a corner.
