@@ -167,8 +167,10 @@ fp_cal's path alone were run.
      - One code step is 100-170 mV of bitline; the search stops at code 0 and tracks nothing.
      - A
      - Planned: a slower read (about 0.4 mV/ps at ss) and codes re-set so the shortest pass lies in
-       1..5. Not built.
-     - Own row shortest_pass_in_range on the march's sweep: open (signoff/pending).
+       1..5. Attempt 1 (a study on scratch copies, doc/notes.md 1.8) found a thick-oxide bitline
+       capacitor that puts the shortest pass at 2-3 at a cost in energy and area. Not built.
+     - Own row shortest_pass_in_range on the march's sweep: open (signoff/pending); runs/sweep.csv
+       (make sweep) records every code at every corner.
    * - R6
      - A generated netlist presented as hand-written; stray files; two documentation folders.
      - B
@@ -191,13 +193,17 @@ fp_cal's path alone were run.
    * - R9
      - Energy per read 3.60 pJ at tt against 3 pJ.
      - A
-     - Planned: R5's smaller swing and a lighter StrongARM. Not built.
+     - Split per block measured (benches/split.sp, doc/notes.md 8): slices 2.43 pJ and pulse
+       generator 0.85 pJ of 4.48 pJ at tt with the slices extracted. Attempt 2: the pair's dummy rows
+       moved from TAIL to VSS, 27 fJ less a firing (doc/notes.md 2.7). R5's smaller swing and a lighter
+       pair are not built.
      - Locked row energy_per_read: open (signoff/pending).
    * - R10
      - Standby 2.65 uA at ff 85 C against the 0.3 uA stretch; the periphery draws about 2.3 uA.
      - B
-     - Planned: a per-block tally and the cheap cuts. Not built.
-     - Stretch row standby_leakage (gates nothing).
+     - Tally per block at ff 85 C from the split bench (doc/notes.md 8): 2.74 uA, of which the 34 kit
+       flops 0.79, the wordline drivers 0.51, the slices 0.48 and the cells 0.35 uA. Cuts not built.
+     - Stretch row standby_leakage (gates nothing); signoff/pending standby_cuts.
 
 4. Review of the revised plan
 -----------------------------
