@@ -210,7 +210,16 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
 1. **Energy per read over its limit (open, R9).** Against the architecture's split (clock and control
    0.3, flops 0.25, decode and WL 0.35, BL 0.1, 16 SA and latch 1.1, Q 0.3 pJ) the slices and the pulse
    generator carry the excess: 2.43 pJ and 0.85 pJ. Attempt 2 on the slices is item 2.7.
-2. **Standby current (open, R10; a stretch row).** 2.74 uA at ff 85 C against 0.3 uA: the 34 kit
+2. **Where the pulse generator's 0.85 pJ goes (study, not built).** A copy of the split bench with each
+   stage group of fp_pulsegen on its own supply (tt): SAE_A drive 0.283 pJ, the start of the line (a
+   kit flop reset every cycle, five matching gates and a nand2b) 0.212, WLEN 0.112, the delay line
+   0.078, the DWLF detector and ARM latch 0.070, PCH_N 0.070, the qualifiers 0.023. The rising edges of
+   SAE_A, WLEN and PCH_N alone draw 194, 74 and 36 fC: 0.36 pJ of load in the slices and the decoder.
+   A start of four starved inverters in place of the flop and gates, and an inv_2 for PCH_N, gave
+   0.680 pJ (e_read 4.30 pJ, split bench at tt), t_pw within 1.6 % at the five corners and every
+   pulsegen row met, but CLK to WLEN 60-120 ps later and the start no longer built from the gates it
+   must wait for; the whole-macro recal and read benches were not run on it, so it is not taken.
+3. **Standby current (open, R10; a stretch row).** 2.74 uA at ff 85 C against 0.3 uA: the 34 kit
    flops leak 0.79 uA (23-24 nA each, a cell of the kit that is not resized here), the wordline
    drivers 0.51 uA, the slices 0.48 uA, the cells 0.35 uA (1.28 nA each, item 1.5). No cut is built
    yet beyond the slices' dummy rows (item 2.7), whose standby figure is not measured again.
