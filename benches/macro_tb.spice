@@ -9,7 +9,9 @@
 * 300 ns profile of the macro. The block benches, whose figures are sub-millivolt, keep 1e-4.
 * Each deck gives .tran a TMAX of 0.5 ns: with the 2 ns default the read at ss -40 C and the march at ss
 * stopped at 9.2 ns on 'timestep too small' (node xckd.net1); 0.5 ns added 12 % time points over 200 ns.
-.option reltol=1e-3
+* 1 TOhm from every node to ground (1 pA at most a node): with the slices extracted the march at ff
+* stopped at 927 ns on 'timestep too small'; the shunts and the repslice's D on VSS each ran past it.
+.option reltol=1e-3 rshunt=1e12
 vdd VDD 0 {vdd}
 vdrv VDRV 0 {vdd}
 

@@ -13,6 +13,9 @@ fp_colslice input-referred offset: bisection on the frozen bitline differential
 * ~10 um to the slice, Metal2 at ~0.16 fF/um with its neighbours); the slice adds its own junctions and
 * the pair's gates (~17 fF a line in all). Q drives a kit flop's D input and 10 fF.
 * Search: 10 halvings of [-64, 64] mV, resolution 0.125 mV; a result of +-64 mV means out of range.
+* 1 TOhm from every node to ground: with mismatch sample 39 at ss every trial's first time point failed
+* ('timestep too small' at the SAE buffer), 1 pA at most a node
+.option rshunt=1e12
 vdd vdd 0 {vdd}
 vsaes saes 0 pwl 0 0 0.7n 0 0.8n {vdd}
 xbsae sae saes vdd 0 sg13g2_buf_2

@@ -111,7 +111,6 @@ xqc15 Q15 0 cparasitic c=11.42f
 *  Clock and control (VCK)
 * ----------------------------------------------------------------------------------------------------
 xhi HI VCK 0 sg13g2_tiehi
-xlo LO VCK 0 sg13g2_tielo
 xckb CLKI CLK VCK 0 sg13g2_buf_4
 xdgen DEN CEN WEN VCK 0 sg13g2_and2_1
 xdcg GCLKD CLKI DEN VCK 0 sg13g2_lgcp_1
@@ -218,7 +217,7 @@ xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A SQ12 VSL 0 fp_colslice
 xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A SQ13 VSL 0 fp_colslice
 xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A SQ14 VSL 0 fp_colslice
 xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A SQ15 VSL 0 fp_colslice
-xsr RBL RBLB PCH_N WDE_R LO SAE_R REPQ VREPS 0 fp_repslice
+xsr RBL RBLB PCH_N WDE_R 0 SAE_R REPQ VREPS 0 fp_repslice
 
 * ----------------------------------------------------------------------------------------------------
 *  Q buffers (VQ)

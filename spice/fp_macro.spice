@@ -14,7 +14,6 @@
 
 * Ties and clock
 xhi HI VDD VSS sg13g2_tiehi
-xlo LO VDD VSS sg13g2_tielo
 xckb CLKI CLK VDD VSS sg13g2_buf_4
 
 * Input flops
@@ -126,8 +125,9 @@ xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A SQ12 VDD VSS fp_colslice
 xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A SQ13 VDD VSS fp_colslice
 xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A SQ14 VDD VSS fp_colslice
 xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A SQ15 VDD VSS fp_colslice
-* Replica slice, writing 0
-xsr RBL RBLB PCH_N WDE_R LO SAE_R REPQ VDD VSS fp_repslice
+* Replica slice, writing 0: D on VSS itself (through a tie cell, the march at ff stopped at 927 ns on
+* 'timestep too small' at the tie's output)
+xsr RBL RBLB PCH_N WDE_R VSS SAE_R REPQ VDD VSS fp_repslice
 
 * Outputs
 xqb0 Q0 SQ0 VDD VSS sg13g2_buf_1
