@@ -43,6 +43,18 @@ come from the schematic unless a note says otherwise, and each names the run tha
      2 at tt, ff, fs and 3 at ss, sf; but steps fall to 12-17 mV at ss and sf where two bits of the line
      toggle together, a read costs about 0.3 pJ more and a write about 3.4 pJ more, and the array area
      roughly doubles. Not taken yet: the energy row is already open and the step spread is unmended.
+9. **Bitline capacitors, attempts 2 and 3 (R5, studies, not built).** Scratch copies with the slices
+   as schematics, each slice given a 4.9 x 4.9 um MIM (about 36 fF) from BL and from BLB to VSS and the
+   replica's offset MIM enlarged to keep D in range; replica sweep and repoffset through signoff sim.
+   Attempt 2, offset MIM 1.71 um: D 81 mV at tt, the bitline about 2.6 times slower, steps 12-55 mV;
+   code 0 still read right at tt and ss (62 and 59 mV at SAE). Attempt 3, offset MIM 1.9 um: D 98, 92
+   and 102 mV at tt, ss and ff; the shortest pass became 1 at ss and ff (code 0: 49 and 33 mV) but
+   stayed 0 at tt, where 57 mV at SAE read right against a D of 98 mV. So the replica path decides at a
+   much smaller differential than the repoffset bench's D. Not measured yet, so only candidates: the
+   bench sets both lines from sources near VDD, while in the replica path the common mode has fallen
+   and the read's own kick-back acts; the gap is to be measured in the replica path before sizing.
+   The slice would grow by about 10 um of height for the two MIMs. Not built: the row stays open after
+   three recorded attempts.
 
 ## 2. Column slice and replica slice
 
@@ -186,6 +198,16 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    sequence, not on the circuit. TMAX 0.5 ns, reltol 1e-4 or trtol 1 each ran past it; TMAX 0.5 ns is
    the cheapest (12 % more time points over the first 200 ns of the read at ss -40 C, one run, no
    change of wall time beyond the machine's noise) and every whole-macro deck now gives it.
+4. **'Timestep too small' at ff with the slices extracted.** The clean-clone CI run of commit 880b731
+   lost the march at ff at 927 ns ("trouble with node xm.lo", the tie cell on the replica slice's D),
+   and the offset bench lost mismatch sample 39 at ss, whose every trial failed its first time point
+   at the SAE buffer. The ff deck, rerun alone, stopped at the same point; copies with TMAX 0.25 ns,
+   reltol 5e-4, 1 TOhm shunts (rshunt), method trap, or the replica slice's D on VSS itself all ran past
+   it (about 22 minutes each, stopped there). The whole-macro decks now take the shunts and D on VSS;
+   the offset deck takes the shunts, with which sample 39 gives -0.19 mV (reltol 1e-3 gave 0.69 mV).
+5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
+   .ci/run), against 260: the five marches about 55 CPU-minutes each under load, the two reads 43 and
+   recal 36 in all, the block benches and the faults the rest. Open: the budget of R4 is missed.
 
 ## 8. Energy and standby current per block
 
