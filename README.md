@@ -46,28 +46,29 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 ## 3. Results
 
-The table below gives each locked figure and the run that made it. Every figure comes from the
-schematic: the column slice is drawn and signed off on its own (signoff/colslice.toml), but the macro
-does not take the extracted slices yet. Runs named `signoff sim` are single benches made while
-designing, with the design as committed; the CI run of section 5 judges every row again.
+The table below gives each locked figure and the run that made it. Whole-macro figures come from
+transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
+schematics; block figures name their own view. "CI" is the clean-clone run of section 5 (`signoff run
+signoff/fatpulse.toml`, commit named there); other runs are named beside their figures.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| march errors and flips, 256 aged bits | 0 | see the CI run | march at tt, ss, ff; two mismatch samples at fs |
-| access time at 1.08 V | <= 5 ns | 3.84 ns at -40 C, 3.73 ns at 85 C | `signoff sim ... read --corner ss` |
-| bitline differential at SAE | >= 80 mV | see the CI run | march |
-| calibrated code less (shortest pass + 1) | 0 | see the CI run | march, sweep of all eight codes on the replica path |
-| calibration cycles | <= 64 | see the CI run | march |
-| SA offset sigma, 50 samples | <= 12 mV | 5.4-6.9 mV over five corners (first cut); 5.40 mV at tt on the extracted slice, 20 samples | offset; colslice |
-| energy per read at tt | <= 3 pJ | see the CI run | march |
-| standby current at ff 85 C (stretch) | <= 0.3 uA | see the CI run | march |
+| march errors and flips, 256 aged bits | 0 | CI_MARCH | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt): 0 and 0 at fs and sf |
+| access time at 1.08 V | <= 5 ns | CI_ACCESS | CI: read at ss, -40 and 85 C |
+| bitline differential at SAE | >= 80 mV | CI_DV | CI: march |
+| calibrated code less (shortest pass + 1) | 0 | CI_CODE | CI: march, with its sweep of all eight codes on the replica path |
+| calibration cycles | <= 64 | CI_CYCLES | CI: march |
+| SA offset sigma, 50 samples a corner | <= 12 mV | CI_OFFSET | CI: offset, extracted slice |
+| energy per read at tt | <= 3 pJ | CI_ENERGY (missed) | CI: march at tt; split per block in doc/notes.md 8 |
+| standby current at ff 85 C (stretch) | <= 0.3 uA | CI_LEAK (missed) | CI: march at ff |
 | model agreement | <= 15 % | not built: signoff/pending | |
-| logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | logic |
-| flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | flow |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
+| flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
-Open items stand in signoff/pending with their reasons: the read pulse's range (the shortest passing
-code is 0 at every corner, R5), the model's agreement, the extracted slices in the macro, two planted
-circuit faults, the code sweep and skew records, the crossings and the datasheet.
+Open items stand in signoff/pending with their reasons, among them the read pulse's range (the
+shortest passing code is 0, R5, three attempts recorded), the energy per read (R9), the model's
+agreement, one planted circuit fault and the datasheet. Outside CI: `make sweep` (runs/sweep.csv),
+`make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded with its misses.
 
 ## 4. Commands
 
@@ -88,19 +89,21 @@ Other targets: `make flow` (fp_cal through the stock OpenROAD flow), `make layou
 
 ## 5. Run times
 
-Whole-macro runs cost about 17-27 s of one core a simulated cycle. CI holds eight of them: the march
-at tt, ss, ff and two mismatch samples at fs (about 100 cycles each, with the replica sweep of 40
-cycles of the replica path), the read bench at ss at both temperature ends (about 45 cycles) and
-recal at tt (about 70 cycles). The times below were measured on this machine's 8 cores with six to
-eight such runs side by side.
+Whole-macro runs cost about 17-27 s of one core a simulated cycle alone, more with the cores shared.
+CI holds eight of them: the march at tt, ss, ff and two mismatch samples at fs (about 100 cycles
+each, with the replica sweep of 40 cycles of the replica path), the read bench at ss at both
+temperature ends (about 45 cycles) and recal at tt (about 70 cycles). The times below were measured on
+this machine's 8 cores with the other runs of the same command beside them.
 
-| run | wall time |
-|---|---|
-| march at ss, sweep and whole macro | 38 min |
-| read at ss, 1.08 V, -40 and 85 C, two runs side by side | 15 min |
-| flow (fp_cal, one core) | 3 min 40 s |
-| signoff run signoff/colslice.toml | 1 min 30 s |
-| CI, .ci/run on a clean clone | see below |
+| run | wall time | CPU |
+|---|---|---|
+CI_TIMES
+| make skew (march at fs and sf, two cores) | 55 min | about 110 CPU-minutes |
+| make crossings (one core) | 46 min | 46 CPU-minutes |
+| make sweep (one core, six runs) | about 5 min a run | |
+
+CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU time does not
+(signoff/pending ci_cpu_budget).
 
 ## 6. Layout of the repository
 

@@ -261,7 +261,8 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    misses are the open rows: the shortest pass is 0 (R5), and the energy (3.70, 3.51 pJ) and standby
    figures (0.52 uA at fs) that the lock judges at tt and ff are printed over their limits here too.
 3. **Code sweep (`make sweep`, runs/sweep.csv).** All eight codes and the held-RWL flip at tt, ss (-40
-   and 85 C), ff, fs and sf, the replica slice extracted: every code passes at every corner, with 81-152
+   and 85 C), ff, fs and sf, on commit 0bdfe80 with the replica slice extracted (its dummy rows still
+   on TAIL, its D through a tie cell; not rerun since): every code passes at every corner, with 81-152
    mV at code 0 (sf, fs) against a designed D of 78-103 mV, so the search stops at code 0 (R5, open);
    steps between codes run 11-112 mV against the 20-40 mV of the budget; no held cell flipped in
    about 99 ns. About 5 minutes of one core a corner.
