@@ -48,19 +48,21 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
-schematics; block figures name their own view. "CI" is the clean-clone run of section 5 (`signoff run
-signoff/fatpulse.toml`, commit named there); other runs are named beside their figures.
+schematics; block figures name their own view. "CI" is the clean-clone run of commit 7fa2bf0 (`.ci/run`, section 5); other runs are named beside
+their figures. That run lost the march of mismatch sample 1 at fs at 720 ns on 'timestep too small'
+(doc/notes.md 7.4), so it ended in SIGNOFF FAIL: the rows that the march carries have no figure from
+that sample.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| march errors and flips, 256 aged bits | 0 | CI_MARCH | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt): 0 and 0 at fs and sf |
-| access time at 1.08 V | <= 5 ns | CI_ACCESS | CI: read at ss, -40 and 85 C |
-| bitline differential at SAE | >= 80 mV | CI_DV | CI: march |
-| calibrated code less (shortest pass + 1) | 0 | CI_CODE | CI: march, with its sweep of all eight codes on the replica path |
-| calibration cycles | <= 64 | CI_CYCLES | CI: march |
-| SA offset sigma, 50 samples a corner | <= 12 mV | CI_OFFSET | CI: offset, extracted slice |
-| energy per read at tt | <= 3 pJ | CI_ENERGY (missed) | CI: march at tt; split per block in doc/notes.md 8 |
-| standby current at ff 85 C (stretch) | <= 0.3 uA | CI_LEAK (missed) | CI: march at ff |
+| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and fs sample 2; fs sample 1 lost (see below) | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt): 0 and 0 at fs and sf |
+| access time at 1.08 V | <= 5 ns | 4.16 ns at -40 C, 4.05 ns at 85 C | CI: read at ss, -40 and 85 C |
+| bitline differential at SAE | >= 80 mV | 264 mV at tt, 219 at ss, 263 at ff, 239 at fs sample 2 | CI: march |
+| calibrated code less (shortest pass + 1) | 0 | 0 at tt, ss, ff and fs sample 2 (code 1 against a shortest pass of 0; R5 open) | CI: march, with its sweep of all eight codes on the replica path |
+| calibration cycles | <= 64 | 24 | CI: march |
+| SA offset sigma, 50 samples a corner | <= 12 mV | OFFSET_FIG | CI: offset, extracted slice |
+| energy per read at tt | <= 3 pJ | 4.04 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
+| standby current at ff 85 C (stretch) | <= 0.3 uA | 2.68 uA (missed) | CI: march at ff |
 | model agreement | <= 15 % | not built: signoff/pending | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
@@ -97,7 +99,11 @@ this machine's 8 cores with the other runs of the same command beside them.
 
 | run | wall time | CPU |
 |---|---|---|
-CI_TIMES
+| CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user time) |
+| CI, .ci/run on a clean clone of commit 7fa2bf0 | CI2_WALL | CI2_CPU |
+| march (one run, five side by side in CI) | 45-55 min | 45-55 CPU-minutes |
+| read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each | 43 CPU-minutes in all |
+| recal at tt | 36 min | 36 CPU-minutes |
 | make skew (march at fs and sf, two cores) | 55 min | about 110 CPU-minutes |
 | make crossings (one core) | 46 min | 46 CPU-minutes |
 | make sweep (one core, six runs) | about 5 min a run | |

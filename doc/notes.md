@@ -205,6 +205,12 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    reltol 5e-4, 1 TOhm shunts (rshunt), method trap, or the replica slice's D on VSS itself all ran past
    it (about 22 minutes each, stopped there). The whole-macro decks now take the shunts and D on VSS;
    the offset deck takes the shunts, with which sample 39 gives -0.19 mV (reltol 1e-3 gave 0.69 mV).
+   The clean-clone CI run of commit 7fa2bf0 then ran the march at ff through (errors 0) but lost
+   mismatch sample 1 at fs at 720 ns ("cause unrecorded"). Copies of that deck: itl4 100 stopped at the
+   same point, TMAX 0.25 ns at 820 ns; method trap and reltol 5e-4 ran past both (each still running,
+   past 40 minutes of its 3 us, when this was written). The decks' time step is fragile with the slices
+   extracted: each fix so far moved the failure, and a deck that meets a step failure loses every
+   figure of its run (open).
 5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
    .ci/run), against 260: the five marches about 55 CPU-minutes each under load, the two reads 43 and
    recal 36 in all, the block benches and the faults the rest. Open: the budget of R4 is missed.
