@@ -60,7 +60,7 @@ that sample.
 | bitline differential at SAE | >= 80 mV | 264 mV at tt, 219 at ss, 263 at ff, 239 at fs sample 2 | CI: march |
 | calibrated code less (shortest pass + 1) | 0 | 0 at tt, ss, ff and fs sample 2 (code 1 against a shortest pass of 0; R5 open) | CI: march, with its sweep of all eight codes on the replica path |
 | calibration cycles | <= 64 | 24 | CI: march |
-| SA offset sigma, 50 samples a corner | <= 12 mV | OFFSET_FIG | CI: offset, extracted slice |
+| SA offset sigma, 50 samples a corner | <= 12 mV | 5.08-6.26 mV over the five corners (extracted slice) | CI: offset, extracted slice |
 | energy per read at tt | <= 3 pJ | 4.04 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
 | standby current at ff 85 C (stretch) | <= 0.3 uA | 2.68 uA (missed) | CI: march at ff |
 | model agreement | <= 15 % | not built: signoff/pending | |
@@ -99,8 +99,8 @@ this machine's 8 cores with the other runs of the same command beside them.
 
 | run | wall time | CPU |
 |---|---|---|
-| CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user time) |
-| CI, .ci/run on a clean clone of commit 7fa2bf0 | CI2_WALL | CI2_CPU |
+| CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user and system time) |
+| CI, .ci/run on a clean clone of commit 7fa2bf0 | 85 min | 438 CPU-minutes (user and system time) |
 | march (one run, five side by side in CI) | 45-55 min | 45-55 CPU-minutes |
 | read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each | 43 CPU-minutes in all |
 | recal at tt | 36 min | 36 CPU-minutes |
