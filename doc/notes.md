@@ -207,8 +207,10 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    the offset deck takes the shunts, with which sample 39 gives -0.19 mV (reltol 1e-3 gave 0.69 mV).
    The clean-clone CI run of commit 7fa2bf0 then ran the march at ff through (errors 0) but lost
    mismatch sample 1 at fs at 720 ns ("cause unrecorded"). Copies of that deck: itl4 100 stopped at the
-   same point, TMAX 0.25 ns at 820 ns; method trap and reltol 5e-4 ran past both (each still running,
-   past 40 minutes of its 3 us, when this was written). The decks' time step is fragile with the slices
+   same point, TMAX 0.25 ns at 820 ns; method trap ran the whole 3 us (51 minutes of one core: errors
+   0, flips 0, but calibration to code 3 in 28 cycles where the gear runs of the other corners and
+   samples took code 1 in 24, a difference not yet explained); reltol 5e-4 was still running past 720
+   ns when this was written. Neither is taken. The decks' time step is fragile with the slices
    extracted: each fix so far moved the failure, and a deck that meets a step failure loses every
    figure of its run (open).
 5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
