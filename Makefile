@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl layout layout-png flow skew sweep crossings test test-generated test-rtl test-layout-rules test-post signoff
+.PHONY: all xschem rtl layout layout-png flow skew sweep crossings tpw offset plots test test-generated test-rtl test-layout-rules test-post signoff
 .SECONDARY:
 all: xschem rtl layout
 
@@ -72,6 +72,45 @@ build/sweep/%/wall_s: $(SWEEP_SOURCES) | all
 	start=$$(date +%s); \
 	signoff sim signoff/fatpulse.toml sweep --corner $$corner $$at --out build/sweep/$* && \
 	echo $$(( $$(date +%s) - start )) > $@
+
+# Read pulse width against code at the five corners of the lock, outside CI: one pulsegen run a corner,
+# one after another on one core, written to runs/tpw.csv.
+TPW_CORNERS := tt ss ff fs sf
+TPW_SOURCES := benches/pulsegen.sp spice/fp_rowdec.spice spice/fp_pulsegen.spice signoff/parts/periphery.toml \
+	$(NETLISTS)
+.NOTPARALLEL: runs/tpw.csv
+tpw: runs/tpw.csv
+
+runs/tpw.csv: benches/post/tpw_csv.py $(foreach corner,$(TPW_CORNERS),build/tpw/$(corner)/done)
+	@mkdir -p runs
+	python3 benches/post/tpw_csv.py $@ $(addprefix build/tpw/,$(TPW_CORNERS))
+
+build/tpw/%/done: $(TPW_SOURCES) | all
+	@rm -rf build/tpw/$* && mkdir -p build/tpw
+	signoff sim signoff/fatpulse.toml pulsegen --corner $* --samples 0 --out build/tpw/$* >build/tpw/$*.log 2>&1 \
+	  || { cat build/tpw/$*.log; exit 1; }
+	touch $@
+
+# Offset of the array sense amplifier at one corner, outside CI: the offset bench with the seeds that
+# signoff gives its 50 samples (1-50), one sample at a time, written to runs/offset.csv.
+OFFSET_CORNER := tt
+offset: runs/offset.csv
+
+runs/offset.csv: benches/post/offset_csv.py build/offset/done
+	@mkdir -p runs
+	python3 benches/post/offset_csv.py $@ build/offset $(OFFSET_CORNER) 50
+
+build/offset/done: benches/offset.sp signoff/parts/slice.toml build/layout/fp_colslice.gds \
+	build/xschem/fp_colslice.spice | all
+	@rm -rf build/offset && mkdir -p build
+	signoff sim signoff/fatpulse.toml offset --corner $(OFFSET_CORNER) --samples 50 -j 1 --out build/offset \
+	  >build/offset.log 2>&1 || { cat build/offset.log; exit 1; }
+	touch $@
+
+# Datasheet plots from the recorded runs/*.csv, with matplotlib (not installed by .ci/run). The csv
+# files are written again only by their own targets (make tpw, make sweep, make offset), which simulate.
+plots:
+	python3 benches/post/datasheet_plots.py runs doc
 
 xschem: $(NETLISTS)
 

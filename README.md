@@ -5,7 +5,7 @@ MOS for the always-on frame-statistics buffer of an image-sensor chip. It runs f
 -40 to 85 C at 50 MHz and reads in 5 ns at the slow corner. Its read wordline pulse sets itself after
 reset: a replica column of the array's own aged cells is read through a sense amplifier with a
 designed offset at rising codes of a 3-bit pulse, and the shortest code that reads right without a
-flip, plus one guard step, then drives every wordline.
+flip, plus one guard step, then drives every wordline. Its datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## 1. Block diagram
 

@@ -142,7 +142,9 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
 5. **Metal2 minimum area.** Links came out 0.715 um long after rounding; the least link is now 0.73 um.
 6. **Systematic offset of the extracted slice (open).** -2.1 to -7.6 mV without mismatch over the five
    corners before the R8 mend (schematic -0.06 mV), from unequal coupling of SN and RN to SAE and TAIL.
-   It does not count in the sigma row but takes bitline margin.
+   It does not count in the sigma row but takes bitline margin. In the CI run of commit 7fa2bf0 the
+   means of the 50 mismatch samples a corner are -5.53 (tt), -2.69 (ss), -10.13 (ff), -5.95 (fs) and
+   -2.91 mV (sf), from benches/post/offset_csv.py on that run's offset logs.
 
 ## 5. Calibration logic through the OpenROAD flow
 

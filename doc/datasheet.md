@@ -1,0 +1,409 @@
+# fatpulse datasheet
+
+fatpulse is a 256-bit synchronous single-port SRAM macro (16 words of 16 bits) on IHP SG13G2 sg13_lv
+MOS. It runs from 1.08 to 1.32 V and from -40 to 85 C with a 50 MHz clock, and is meant for the
+always-on frame-statistics buffer of an image-sensor chip.
+
+## 1. Description
+
+The read wordline pulse of fatpulse sets itself after every reset. A replica column built from the
+array's own cells, with the array's bitline load and the same aging, is read through a copy of the
+column slice whose sense amplifier carries a designed offset D. The replica is read at rising codes of
+a 3-bit pulse width. The shortest code that reads right without flipping a replica cell, plus one
+guard step, then drives every wordline. A pass therefore means real bitline margin on an aged cell,
+and a read ends before an aged cell can flip.
+
+The macro contains the following blocks:
+
+- a 16 x 16 array of 6T cells drawn under logic rules, with estimated wordline and bitline wire loads,
+  and a replica column of 4 active and 12 dummy cells on the same bitline load;
+- a static NAND-NOR row decoder with wordline drivers, replica wordline drivers and a dummy wordline
+  that carries a full row's load;
+- a pulse generator built as a current-starved inverter delay line, whose 3-bit code switches
+  binary-weighted starving devices, and which fires the sense amplifiers at the dummy wordline's
+  far-end fall;
+- per column, PMOS precharge, a cross-coupled write driver, a StrongARM latch sense amplifier with a
+  common-centroid input pair, and an output latch (fp_colslice, drawn in Magic);
+- the replica slice fp_repslice, drawn by the same script, whose only change is a kit MIM capacitor
+  from SAE to BL that sets D;
+- the calibration search fp_cal in SystemVerilog, whose outputs are retimed by kit flops;
+- kit input flops, the array gate and the output buffers.
+
+The block diagram below shows the signal flow.
+
+```
+ A[3:0] WEN CEN D[15:0]  TM_EN TM_CODE[2:0]          RST_N
+   |                       |                           |
+ [kit input flops; D flops clock-gated by CEN.WEN]   [fp_cal: search at CLK fall]
+   |  ARE: a flop of CEN.CAL_DONE.RST.!(tm_act+TM_EN)  | code rsel ren rwe -> [kit retiming flops]
+ [fp_rowdec: NAND predecode, NOR rows, WL drivers; RWL drivers; dummy WL]        ^ rep_q
+   | WL[15:0]            | RWL[3:0]          [fp_pulsegen: current-starved line -> WLEN, WDE_A/R,
+ [fp_array 16x16,     [fp_replica: 4 active   SAE_A/R at the dummy WL's far-end fall, PCH_N]
+  aged checkerboard]   + 12 dummy cells]
+   | BL/BLB x16          | RBL/RBLB
+ [fp_colslice x16]    [fp_repslice: the slice + designed offset D] -> rep_q
+   -> Q[15:0]                                      CAL_DONE CAL_FAIL CAL_CODE[2:0]
+```
+
+Aging is modelled as a 50 mV rise in |Vth| of each pull-up that holds a zero under the checkerboard
+pattern, replica cells included. The aging bench shows the model's shift as 50.0 mV at tt (signoff run
+of commit 7fa2bf0, schematic).
+
+## 2. Ports
+
+The macro's pins are listed in the table below. Every input is sampled at the CLK rise. TM_EN and
+TM_CODE are also sampled by fp_cal at the CLK fall.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | One supply, 1.08 to 1.32 V. |
+| CLK | in | 50 MHz clock. An operation starts at its rising edge. |
+| RST_N | in | Low blocks the array from the next CLK rise and sets the code to 7. No stored word is lost. Its rise starts calibration. |
+| CEN | in | High for a cycle that accesses the array. When low, nothing moves and Q holds. |
+| WEN | in | High writes D to word A, low reads word A to Q. |
+| A[3:0] | in | Word address. |
+| D[15:0] | in | Write data, captured in write cycles only. |
+| Q[15:0] | out | Read data, held until the next array read. |
+| TM_EN | in | Test mode. The replica trial repeats at TM_CODE while it is high. |
+| TM_CODE[2:0] | in | Pulse code of the test-mode trial. A change restarts the trial. |
+| CAL_DONE | out | Calibration has finished and the code is held. |
+| CAL_FAIL | out | No code passed its checks, or a replica cell flipped. |
+| CAL_CODE[2:0] | out | The pulse code in use. |
+
+Accesses before CAL_DONE, during reset and in test mode are ignored, and Q holds (section 5).
+
+## 3. Timing
+
+### 3.1 Cycle and inputs
+
+The macro runs at 50 MHz, a 20 ns cycle with CLK high for half of it. Every operation starts at the
+CLK rise. In the CLK low phase the bitlines are precharged and fp_cal samples the replica's decision.
+
+The whole-macro testbenches (march, read, recal) apply the inputs as follows. Every input changes 5 ns
+after a CLK fall, about 5 ns before the CLK rise that samples it, and holds for 15 ns after that rise.
+The input edges come from an XSPICE bridge with 100 ps edges through a kit buffer (sg13g2_buf_1), and
+the clock through a kit and2 and buf_4 with 100 ps source edges. Shorter setup and hold times were not
+simulated, so the macro's least setup and hold times are not characterised. TM_EN and TM_CODE must
+settle within 2 ns of the CLK rise, since fp_cal samples them again at the following CLK fall. The
+OpenROAD flow of fp_cal is constrained with that bound, and its worst setup slack at the slow corner
+is 3.56 ns (CI run of commit 7fa2bf0, routed layout, 5 % derate).
+
+### 3.2 Access time
+
+Access time is measured from CLK at 50 % to the last Q bit at 50 %, with each Q pin loaded by a kit
+flop's D input and 10 fF (11.42 fF in all), over reads of opposite data with the calibrated code. The
+read bench runs at ss and 1.08 V only, because ss bounds every other process at 1.08 V. The results
+are given in the table below.
+
+| condition | access time | limit | view | run |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 4.16 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, 85 C | 4.05 ns | 5 ns, met | transistors, slices extracted | CI, read |
+
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 7fa2bf0, whose circuits equal the
+ones described here. No read bench runs at tt, ff, fs or sf.
+
+### 3.3 Read pulse width
+
+The read pulse width t_pw is the width of WLEN at 50 % of VDD, from the pulsegen bench (fp_pulsegen
+with fp_rowdec's dummy wordline and full row loads, schematic). The table below gives it at each
+corner of the lock, with the far-end width of the array wordline for code 0 and code 7.
+
+| code | tt (ps) | ss (ps) | ff (ps) | fs (ps) | sf (ps) |
+|---|---|---|---|---|---|
+| 0 | 209.0 | 342.0 | 137.4 | 268.5 | 252.8 |
+| 1 | 264.5 | 428.7 | 177.0 | 339.7 | 321.6 |
+| 2 | 307.1 | 496.0 | 211.2 | 394.5 | 380.7 |
+| 3 | 351.1 | 561.4 | 244.1 | 449.1 | 432.1 |
+| 4 | 405.6 | 645.9 | 286.8 | 520.5 | 500.8 |
+| 5 | 450.4 | 713.5 | 317.6 | 577.3 | 556.1 |
+| 6 | 484.3 | 769.3 | 345.9 | 621.3 | 601.2 |
+| 7 | 524.6 | 828.9 | 375.3 | 673.9 | 648.4 |
+| far-end WL width, code 0 | 176.8 | 288.3 | 110.6 | 227.8 | 211.5 |
+| far-end WL width, code 7 | 493.5 | 774.3 | 354.3 | 633.6 | 608.6 |
+
+![Read pulse width against code at the five corners](fp_tpw.png)
+
+The pulse width rises with the code at every corner. The steps between successive codes run from
+28.3 ps (ff) to 86.8 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
+least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
+tpw` (about 16 minutes of one core for the five corners) repeat the CI run's pulsegen figures
+exactly.
+
+## 4. Electrical characteristics
+
+### 4.1 Views and runs
+
+Every figure below names the run that made it and its view. Whole-macro figures come from transistor
+runs of fp_macro with both column slices drawn and extracted (capacitance only) and every other block
+as a schematic with estimated wire loads. Note that signoff's table for the models configuration
+prints these rows as "on the schematic", while the netlists of the runs (cells.spice) hold the
+extracted slices. Block figures name their own view. The corners are those of the locked limits.
+
+| corner | process | VDD | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss | ss | 1.08 V | -40 C | worst case |
+| ff | ff | 1.32 V | 85 C | best case |
+| fs | fs | 1.08 V | 85 C | typical |
+| sf | sf | 1.08 V | -40 C | typical |
+
+### 4.2 Whole macro
+
+The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
+inverse over all 256 aged bits. The table below gives its figures in the CI run at tt, ss and ff and in
+the second of two fixed-seed mismatch samples at fs.
+
+| figure | limit | tt | ss | ff | fs, sample 2 | status |
+|---|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 | met |
+| read flips | 0 | 0 | 0 | 0 | 0 | met |
+| least bitline differential at SAE (mV) | >= 80 | 264.0 | 219.5 | 263.1 | 239.2 | met |
+| calibrated code | | 1 | 1 | 1 | 1 | |
+| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | 0 | met |
+| calibration cycles from reset release | <= 64 | 24 | 24 | 24 | 24 | met |
+| energy per read (pJ) | <= 3 at tt | 4.04 | 3.17 | 5.28 | 3.35 | missed at tt |
+| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.092 | 0.033 | 2.68 | 0.43 | missed at ff |
+| shortest passing code (own row) | 1 to 5 | 0 | 0 | 0 | 0 | missed |
+
+The energy per read is judged at tt and the standby current at ff. The other corners' values are
+printed by the same runs and judged by nothing. The march of mismatch sample 1 at fs stopped at 720 ns
+on "timestep too small", after CAL_DONE with code 1 and before the march's reads, so that sample gives
+no figure and the CI run ended in SIGNOFF FAIL.
+
+The same march runs carry the project's own timing rows, given below.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 7.21 | 5.96 | 8.04 |
+| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.435 | 0.731 | 0.319 |
+| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.025 | 0.013 | 0.013 |
+| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.102 | -0.022 | -0.054 |
+
+The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on the design of
+commit 85d2e16 with both slices extracted and their dummy rows still on TAIL. Its results are listed
+below.
+
+| figure | fs | sf |
+|---|---|---|
+| bit errors, read flips | 0, 0 | 0, 0 |
+| least bitline differential at SAE (mV) | 234.4 | 208.6 |
+| calibration cycles, calibrated code | 24, 1 | 24, 1 |
+| energy per read (pJ), printed only | 3.70 | 3.51 |
+| standby current (uA), printed only | 0.52 | 0.13 |
+| shortest passing code | 0 | 0 |
+
+The recal bench at tt (CI) reads data back after idle cycles, a reset in the middle of a read, a
+recalibration and writes tried in test mode. It found 0 wrong bits, 0 Q bits that moved and 0 array
+sense-amplifier firings beyond the reads asked for. The read bench at ss found 0 wrong bits at both
+temperatures.
+
+### 4.3 Blocks
+
+The block benches run at all five corners. Their figures in the CI run are given below.
+
+| figure | limit | tt | ss | ff | fs | sf | view |
+|---|---|---|---|---|---|---|---|
+| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 5.46 | 5.08 | 6.26 | 5.67 | 5.14 | slice extracted |
+| array SA offset mean, same samples (mV) | | -5.53 | -2.69 | -10.13 | -5.95 | -2.91 | slice extracted |
+| replica designed offset D (mV) | 75 to 110 | 92.3 | 86.0 | 97.3 | 82.3 | 83.4 | replica slice extracted |
+| least t_pw step between codes (ps) | >= 1 | 33.9 | 55.8 | 28.3 | 44.0 | 45.1 | schematic |
+| bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 6.94 | 5.86 | 7.90 | 6.03 | 6.31 | slice extracted |
+| wrong wordlines | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.0 | 108.5 | 61.6 | 106.4 | 82.9 | schematic |
+
+The offset means were computed by benches/post/offset_csv.py from the logs of the same CI runs. The
+mean offset is a systematic offset of the extracted slice, from unequal coupling of the StrongARM's
+internal nodes to SAE and TAIL. It does not count in the sigma row but takes bitline margin. The
+march, which reads with at least 219.5 mV at SAE, shows no error at any corner that it ran.
+
+The histogram below shows the 50 offset samples at tt from `make offset` (runs/offset.csv), which
+repeats the CI run's seeds 1 to 50.
+
+![Offset histogram of the array sense amplifier at tt](fp_offset.png)
+
+The 50 samples have a mean of -5.53 mV and a sigma of 5.46 mV, and span -17.1 to 5.3 mV. They equal
+the CI run's samples one for one. The run took about 5 minutes of one core.
+
+The corner crossings (`make crossings`, runs/crossings_rows.txt) ran each block's shortest bench at
+slow and cold, at fast and hot with 1.08 V, and with ss and ff MOS against the opposite passives, on
+the design of commit 0bdfe80. Every row that they judge was met. The closest was the replica's D at
+78.2 mV (ff, 1.08 V, 85 C).
+
+### 4.4 Replica sweep
+
+`make sweep` (runs/sweep.csv) reads the replica path at all eight codes at each corner and at ss and
+85 C, with the replica slice extracted and no mismatch. The plot below shows the least replica bitline
+differential at SAE_R for each code.
+
+![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
+
+The sweep ran on the design of commit 0bdfe80, with the replica slice's dummy rows still on TAIL.
+Every code reads right at every corner, with 81 to 152 mV at code 0 (sf and fs), so the search stops at
+code 0 and calibrates to code 1 everywhere. At sf, code 0 reads right with 80.8 mV against a D of
+83.4 mV from the repoffset bench. The replica path thus decides at a smaller differential than that
+bench's D, a gap that is not yet measured (doc/notes.md, 1.9). The steps between codes run from 11 to
+112 mV, against the 20 to 40 mV that the architecture budgets. No replica cell flipped within about
+99 ns of a held wordline.
+
+### 4.5 Limits not met
+
+The following figures miss their limits, and each stays open in signoff/pending.
+
+| figure | result | limit | reason |
+|---|---|---|---|
+| energy per read, tt | 4.04 pJ | 3 pJ | The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
+| standby current, ff and 85 C (stretch) | 2.68 uA | 0.3 uA | The 34 kit flops leak 0.79 uA, the wordline drivers 0.51 uA, the slices 0.48 uA and the 272 cells 0.35 uA (split bench). No cut is built. |
+| shortest passing code (own row) | 0 | 1 to 5 | The cell discharges its bitline at 1.9 to 2.8 mV/ps, so even code 0 gives more than D. Three attempts with slower bitlines are recorded in doc/notes.md (1.8, 1.9); none is built. The calibration still meets the locked row cal_code. |
+| model agreement | not judged | 15 % | The march does not yet run the model (section 6). |
+
+The figures that a mismatch march at fs would give from its sample 1 are missing (section 4.2).
+
+## 5. Calibration and test mode
+
+### 5.1 The search
+
+fp_cal acts at the CLK fall, and kit flops retime its outputs at the next CLK rise, so CODE and RSEL
+are stable half a cycle before a wordline uses them. After RST_N rises, a two-flop synchroniser
+releases the search. It writes 0 into the four active replica cells at code 7, then tries codes c = 0,
+1, 2 and so on as follows:
+
+1. Cells 0 to 3 are read at c. A wrong read rewrites that cell and moves the search to c + 1.
+2. If all four read right, they are read again at c as a flip check.
+3. If the re-reads are right, all four are read at c + 1 and read once more at c + 1.
+4. If every read at c + 1 is right, the code c + 1 is held and CAL_DONE rises.
+
+The first wrong re-read in step 2 is followed by one read of that cell at c + 1. If that read is right,
+c did not pass after all and the search moves on to c + 1. If it is wrong, the cell is taken to have
+flipped at c. A second wrong re-read, or a wrong read in step 3, is also taken as a flip. A flip ends
+the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends with CAL_FAIL and holds
+code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
+within the 64 allowed.
+
+Every CI march passed at code 0 and held code 1, with CAL_DONE 24 cycles after the reset release (about
+465 ns). Two cycles after the search ends, fp_cal gates its own clock and that of its
+retiming flops. The code then holds until the next reset.
+
+### 5.2 CAL_DONE and CAL_FAIL
+
+CAL_DONE and CAL_FAIL change at a CLK rise. Both fall at the first CLK rise after RST_N falls, and
+stay low during the search.
+CAL_DONE high with CAL_FAIL low means the code on CAL_CODE passed every check. CAL_DONE high with
+CAL_FAIL high means the macro runs at the code it holds (c after a flip, or 7), without the guarantee
+of a pass. CAL_CODE shows 7 from the first CLK rise of reset, then the code of each replica operation
+during the search and in test mode, and the held code after them.
+
+### 5.3 Accesses outside normal operation
+
+The array is gated by ARE, one kit flop whose input is CEN . CAL_DONE . RST . !(tm_act + TM_EN). It
+settles one clock-to-Q after CLK, so a cycle is never cut short. The responses are these:
+
+| condition | array access | Q |
+|---|---|---|
+| before CAL_DONE (after reset release) | ignored, reads and writes | holds |
+| RST_N low | ignored from the next CLK rise, with stored words kept | holds |
+| test mode, from the first CLK rise that samples TM_EN high until the last replica operation ends | ignored | holds |
+| CEN low | none | holds |
+
+The recal bench at tt (CI) drops RST_N in the CLK low phase of a read, tries a read and a write under
+reset and three writes in test mode, and reads the words back after recalibration. It found 0 wrong
+bits and 0 moved Q bits.
+
+### 5.4 Test mode
+
+Test mode runs the replica trial at a chosen code after calibration. While TM_EN is high, fp_cal
+writes 0 into the four replica cells at TM_CODE, then reads them at TM_CODE again and again. A change
+of TM_CODE restarts the trial with the writes. When TM_EN falls, the last replica operation completes,
+fp_cal returns to its held code and array access resumes. The held code and CAL_FAIL are not changed
+by a trial. Note that the replica's decisions in test mode reach no pin in this design.
+
+## 6. Model
+
+### 6.1 Equations
+
+rtl/fp_model.sv is a real-number SystemVerilog model of the macro for the chip's simulations. It
+contains fp_cal itself, with the macro's clock gate, retiming flops, input flops and array gate, so its
+calibration follows the same sequence as the transistors. The array and the replica path are
+equations. For code c:
+
+    t_access(c) = t_decode + t_pw(c) + t_dwl + t_sense + t_out
+    t_SAE(c)    = t_decode + t_pw(c) + t_dwl
+
+Q takes the new word t_access after the CLK rise and holds the old one until then. A replica cell that
+holds its 0 gives the frozen differential
+
+    dv(c) = slew * (min(t_pw(c), t_flip) - t_wl_lag) - slew * max(t_pw(c) - t_flip, 0)
+
+because a cell that flips pulls the other bitline at the same rate. A cell that holds a 1 gives
+dv(c) = -slew * (t_pw(c) - t_wl_lag). The replica read is right (rep_q = 0) when dv(c) + noise > D,
+and is decided t_sense after SAE. The noise term is a disturbance that a testbench may set
+(replica_noise_mv, zero by default). A read whose pulse is longer than t_flip leaves the cell flipped.
+Unwritten words read as unknown. An access with an unknown control makes Q unknown, and every word
+too unless it is known to be a read.
+
+### 6.2 Parameters
+
+The parameters are read at start-up from a file named by +params=FILE, one `name value` pair a line.
+Every parameter must be present exactly once and none may be negative, and slew, D and t_flip must be
+above zero. Otherwise the model stops with $fatal. The table below lists them.
+
+| parameter | unit | meaning |
+|---|---|---|
+| t_pw_ns_0 ... t_pw_ns_7 | ns | read pulse width for each code |
+| t_wl_lag_ns | ns | part of the pulse before the cell starts to discharge the bitline |
+| slew_mv_ps | mV/ps | bitline differential rate of a read |
+| d_mv | mV | replica designed offset D |
+| t_flip_ns | ns | time after which an aged replica cell flips under a held wordline |
+| t_decode_ns | ns | CLK to the wordline pulse |
+| t_dwl_ns | ns | end of the pulse to SAE, through the dummy wordline |
+| t_sense_ns | ns | SAE to the decision |
+| t_out_ns | ns | decision to Q |
+
+### 6.3 Agreement
+
+The locked row model_agreement (|model - transistors| / transistors of the read access time at most
+15 % at tt, ss and ff) is not yet judged. The march does not yet run the block runs that give the model
+its parameters at each corner, nor the model on the march's reads. The model's logic is checked in
+Icarus by the logic bench, which runs fp_cal and the model with parameter files written for the test
+(tests/cases/). It reported 0 failed checks and 0 unknown outputs after reset in CI.
+
+## 7. Layout
+
+The column slice and the replica slice are drawn by one Magic Tcl script (layout/fp_colslice.tcl) at
+a pitch of 2.64 um, matched to the cell. The StrongARM input pair is an ABBA common-centroid pair with
+dummy rows. SAE runs on Metal4 down the column centre with the rows mirrored about it. In the replica
+slice it climbs to TopMetal1 above the Metal5 supplies to reach the offset capacitor. The figures of
+the drawn slices are given below, from the CI run of signoff/colslice.toml (kind analog).
+
+| figure | fp_colslice | fp_repslice |
+|---|---|---|
+| area | 221.7 um2 (2.98 x 74.4 um) | 241.7 um2 (2.98 x 81.1 um) |
+| DRC | no violation | no violation |
+| LVS | 47 devices and 9 ports match | 48 devices and 9 ports match |
+| extracted wiring capacitance | 99.3 fF | 111.1 fF |
+| slice function, extracted, stand-in cell | 0 errors | |
+| offset sigma at tt, 20 samples | 5.53 mV | |
+| designed offset D, five corners | | 82.3 to 97.3 mV |
+
+The outlines include the n-well's overhang of 0.17 um on each side. Both slices are extracted with
+capacitance only, and the extracted netlists replace all sixteen array slices and the replica slice in
+every bench of the macro. The project's own rule script (layout/check_rules.py) measures the latch-up
+tie distance and the wide-line spacing on both slices in `make test`. The rest of the macro (array,
+decoder, pulse generator) is not drawn.
+
+![Layout of fp_colslice (top) and fp_repslice (bottom), Metal5 hidden](fp_colslice_layout.png)
+
+## 8. Reproducing the figures
+
+Every figure above comes from one of the commands below, run from the project's root after `make`.
+
+| command | figures | recorded in |
+|---|---|---|
+| `.ci/run` (`make test`, signoff run) | sections 3.2, 4.2, 4.3, 6.3, 7 | build/signoff/*/spec/table.md |
+| `make tpw` | section 3.3 | runs/tpw.csv |
+| `make offset` | the histogram of section 4.3 | runs/offset.csv |
+| `make sweep` | section 4.4 | runs/sweep.csv |
+| `make skew` | section 4.2, fs and sf | runs/skew.txt |
+| `make crossings` | section 4.3, crossings | runs/crossings_*.* |
+| `make plots` | fp_tpw.png, fp_offset.png, fp_sweep_dv.png | doc/ |
+| `make layout-png` | fp_colslice_layout.png | doc/ |
