@@ -3,7 +3,10 @@
 # -----------------------------------------------------------------------------------------------------
 """Run by signoff in the project's root, once a corner and sample, with SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST set. Prints the march's figures as `name = value`; exits 1 when a simulation
-fails or its samples are incomplete."""
+fails or its samples are incomplete.
+
+`python3 benches/march.py model` runs the block runs and fp_model alone (the model bench): it prints
+the model's parameters and its access time over the march's reads of opposite data."""
 
 import os
 import re
@@ -11,6 +14,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "post"))
+import fp_agree  # noqa: E402
 import fp_post  # noqa: E402
 
 ROOT = os.getcwd()
@@ -83,6 +87,59 @@ def simulate(path, log):
     return text
 
 
+def model_blocks(run_dir):
+    """Block runs at this corner that give fp_model its parameters, written to fp_model.params in the
+    run folder: the read path at each code (readpath.sp), the replica slice's D (repoffset.sp) and the
+    held replica cell's flip (repflip.sp). Returns the file's path and the parameters."""
+    path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
+    path = fp_agree.path_params(fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log"))))
+    offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
+    d_mv = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
+    flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
+    flip = fp_post.flip(fp_post.parse(simulate(flip_deck, os.path.join(run_dir, "repflip.log"))))
+    params = fp_agree.parameters(path, d_mv, fp_agree.flip_ns(flip))
+    notes = ["fp_model parameters from the block runs of benches/march.py in this folder",
+             "t_flip_ns: " + ("the held cell's flip" if flip["flipped"] else
+                              "the held cell did not flip: the held window, a lower bound")]
+    params_path = os.path.join(run_dir, "fp_model.params")
+    with open(params_path, "w") as handle:
+        handle.write(fp_agree.params_text(params, notes))
+    return params_path, params
+
+
+def model_march(run_dir, params_path):
+    """fp_model in Icarus on the march's stimulus (benches/drv/fp_model_march.sv); its samples."""
+    binary = os.path.join(run_dir, "fp_model_march.vvp")
+    sources = [os.path.join(ROOT, name) for name in ("rtl/fp_cal.sv", "rtl/fp_model.sv",
+                                                      "benches/drv/fp_drv.sv", "benches/drv/fp_model_march.sv")]
+    log = os.path.join(run_dir, "fp_model_march.log")
+    with open(log, "w") as out:
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "fp_model_march", "-o", binary] + sources,
+                               stdout=out, stderr=subprocess.STDOUT)
+        if built.returncode != 0:
+            raise fp_post.BadInput(f"iverilog exited with {built.returncode}; see {log}")
+        done = subprocess.run(["vvp", "-n", binary, f"+params={params_path}"], stdout=out,
+                              stderr=subprocess.STDOUT, cwd=run_dir)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if done.returncode != 0 or "FATAL" in text.upper():
+        raise fp_post.BadInput(f"the model's march failed (vvp exit {done.returncode}); see {log}")
+    return fp_post.parse(text)
+
+
+def model_only():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    params_path, params = model_blocks(run_dir)
+    samples = model_march(run_dir, params_path)
+    access = fp_agree.access_by_read(samples)
+    if not access:
+        raise fp_post.BadInput("the model's march has no read of opposite data")
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
+    print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
 
@@ -92,19 +149,37 @@ def main():
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
     sweep = fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
 
+    # fp_model's parameters from block runs, before the long run so that a failure costs little
+    params_path, _ = model_blocks(run_dir)
+
     # Whole macro
     march_deck = deck("benches/march.sp", run_dir, "march.sp", {"$ROOT": ROOT})
-    figures = fp_post.march(fp_post.parse(simulate(march_deck, os.path.join(run_dir, "march.log"))))
+    samples = fp_post.parse(simulate(march_deck, os.path.join(run_dir, "march.log")))
+    figures = fp_post.march(samples)
 
     figures.update(sweep)
     figures["code_error"] = fp_post.code_error(figures["cal_code"], sweep["shortest_pass"])
+
+    for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+
+    # The model on the same stimulus, against the transistors' reads of opposite data (printed after the
+    # march's own figures, which a failure here leaves standing)
+    model = model_march(run_dir, params_path)
+    figures = {"cal_code_model": fp_post.only(model, "calcode")}
+    figures.update(fp_agree.agreement(samples, model))
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["model"]:
+            model_only()
+        elif sys.argv[1:]:
+            raise fp_post.BadInput(f"usage: march.py [model], not {sys.argv[1:]}")
+        else:
+            main()
     except (OSError, KeyError, fp_post.BadInput) as error:
         print(f"march: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+import fp_agree  # noqa: E402
 import fp_post  # noqa: E402
 import sweep_csv  # noqa: E402
 
@@ -182,3 +183,76 @@ def test_flip_sampling_no_flip(tmp_path):
 def test_flip_sampling_rwl_not_held_fails(tmp_path):
     with pytest.raises(fp_post.BadInput):
         fp_post.flip(flip_samples(tmp_path, rwl_drop=True))
+
+
+def path_waveforms(drop=(), late_q=None):
+    """The read path deck's nodes: read K (1..8) at the CLK rise at 5.05 + 20 K ns (50 % points), code
+    K - 1: WLEN from 1.0 ns for 0.2 + 0.05 (K - 1) ns, SAE_A 0.3 ns after WLEN falls, SN (odd reads) or
+    RN (even reads) falling 0.4 ns after SAE_A, Q0 moving 0.7 ns after that (rising in odd reads), and
+    BL - BLB = 1.5 mV/ps x (t_pw - 50 ps), signed by the read's bit. Read `late_q` moves Q0 0.5 ns later.
+    Every 50 % point lies in the middle of a 50 ps edge."""
+    lines = ["* known read path waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)"]
+    reads = {k: 5.05 + 20 * k for k in range(1, 9)}
+
+    def edge(t, before, after):
+        return f"{t - 0.025:.4f}n {before} {t + 0.025:.4f}n {after}"
+
+    wlen, sae, sn, rn, q, bl, blb = [], [], [], [], [], [], []
+    level = 0.0
+    for k, tck in reads.items():
+        pw = 0.2 + 0.05 * (k - 1)
+        on, off = tck + 1.0, tck + 1.0 + pw
+        tsae = off + 0.3
+        tdec = tsae + 0.4
+        tq = tdec + 0.7 + (0.5 if k == late_q else 0.0)
+        wlen += [edge(on, 0, 1.2), edge(off, 1.2, 0)]
+        # SAE_A's 10 % point lies 20 ps before its 50 % point on this 50 ps edge
+        sae += [edge(tsae, 0, 1.2), edge(tck + 10, 1.2, 0)]
+        (sn if k % 2 else rn).extend([edge(tdec, 1.2, 0), edge(tck + 10, 0, 1.2)])
+        new = 1.2 if k % 2 else 0.0
+        q.append(edge(tq, level, new))
+        level = new
+        dv = 1.5 * (pw * 1e3 - 50) * 1e-3
+        low = 1.2 - dv
+        bl.append(f"{tck - 5:.4f}n {1.2 if k % 2 else low} {tck + 10:.4f}n {1.2 if k % 2 else low}")
+        blb.append(f"{tck - 5:.4f}n {low if k % 2 else 1.2} {tck + 10:.4f}n {low if k % 2 else 1.2}")
+    for name, points, start in [("WLEN", wlen, 0), ("SAE_A", sae, 0), ("xs0.sn", sn, 1.2), ("xs0.rn", rn, 1.2),
+                                ("Q0", q, 0), ("BL", bl, 1.2), ("BLB", blb, 1.2)]:
+        if name in drop:
+            lines.append(f"v{name.replace('.', '_')} {name} 0 {start}")
+        else:
+            lines.append(f"v{name.replace('.', '_')} {name} 0 pwl(0 {start} {' '.join(points)})")
+    return "\n".join(lines + [".tran 0.05n 176n"]) + "\n"
+
+
+def path_params(tmp_path, **kwargs):
+    deck = (ROOT / "benches" / "readpath.sp").read_text()
+    path = tmp_path / "path_known.sp"
+    path.write_text(path_waveforms(**kwargs) + deck[deck.index("\n.control\n") + 1:])
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return fp_agree.path_params(fp_post.parse(done.stdout + done.stderr))
+
+
+def test_path_sampling_known_answer(tmp_path):
+    got = path_params(tmp_path)
+    for code in range(8):
+        assert got[f"t_pw_ns_{code}"] == pytest.approx(0.2 + 0.05 * code, abs=0.002)
+    assert got["t_decode_ns"] == pytest.approx(1.0, abs=0.002)
+    assert got["t_dwl_ns"] == pytest.approx(0.3, abs=0.002)
+    assert got["t_sense_ns"] == pytest.approx(0.4, abs=0.002)
+    assert got["t_out_ns"] == pytest.approx(0.7, abs=0.002)
+    # BL - BLB taken at SAE_A's 10 % point, signed by the bit (a fall of BLB in odd reads)
+    assert got["slew_mv_ps"] == pytest.approx(1.5, rel=0.01)
+    assert got["t_wl_lag_ns"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_path_sampling_slowest_read_sets_the_output_delay(tmp_path):
+    got = path_params(tmp_path, late_q=6)
+    assert got["t_sense_ns"] == pytest.approx(0.4, abs=0.002)
+    assert got["t_out_ns"] == pytest.approx(1.2, abs=0.002)
+
+
+@pytest.mark.parametrize("signal", ["SAE_A", "WLEN", "Q0"])
+def test_path_sampling_missing_signal_fails(tmp_path, signal):
+    with pytest.raises(fp_post.BadInput):
+        path_params(tmp_path, drop=(signal,))

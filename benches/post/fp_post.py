@@ -45,6 +45,7 @@ KINDS = {
     "flip": [float, float, "t"],
     "margin": [int, float],
     "qhold": [float, int, float],
+    "path": [int] + [float] * 8,
 }
 
 

@@ -274,3 +274,30 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    mV at code 0 (sf, fs) against a designed D of 78-103 mV, so the search stops at code 0 (R5, open);
    steps between codes run 11-112 mV against the 20-40 mV of the budget; no held cell flipped in
    about 99 ns. About 5 minutes of one core a corner.
+
+## 10. Model agreement (fp_model inside the march)
+
+The march's command bench runs benches/readpath.sp (the macro's read path from CLK to one Q pin at
+each of the eight codes), repoffset.sp and repflip.sp at its corner, writes fp_model.params into its
+run folder, runs fp_model in Icarus on the march's stimulus and compares the access times read by read
+(benches/post/fp_agree.py). `signoff sim signoff/fatpulse.toml model` runs the same block runs and the
+model without the whole macro.
+
+1. **Read path timed at a reltol other than the march's.** The first readpath run took the header's
+   reltol 1e-4: at ss, CLK to WLEN came out 1.515 ns and t_pw(0) 342 ps, against 1.599 ns and 368 ps
+   at the 1e-3 that macro_tb.spice gives the whole-macro decks, whose access times the model is held
+   to (5-7 % apart). Fix: readpath.sp sets reltol 1e-3 as the whole-macro decks do; its analysis then
+   took 77 s, against a run of 3 min 22 s at 1e-4. Runs: `signoff sim signoff/fatpulse.toml model
+   --corner ss`, once with each reltol.
+2. **Read 8 sampled after the end of the run.** Q was taken at CLK + 19 ns, past the end of the 172 ns
+   transient for the last read; the failed measure kept its previous value and the post read "read 8
+   read 1". Fix: Q is taken at CLK + 9.5 ns, before the CLK fall, and the run ends at 176 ns. Run: the
+   first `signoff sim ... model --corner ss`.
+3. **Frozen differential of the array column against the replica sweep's (open, not explained).** At
+   ss and code 0 the read path's column (fp_replica's own cells and wire under fp_colslice) holds 194 mV
+   as SAE_A starts to rise (10 % of VDD), and 193 mV at its 50 % point; the replica sweep of the CI
+   march at ss (commit 7fa2bf0) gives 115-134 mV of RBLB - RBL at SAE_R's 50 % point for the same cells
+   on the same wire under fp_repslice, whose offset MIM couples SAE_R into RBL. Not measured yet, so
+   only a candidate: that coupling before the sampling instant. fp_model's replica equation takes the
+   read path's line (slew and lag fitted over the eight codes) against repoffset's D, and calibrates
+   to code 1 at tt, ss and ff, as the transistors do.
