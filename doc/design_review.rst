@@ -235,8 +235,9 @@ One reader checked the revised plan's budgets.
      - Model agreement only at ss leaves 3 ns of the path without a per-corner parameter.
      - A
      - model_agreement on the march at tt, ss and ff, its parameters from block runs at each corner.
-     - Locked row model_agreement: the model is built (rtl/fp_model.sv) but the march does not run
-       it yet (signoff/pending).
+     - Locked row model_agreement: the march runs the block runs and the model (benches/readpath.sp,
+       benches/post/fp_agree.py); 1.65, 3.85 and 0.92 % at tt, ss and ff against the CI march logs of
+       commit 7fa2bf0 (doc/notes.md 10).
    * - RV-4
      - A test-mode sweep after the march would see fp_cal's clock gated.
      - B

@@ -63,13 +63,13 @@ that sample.
 | SA offset sigma, 50 samples a corner | <= 12 mV | 5.08-6.26 mV over the five corners (extracted slice) | CI: offset, extracted slice |
 | energy per read at tt | <= 3 pJ | 4.04 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
 | standby current at ff 85 C (stretch) | <= 0.3 uA | 2.68 uA (missed) | CI: march at ff |
-| model agreement | <= 15 % | not built: signoff/pending | |
+| model agreement | <= 15 % | 1.65 % at tt, 3.85 % at ss, 0.92 % at ff (worst read-by-read error; model 2.53, 4.26, 1.76 ns against 2.50, 4.16, 1.75 ns) | the march's block runs (`signoff sim signoff/fatpulse.toml model`, this commit) and fp_model against the CI march logs, same netlists |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
 Open items stand in signoff/pending with their reasons, among them the read pulse's range (the
-shortest passing code is 0, R5, three attempts recorded), the energy per read (R9), the model's
-agreement, one planted circuit fault and the datasheet. Outside CI: `make sweep` (runs/sweep.csv),
+shortest passing code is 0, R5, three attempts recorded), the energy per read (R9) and the datasheet.
+Outside CI: `make sweep` (runs/sweep.csv),
 `make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded with its misses.
 
 ## 4. Commands
@@ -107,6 +107,7 @@ this machine's 8 cores with the other runs of the same command beside them.
 | make skew (march at fs and sf, two cores) | 55 min | about 110 CPU-minutes |
 | make crossings (one core) | 46 min | 46 CPU-minutes |
 | make sweep (one core, six runs) | about 5 min a run | |
+| model bench (the march's block runs and fp_model, no whole macro), alone | 1 min 16 s at tt (beside one other run), 1 min 49 s at ss (alone) | about the same |
 
 CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU time does not
 (signoff/pending ci_cpu_budget).
