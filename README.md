@@ -63,7 +63,7 @@ that sample.
 | SA offset sigma, 50 samples a corner | <= 12 mV | 5.08-6.26 mV over the five corners (extracted slice) | CI: offset, extracted slice |
 | energy per read at tt | <= 3 pJ | 4.04 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
 | standby current at ff 85 C (stretch) | <= 0.3 uA | 2.68 uA (missed) | CI: march at ff |
-| model agreement | <= 15 % | 1.65 % at tt, 3.85 % at ss, 0.92 % at ff (worst read-by-read error; model 2.53, 4.26, 1.76 ns against 2.50, 4.16, 1.75 ns) | the march's block runs (`signoff sim signoff/fatpulse.toml model`, this commit) and fp_model against the CI march logs, same netlists |
+| model agreement | <= 15 % | 1.65 % at tt, 3.85 % at ss, 0.92 % at ff (worst read-by-read error; model 2.53, 4.26, 1.76 ns against 2.50, 4.16, 1.75 ns) | the march's block runs (`signoff sim signoff/fatpulse.toml model`, commit 003522d) and fp_model against the CI march logs, same netlists; the whole march at tt on commit 003522d (`signoff sim signoff/fatpulse.toml march --corner tt`, 56 min of one core) printed 1.647 % and the CI run's other figures unchanged |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
