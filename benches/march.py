@@ -21,6 +21,8 @@ ROOT = os.getcwd()
 PERIOD = 20e-9
 FALL = 15.05e-9            # first CLK fall of the bench clock, 50 % point
 CAL_DELAY = 0.1e-9         # fp_cal's d_cosim delay and bridge, after the fall
+STEP_FAILURE = "Timestep too small"
+RETRY_OPTION = ".option cshunt=1e-17"
 
 
 def flatten(path, subs):
@@ -87,12 +89,45 @@ def simulate(path, log):
     return text
 
 
+def with_node_shunts(text):
+    """The deck with 1e-17 F from every node to ground (cshunt), set just before its analysis."""
+    lines = text.splitlines()
+    tran = [n for n, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise fp_post.BadInput(f"a deck with {len(tran)} .tran lines cannot take node shunts")
+    lines.insert(tran[0], RETRY_OPTION)
+    return "\n".join(lines) + "\n"
+
+
+def whole_macro(run_dir):
+    """The whole-macro march and the count of its reruns. A run whose time step collapses is simulated
+    once more with node shunts, which moves the step sequence; a second collapse fails the bench."""
+    march_deck = deck("benches/march.sp", run_dir, "march.sp", {"$ROOT": ROOT})
+    log = os.path.join(run_dir, "march.log")
+    try:
+        return simulate(march_deck, log), 0
+    except fp_post.BadInput:
+        with open(log, errors="replace") as handle:
+            if STEP_FAILURE not in handle.read():
+                raise
+    os.replace(log, os.path.join(run_dir, "march_first.log"))
+    with open(march_deck) as handle:
+        text = with_node_shunts(handle.read())
+    retry_deck = os.path.join(run_dir, "march_shunts.sp")
+    with open(retry_deck, "w") as handle:
+        handle.write(text)
+    return simulate(retry_deck, log), 1
+
+
 def model_blocks(run_dir):
     """Block runs at this corner that give fp_model its parameters, written to fp_model.params in the
     run folder: the read path at each code (readpath.sp), the replica slice's D (repoffset.sp) and the
-    held replica cell's flip (repflip.sp). Returns the file's path and the parameters."""
+    held replica cell's flip (repflip.sp). Returns the file's path, the parameters and the count of
+    read-path reads that did not fire sense enable."""
     path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
-    path = fp_agree.path_params(fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log"))))
+    path_samples = fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log")))
+    path = fp_agree.path_params(path_samples)
+    unfired = sum(not read["fired"] for read in fp_agree.path_reads(path_samples))
     offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
     d_mv = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
     flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
@@ -104,7 +139,7 @@ def model_blocks(run_dir):
     params_path = os.path.join(run_dir, "fp_model.params")
     with open(params_path, "w") as handle:
         handle.write(fp_agree.params_text(params, notes))
-    return params_path, params
+    return params_path, params, unfired
 
 
 def model_march(run_dir, params_path):
@@ -129,13 +164,14 @@ def model_march(run_dir, params_path):
 
 def model_only():
     run_dir = os.environ["SIGNOFF_DIR"]
-    params_path, params = model_blocks(run_dir)
+    params_path, params, unfired = model_blocks(run_dir)
     samples = model_march(run_dir, params_path)
     access = fp_agree.access_by_read(samples)
     if not access:
         raise fp_post.BadInput("the model's march has no read of opposite data")
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
+    print(f"path_unfired = {unfired}")
     print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
 
@@ -150,12 +186,14 @@ def main():
     sweep = fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little
-    params_path, _ = model_blocks(run_dir)
+    params_path, _, unfired = model_blocks(run_dir)
 
     # Whole macro
-    march_deck = deck("benches/march.sp", run_dir, "march.sp", {"$ROOT": ROOT})
-    samples = fp_post.parse(simulate(march_deck, os.path.join(run_dir, "march.log")))
+    text, reruns = whole_macro(run_dir)
+    samples = fp_post.parse(text)
     figures = fp_post.march(samples)
+    figures["step_reruns"] = reruns
+    figures["path_unfired"] = unfired
 
     figures.update(sweep)
     figures["code_error"] = fp_post.code_error(figures["cal_code"], sweep["shortest_pass"])

@@ -282,11 +282,14 @@ These faults were found by the whole-macro and block benches while the review's 
      - Bench recal (writes tried from the first test-mode cycle); own row dr3_recal_errors.
    * - B4
      - With mismatch at fs a code-0 pulse can be too short to arm SAE_R; the replica slice then holds
-       its previous decision, which fp_cal takes as a read.
+       its previous decision, which fp_cal takes as a read. The array path shows the same: in mismatch
+       sample 1 at fs the read path's code-0 read did not fire SAE_A (model bench). The array never
+       reads at code 0, since the calibrated code is at least 1.
      - B
-     - None yet: the sweep counts such a read as wrong. A replica latch that resets to "wrong" before
-       each read is the planned fix.
-     - march.sweep_unfired; signoff/pending.
+     - None yet: the sweep counts such a read as wrong, and the model's block run takes t_pw of an
+       unfired code from WLEN alone and its other delays from the reads that fired. A replica latch
+       that resets to "wrong" before each read is the planned fix.
+     - march.sweep_unfired, march.path_unfired; signoff/pending.
    * - B5
      - The first read at a new code carries more differential than the next ones.
      - B

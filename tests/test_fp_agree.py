@@ -282,3 +282,67 @@ def test_model_march_bad_parameters_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(march, "ROOT", str(ROOT))
     with pytest.raises(fp_post.BadInput):
         march.model_march(str(tmp_path), str(CASES / "bad_missing.txt"))
+
+
+# ------------------------------------------------------------------------------------------------------
+# Read path: reads whose pulse did not arm sense enable
+# ------------------------------------------------------------------------------------------------------
+def unfired(reads):
+    def edit(k, fields):
+        if k in reads:
+            fields[4:7] = [-1.0, -1.0, -1.0]
+        return fields
+    return edit
+
+
+def test_path_shortest_codes_unfired_keep_their_pulse():
+    text = path_log(edit=unfired({1, 2}), dwl={5: 0.45})
+    reads = fp_agree.path_reads(fp_post.parse(text))
+    assert [r["fired"] for r in reads] == [False, False] + [True] * 6
+    got = params_of(text)
+    assert got["t_pw_ns_0"] == pytest.approx(0.2, abs=1e-9)
+    assert got["t_pw_ns_1"] == pytest.approx(0.25, abs=1e-9)
+    assert got["t_dwl_ns"] == pytest.approx(0.45, abs=1e-9)
+    assert got["slew_mv_ps"] == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("reads", [{4}, {1, 3}, {1, 2, 3, 4, 5}])
+def test_path_unfired_longer_code_or_too_many_fails(reads):
+    with pytest.raises(fp_post.BadInput, match="did not fire"):
+        params_of(path_log(edit=unfired(reads)))
+
+
+def test_path_unfired_with_a_missing_wlen_fails():
+    def edit(k, fields):
+        if k == 1:
+            fields[3:7] = [-1.0, -1.0, -1.0, -1.0]
+        return fields
+    with pytest.raises(fp_post.BadInput, match="out-of-order"):
+        params_of(path_log(edit=edit))
+
+
+def held_after_unfired(k_unfired, k_held, q_after):
+    def edit(k, fields):
+        if k == k_unfired:
+            fields[4:7] = [-1.0, -1.0, -1.0]
+        if k == k_held:
+            fields[6] = -1.0
+            fields[8] = q_after
+        return fields
+    return edit
+
+
+def test_path_read_after_an_unfired_one_may_keep_q():
+    # read 1 did not fire, so Q still holds 0, the bit of read 2, and does not move
+    text = path_log(edit=held_after_unfired(1, 2, 0.0), out={5: 0.9})
+    reads = fp_agree.path_reads(fp_post.parse(text))
+    assert reads[1]["fired"] and reads[1]["q"] is None
+    got = params_of(text)
+    assert got["t_out_ns"] == pytest.approx(0.9, abs=1e-9)
+    assert got["t_dwl_ns"] == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("k_unfired, k_held", [(None, 2), (1, 3)])
+def test_path_q_still_without_an_unfired_read_before_fails(k_unfired, k_held):
+    with pytest.raises(fp_post.BadInput):
+        params_of(path_log(edit=held_after_unfired(k_unfired, k_held, VDD if k_held % 2 else 0.0)))

@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------------------------------
 """Usage: python3 benches/post/datasheet_plots.py RUNS_FOLDER DOC_FOLDER
 
-Reads tpw.csv, sweep.csv and offset.csv in RUNS_FOLDER and writes fp_tpw.png, fp_sweep_dv.png and
-fp_offset.png in DOC_FOLDER.
+Reads tpw.csv, sweep.csv, offset.csv and model_access.csv in RUNS_FOLDER and writes fp_tpw.png,
+fp_sweep_dv.png, fp_offset.png and fp_access_temp.png in DOC_FOLDER.
 """
 
 import csv
@@ -105,6 +105,23 @@ def main(argv):
                    f"({rows[0]['vdd']} V, {float(rows[0]['temp_c']):g} C)\n{len(values)} fixed-seed samples, "
                    f"sigma {sigma:.2f} mV (make offset: offset bench, runs/offset.csv)", fontsize=9)
     finish(figure, os.path.join(doc, "fp_offset.png"))
+
+    # Model access time against temperature
+    rows = read_csv(os.path.join(runs, "model_access.csv"), ["corner", "vdd", "temp_c", "t_access_model_ns"])
+    temps = [float(row["temp_c"]) for row in rows]
+    access = [float(row["t_access_model_ns"]) for row in rows]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(temps, access, marker="o", markersize=3)
+    axes.axhline(5.0, color="black", linestyle="--", linewidth=1, label="limit 5 ns")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("read access time, CLK to Q (ns)")
+    axes.set_ylim(0, 5.5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"Read access time against temperature, fp_model, {rows[0]['corner']} {rows[0]['vdd']} V\n"
+                   "parameters from the march's block runs (make model-access: runs/model_access.csv)",
+                   fontsize=9)
+    finish(figure, os.path.join(doc, "fp_access_temp.png"))
     return 0
 
 

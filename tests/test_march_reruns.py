@@ -1,0 +1,82 @@
+# -----------------------------------------------------------------------------------------------------
+# test_march_reruns.py: tests of the march's rerun after a collapsed time step
+# -----------------------------------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import march  # noqa: E402
+import fp_post  # noqa: E402
+
+DECK = "title\n.include h.spice\n.option reltol=1e-3\n.tran 2n 3u 0 0.5n\n.control\nrun\n.endc\n.end\n"
+
+
+def test_shunts_set_just_before_the_analysis():
+    lines = march.with_node_shunts(DECK).splitlines()
+    assert lines[3] == ".option cshunt=1e-17"
+    assert lines[4].startswith(".tran")
+    assert lines[:3] == DECK.splitlines()[:3] and lines[5:] == DECK.splitlines()[4:]
+
+
+@pytest.mark.parametrize("deck", ["title\n.control\nrun\n.endc\n", DECK + ".TRAN 1n 2n\n"])
+def test_no_single_analysis_fails(deck):
+    with pytest.raises(fp_post.BadInput):
+        march.with_node_shunts(deck)
+
+
+def fake_simulate(outcomes, calls):
+    def simulate(path, log):
+        calls.append(os.path.basename(path))
+        text, fails = outcomes.pop(0)
+        with open(log, "w") as handle:
+            handle.write(text)
+        if fails:
+            raise fp_post.BadInput("ngspice exited with 1")
+        return text
+    return simulate
+
+
+def setup(tmp_path, monkeypatch, outcomes, calls):
+    def deck(template, run_dir, name, subs):
+        path = os.path.join(run_dir, name)
+        with open(path, "w") as handle:
+            handle.write(DECK)
+        return path
+    monkeypatch.setattr(march, "deck", deck)
+    monkeypatch.setattr(march, "simulate", fake_simulate(outcomes, calls))
+
+
+def test_collapsed_step_runs_once_more_with_shunts(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("doAnalyses: TRAN:  Timestep too small; time = 7.2e-07", True),
+                                  ("SAMPLE vdd 1.08\n", False)], calls)
+    text, reruns = march.whole_macro(str(tmp_path))
+    assert (text, reruns) == ("SAMPLE vdd 1.08\n", 1)
+    assert calls == ["march.sp", "march_shunts.sp"]
+    assert "cshunt" in (tmp_path / "march_shunts.sp").read_text()
+    assert "Timestep too small" in (tmp_path / "march_first.log").read_text()
+
+
+def test_clean_run_is_not_rerun(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("SAMPLE vdd 1.2\n", False)], calls)
+    assert march.whole_macro(str(tmp_path)) == ("SAMPLE vdd 1.2\n", 0)
+    assert calls == ["march.sp"]
+
+
+def test_other_failure_is_not_rerun(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Error: no such model", True)], calls)
+    with pytest.raises(fp_post.BadInput):
+        march.whole_macro(str(tmp_path))
+    assert calls == ["march.sp"]
+
+
+def test_second_collapse_fails(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small", True), ("Timestep too small", True)], calls)
+    with pytest.raises(fp_post.BadInput):
+        march.whole_macro(str(tmp_path))
+    assert calls == ["march.sp", "march_shunts.sp"]

@@ -87,7 +87,9 @@ While designing, one bench at one corner:
 
     signoff sim signoff/fatpulse.toml BENCH --corner tt --samples 0
 
-Other targets: `make flow` (fp_cal through the stock OpenROAD flow), `make layout-png`.
+Other targets: `make flow` (fp_cal through the stock OpenROAD flow), `make layout-png`, and the records
+of the datasheet (doc/datasheet.md): `make tpw`, `make offset`, `make model-access`, `make model-cal`
+and `make plots`.
 
 ## 5. Run times
 

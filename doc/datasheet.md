@@ -165,6 +165,7 @@ the second of two fixed-seed mismatch samples at fs.
 | energy per read (pJ) | <= 3 at tt | 4.04 | 3.17 | 5.28 | 3.35 | missed at tt |
 | standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.092 | 0.033 | 2.68 | 0.43 | missed at ff |
 | shortest passing code (own row) | 1 to 5 | 0 | 0 | 0 | 0 | missed |
+| model against transistors, worst read (%) | <= 15 | 1.65 | 3.85 | 0.92 | | met (section 6.3) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
 printed by the same runs and judged by nothing. The march of mismatch sample 1 at fs stopped at 720 ns
@@ -255,7 +256,6 @@ The following figures miss their limits, and each stays open in signoff/pending.
 | energy per read, tt | 4.04 pJ | 3 pJ | The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
 | standby current, ff and 85 C (stretch) | 2.68 uA | 0.3 uA | The 34 kit flops leak 0.79 uA, the wordline drivers 0.51 uA, the slices 0.48 uA and the 272 cells 0.35 uA (split bench). No cut is built. |
 | shortest passing code (own row) | 0 | 1 to 5 | The cell discharges its bitline at 1.9 to 2.8 mV/ps, so even code 0 gives more than D. Three attempts with slower bitlines are recorded in doc/notes.md (1.8, 1.9); none is built. The calibration still meets the locked row cal_code. |
-| model agreement | not judged | 15 % | The march does not yet run the model (section 6). |
 
 The figures that a mismatch march at fs would give from its sample 1 are missing (section 4.2).
 
@@ -361,11 +361,39 @@ above zero. Otherwise the model stops with $fatal. The table below lists them.
 
 ### 6.3 Agreement
 
-The locked row model_agreement (|model - transistors| / transistors of the read access time at most
-15 % at tt, ss and ff) is not yet judged. The march does not yet run the block runs that give the model
-its parameters at each corner, nor the model on the march's reads. The model's logic is checked in
-Icarus by the logic bench, which runs fp_cal and the model with parameter files written for the test
-(tests/cases/). It reported 0 failed checks and 0 unknown outputs after reset in CI.
+The march bench gives the model its parameters at its own corner. Three short block runs simulate the
+read path from CLK to one Q pin at each of the eight codes (benches/readpath.sp, which gives t_pw per
+code, the fixed delays, the bitline slew and the wordline lag), the replica slice's offset
+(repoffset.sp, D) and a held replica read (repflip.sp, the flip time). The bench writes
+fp_model.params into its run folder, runs the model in Icarus on the march's own stimulus, and
+compares the access time of the 30 reads in which all 16 Q bits change, read by read. The table below
+gives the worst read-by-read error against the locked limit of 15 %.
+
+| corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
+|---|---|---|---|---|---|
+| tt | 2.50 | 2.53 | 1.65 | 1 / 1 | `signoff sim signoff/fatpulse.toml march --corner tt` (commit 1623510's march bench) |
+| ss | 4.16 | 4.26 | 3.85 | 1 / 1 | model bench at ss against the CI march log of commit 7fa2bf0 |
+| ff | 1.75 | 1.76 | 0.92 | 1 / 1 | model bench at ff against the CI march log of commit 7fa2bf0 |
+
+The model's parameters come from the schematic with the slices extracted, as the march does. The
+held replica cell does not flip within the block run's window, so t_flip is that window, a lower
+bound.
+
+### 6.4 Access time over temperature
+
+The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
+parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv). The
+read bench on the transistors gives 4.16 ns at -40 C and 4.05 ns at 85 C (section 3.2).
+
+![Model access time against temperature](fp_access_temp.png)
+
+### 6.5 Calibration record
+
+`make model-cal` (runs/model_cal.csv) calibrates the model 500 times at each of tt, ss and ff, each
+time with a replica offset drawn from a normal distribution of 6.26 mV sigma, the largest sigma of the
+array sense amplifier in the CI run of commit 7fa2bf0. The parameters of each corner come from the
+model bench. In all 1,500 calibrations the code equals the model's own sweep (shortest pass + 1): code
+1 in 24 cycles, because code 0 already gives more than D (section 4.5).
 
 ## 7. Layout
 

@@ -208,13 +208,21 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    it (about 22 minutes each, stopped there). The whole-macro decks now take the shunts and D on VSS;
    the offset deck takes the shunts, with which sample 39 gives -0.19 mV (reltol 1e-3 gave 0.69 mV).
    The clean-clone CI run of commit 7fa2bf0 then ran the march at ff through (errors 0) but lost
-   mismatch sample 1 at fs at 720 ns ("cause unrecorded"). Copies of that deck: itl4 100 stopped at the
-   same point, TMAX 0.25 ns at 820 ns; method trap ran the whole 3 us (51 minutes of one core: errors
-   0, flips 0, but calibration to code 3 in 28 cycles where the gear runs of the other corners and
-   samples took code 1 in 24, a difference not yet explained); reltol 5e-4 was still running past 720
-   ns when this was written. Neither is taken. The decks' time step is fragile with the slices
-   extracted: each fix so far moved the failure, and a deck that meets a step failure loses every
-   figure of its run (open).
+   mismatch sample 1 at fs at 720.419 ns ("cause unrecorded": the truncation-error control, not a
+   Newton failure, drove the step to 6e-22 s). The deck is deterministic: a copy ending at 721 ns
+   stopped at the same instant, as did copies with itl4 100 and with the Sparse solver in place of
+   KLU. The instant is 0.42 ns after the bench's input edges of a write cycle, while the master stages
+   of about twenty input flops switch at 9 V/ns; no bridge input sat near its threshold. TMAX 0.25 ns
+   stopped at 820.419 ns and 1e-16 F node shunts (cshunt) at 640.42 ns ("trouble with node clk"), both
+   at the same phase of a later write cycle. 1e-17 F node shunts ran the whole deck (48 minutes of one
+   core: errors 0, flips 0, code 1 in 24 cycles, 173.6 mV at SAE). Method trap also ran through but
+   calibrated to code 3. The replica sweep of the same sample with trap at reltol 1e-3 left 7 of 32
+   replica reads unfired at codes 0 and 1 (shortest pass 2), and 1, 3 and 6 at tt, ff and fs sample 2,
+   where gear at 1e-3, and gear and trap at reltol 1e-4, fire every read (shortest pass 0 at tt and fs
+   sample 2). So trap at 1e-3 misses sense enables and is not used. Fix, with the cause still open: the
+   march bench runs a deck whose time step collapses once more with 1e-17 F node shunts and prints
+   step_reruns; a second collapse fails the bench. The read and recal decks, plain decks without
+   reruns, ran through in the clean-clone CI run of commit 7fa2bf0.
 5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
    .ci/run), against 260: the five marches about 55 CPU-minutes each under load, the two reads 43 and
    recal 36 in all, the block benches and the faults the rest. Open: the budget of R4 is missed.
