@@ -215,7 +215,10 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    of about twenty input flops switch at 9 V/ns; no bridge input sat near its threshold. TMAX 0.25 ns
    stopped at 820.419 ns and 1e-16 F node shunts (cshunt) at 640.42 ns ("trouble with node clk"), both
    at the same phase of a later write cycle. 1e-17 F node shunts ran the whole deck (48 minutes of one
-   core: errors 0, flips 0, code 1 in 24 cycles, 173.6 mV at SAE). Method trap also ran through but
+   core: errors 0, flips 0, code 1 in 24 cycles, 173.6 mV at SAE), and so did reltol 5e-4 without
+   shunts (58 minutes: errors 0, flips 0, code 1 in 24 cycles, but 231.6 mV at SAE). The least
+   differential of this sample thus moves by 58 mV with the tolerance, against a limit of 80 mV that
+   both meet; the decks keep reltol 1e-3 for their cost. Method trap also ran through but
    calibrated to code 3. The replica sweep of the same sample with trap at reltol 1e-3 left 7 of 32
    replica reads unfired at codes 0 and 1 (shortest pass 2), and 1, 3 and 6 at tt, ff and fs sample 2,
    where gear at 1e-3, and gear and trap at reltol 1e-4, fire every read (shortest pass 0 at tt and fs
