@@ -170,6 +170,8 @@ fp_cal's path alone were run.
        1..5. Attempt 1 (a study on scratch copies, doc/notes.md 1.8) found a thick-oxide bitline
        capacitor that puts the shortest pass at 2-3 at a cost in energy and area; attempts 2 and 3
        (doc/notes.md 1.9: MIM bitline capacitors) moved it to 1 at ss and ff but not at tt. Not built.
+       At tt the replica path's threshold is D measured at the same instant: the sweep's differential at
+       SAE_R's 50 % point reads right from about D - 32 mV (doc/notes.md 1.10).
      - Own row shortest_pass_in_range on the march's sweep: open (signoff/pending); runs/sweep.csv
        (make sweep) records every code at every corner.
    * - R6

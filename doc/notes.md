@@ -55,6 +55,35 @@ come from the schematic unless a note says otherwise, and each names the run tha
    and the read's own kick-back acts; the gap is to be measured in the replica path before sizing.
    The slice would grow by about 10 um of height for the two MIMs. Not built: the row stays open after
    three recorded attempts.
+10. **Replica path threshold against repoffset's D (measurement, tt only).** The differential that
+    notes 1.9 and 10.3 compare with D is RBLB - RBL at SAE_R's 50 % point, while D is set before SAE
+    rises; the offset MIM lifts RBL by about 32 mV between SAE_R's 10 % and 50 % points. Scratch copies
+    of the repsweep deck that `signoff sim signoff/fatpulse.toml sweep --corner tt --samples 0` wrote
+    (cell 0 written 0, then read; design as committed), and of the repoffset deck of `signoff sim
+    signoff/fatpulse.toml repoffset --corner tt --samples 0` (D = 92.3 mV), RBLB - RBL in mV:
+
+    | run | RWL fall / before SAE | SAE 10 % | SAE 50 % | SAE 90 % | decision | read |
+    |---|---|---|---|---|---|---|
+    | replica, code 0, full pulse | 176 | 174.5 | 142.1 | 107.4 | 53.0 | right |
+    | replica, code 1, full pulse | 232 | 230.6 | 198.2 | 158.6 | 87.5 | right |
+    | replica, RWL cut, last wrong | 97.5 | 88.4 | 56.3 | 21.7 | -14.6 | wrong |
+    | replica, RWL cut, first right | 105.2 | 96.0 | 63.9 | 28.8 | -7.6 | right |
+    | repoffset, 91.5 mV set (wrong) | 94.0 | 86.7 | 57.4 | 26.4 | -5.0 | wrong |
+    | repoffset, 93.0 mV set (right) | 95.5 | 88.2 | 58.9 | 27.9 | -3.5 | right |
+
+    The cut reads end RWL0 early through a 10 ohm switch to ground, so the differential is frozen
+    before SAE_R while SAE_R keeps its own timing (18 cut reads at code 0; TMAX 25 ps, and 10 ps for
+    the first bracket, where 101 mV at SAE 10 % read right and 57 mV and less read wrong); the repoffset
+    copy takes six set differentials with the bench's own circuit. At the same instant the replica path
+    needs 0 to 9 mV more than repoffset (SAE 10 %: 88.4-96.0 against 86.7-88.2 mV), not less, and its
+    frozen threshold at the RWL fall is 97.5-105.2 mV against D = 92.3 mV. So the gap of notes 1.9 and
+    10.3 is the sampling instant: at SAE 50 % the threshold is 56-64 mV in the replica path and 57-59
+    mV in repoffset, which is why 57 mV at SAE read right against a D of 98 mV. The common mode (RBLB
+    1.207-1.213 V at SAE 50 % in the replica path, both lines 43 mV above VDD in repoffset after its
+    pass devices turn off) and the kick-back (the line difference crosses zero before the decision in
+    both benches) move the threshold by no more than the bracket. The sweep's figure compares with D
+    less about 32 mV at tt; ss and ff are not measured, nor how much of the 194 against 115-134 mV of
+    note 10.3 (SAE_A at 10 %, SAE_R at 50 %) the instant accounts for.
 
 ## 2. Column slice and replica slice
 
