@@ -242,8 +242,9 @@ differential at SAE_R for each code.
 The sweep ran on the design of commit 0bdfe80, with the replica slice's dummy rows still on TAIL.
 Every code reads right at every corner, with 81 to 152 mV at code 0 (sf and fs), so the search stops at
 code 0 and calibrates to code 1 everywhere. At sf, code 0 reads right with 80.8 mV against a D of
-83.4 mV from the repoffset bench. The replica path thus decides at a smaller differential than that
-bench's D, a gap that is not yet measured (doc/notes.md, 1.9). The steps between codes run from 11 to
+83.4 mV from the repoffset bench. This is no lower threshold: at tt the offset capacitor has already
+lifted RBL by about 32 mV at SAE_R's 50 % point, and measured at the same instant the replica path
+switches within 0 to 9 mV of the repoffset bench (doc/notes.md, 1.10; ss, ff and sf not measured). The steps between codes run from 11 to
 112 mV, against the 20 to 40 mV that the architecture budgets. No replica cell flipped within about
 99 ns of a held wordline.
 
