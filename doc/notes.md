@@ -119,6 +119,45 @@ come from the schematic unless a note says otherwise, and each names the run tha
    halved to 2 x 3u a side gives 68.8 fJ on the schematic, but the lighter bitline lifts the replica's D
    to 113.8 mV at tt (limit 110; the MIM is at its least size) and speeds the bitline, against R5; it
    belongs with R5's added bitline capacitance, which lowers D again.
+8. **Energy per read, attempt 3 (R9, study on scratch copies, not built).** Four cuts together: the
+   current-starved start of the pulse generator and PCH_N on an inv_2 (item 8.2, fp_pg_start); the
+   input pair halved to 2 x 3u/0.13u a side with its dummies (half the X/Y junctions and the kickback
+   into BL); the StrongARM reset PMOS 0.5u to 0.3u (a third less gate on SAE); the output NAND latch
+   0.5u to 0.3u and the Q driver 0.6u/1.2u to 0.3u/0.6u (in fp_macro it drives one kit buf_1); the
+   same sizes in fp_colslice and fp_repslice. Variant 3b keeps the pair at 2 x 6u. All runs at tt with
+   the slices as schematics (`signoff sim signoff/fatpulse.toml BENCH --corner tt --samples 0
+   --schematic`), the unchanged design run alongside for a like comparison. Split bench, pJ a read:
+
+   | block group | unchanged | attempt 3 | 3b (pair 2 x 6u) |
+   |---|---|---|---|
+   | clock and control gates | 0.147 | 0.140 | 0.140 |
+   | input and retiming flops | 0.207 | 0.206 | 0.206 |
+   | decoder and WL drivers | 0.419 | 0.417 | 0.417 |
+   | pulse generator | 0.713 | 0.514 | 0.514 |
+   | bitlines | 0.202 | 0.181 | 0.186 |
+   | 17 slices | 1.516 | 1.211 | 1.451 |
+   | Q buffers | 0.215 | 0.216 | 0.219 |
+   | total | 3.419 | 2.886 | 3.134 |
+
+   Reads right in all three (errors 0, 80 Q moves, 6 SAE firings). The saving is 0.533 pJ (3b: 0.284,
+   so the pair alone is 0.25 of it and the latch, reset and Q driver cuts 0.065 in the slices); taken
+   from the whole-macro march's 4.04 pJ it projects e_read_pj = 3.51 pJ at tt (3b: 3.76), still over
+   3 pJ. This is a projection: the saving is measured on the schematic, and the march runs the
+   extracted slices, whose wires do not shrink with the devices. Rows it would move (tt only):
+   - repoffset D 98.0 to 114.1 mV: replica_offset (75-110 mV) missed; 3b 98.5 mV, met.
+   - slice bench: energy a firing 84.5 to 67.3 fJ (3b 82.9), t_sa 196 to 134 ps, t_q 452 to 402 ps
+     (3b 466), dv at SAE 337 to 445 mV (the faster bitline of R5), precharge recovery 10.8 to 13.6 mV
+     (limit 20), errors 0.
+   - pulsegen bench (its SAE_A load is a stand-in, so it sees the start and PCH_N only): step_min 33.9
+     to 33.6 ps (tpw_monotonic met), t_pw per code 0.3-1.2 % shorter, CLK to WLEN 0.824 to 0.900 ns,
+     PCH_N release 125 to 141 ps, WDE to PCH_N in a write 279 to 247 ps, SAE delay unchanged.
+   - Not run: the offset bench (by the kit's coefficient the halved pair gives 4.4 mV a device against
+     3.1, with sa_offset_sigma's stretch row at 8 mV and 5.53 mV now), the other corners, the extracted
+     slices, and the whole-macro march, read and recal benches (the start's later WLEN is untried there).
+
+   Not built: attempt 3 misses D at tt and speeds the bitline against R5, and 3b leaves e_read_pj over
+   its limit by projection; the pair's cut waits on R5's added bitline capacitance (item 1.9), which
+   lowers D again.
 
 ## 3. Calibration path and macro
 
@@ -281,7 +320,8 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
 
 1. **Energy per read over its limit (open, R9).** Against the architecture's split (clock and control
    0.3, flops 0.25, decode and WL 0.35, BL 0.1, 16 SA and latch 1.1, Q 0.3 pJ) the slices and the pulse
-   generator carry the excess: 2.43 pJ and 0.85 pJ. Attempt 2 on the slices is item 2.7.
+   generator carry the excess: 2.43 pJ and 0.85 pJ. Attempt 2 on the slices is item 2.7, attempt 3
+   (slices and pulse generator together) item 2.8.
 2. **Where the pulse generator's 0.85 pJ goes (study, not built).** A copy of the split bench with each
    stage group of fp_pulsegen on its own supply (tt): SAE_A drive 0.283 pJ, the start of the line (a
    kit flop reset every cycle, five matching gates and a nand2b) 0.212, WLEN 0.112, the delay line
