@@ -249,6 +249,10 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    started at time 0. The d_state driver starts in its reset state 0.
 7. **Time step capped by the print step.** ngspice caps the time step at the .tran step unless TMAX is
    given; `.tran 20p` forced 20 ps steps through idle cycles.
+8. **A planted leaf fault that changed nothing.** The fault pulsegen_starve_weight patches the xschem
+   leaf fp_pg_dline, but its entry had no build step, so the faults check simulated the copy's
+   unpatched netlist in build/xschem and no item of tpw_monotonic failed (CI run of commit 8d77360; the
+   same patch checked by hand had been netlisted with `make`). Fix: the entry runs `make xschem`.
 
 ## 7. Run time of a whole-macro run
 
