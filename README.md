@@ -53,7 +53,9 @@ section 5). In it every locked and own row passed or stood in signoff/pending (s
 passed, the other two the pending rows energy_per_read and shortest_pass_in_range), colslice ended in
 SIGNOFF PASS, and fatpulse in SIGNOFF FAIL only because the planted fault pulsegen_starve_weight was not
 caught: its entry lacked the build step that remakes the patched leaf's netlist, added in commit
-26ecec7. The march of mismatch sample 1 at fs stopped at 720.419 ns on 'timestep too small' and ran
+26ecec7. With it, `signoff run signoff/fatpulse.toml --only faults` in the CI clone saw tpw_monotonic
+fail under that patch at all five corners (-36.0 to -86.6 ps); that run was stopped before its clean
+baseline, which simulates the whole macro again, had finished, so no clean-clone CI run is green yet. The march of mismatch sample 1 at fs stopped at 720.419 ns on 'timestep too small' and ran
 again with 1e-17 F node shunts (doc/notes.md 7.4). The figures of tt, ff and fs sample 2 below were read
 from that run's logs; its run folders were then overwritten by a run of the faults alone, so the ss,
 read, recal and offset figures are those of the CI run of commit 7fa2bf0 (same netlists and decks), and
