@@ -297,3 +297,17 @@ These faults were found by the whole-macro and block benches while the review's 
      - B
      - None yet; the search reads each code four times.
      - doc/notes.md; signoff/pending.
+   * - B6
+     - With the slices extracted a whole-macro deck can stop on "timestep too small" (truncation-error
+       control, cause not found): the march at ff (CI run of 880b731) and mismatch sample 1 at fs at
+       720.419 ns (CI runs of 7fa2bf0 and 8d77360), which loses every figure of the run.
+     - B
+     - The march bench runs such a deck once more with 1e-17 F node shunts and prints step_reruns; the
+       read and recal decks have no rerun. The cause is open.
+     - march.step_reruns; doc/notes.md 7.4; signoff/pending deck_time_step.
+   * - B7
+     - Method trap at reltol 1e-3 missed SAE_R firings at codes 0 and 1 that gear at 1e-3 and both
+       methods at 1e-4 fire, and so calibrated mismatch sample 1 at fs to code 3.
+     - C
+     - The decks keep gear.
+     - Replica sweeps at tt, ff and both fs samples with each setting (doc/notes.md 7.4).
