@@ -46,6 +46,7 @@ KINDS = {
     "margin": [int, float],
     "qhold": [float, int, float],
     "path": [int] + [float] * 8,
+    "cal": [int, float, int, int, int, int],
 }
 
 
