@@ -38,7 +38,8 @@ def test_main_writes_header_and_rows(tmp_path):
 
 @pytest.mark.parametrize("text", ["", "SAMPLE cal 1 2.0 1 0\n", "SAMPLE cal 1 x 1 0 0 24\n",
                                   "SAMPLE cal 2 2.0 1 0 0 24\n", "SAMPLE cal 1 2.0 9 0 0 24\n",
-                                  "SAMPLE acc 1 2.0 1 0 0 24\n"])
+                                  "SAMPLE acc 1 2.0 1 0 0 24\n", "SAMPLE cal 1 nan 1 0 0 24\n",
+                                  "SAMPLE vdd 1.2\nSAMPLE cal 1 2.0 1 0 0 24\n"])
 def test_garbled_or_missing_records_fail(tmp_path, text):
     log = tmp_path / "bad.log"
     log.write_text(text)
