@@ -205,8 +205,11 @@ fp_cal's path alone were run.
      - Standby 2.65 uA at ff 85 C against the 0.3 uA stretch; the periphery draws about 2.3 uA.
      - B
      - Tally per block at ff 85 C from the split bench (doc/notes.md 8): 2.74 uA, of which the 34 kit
-       flops 0.79, the wordline drivers 0.51, the slices 0.48 and the cells 0.35 uA. Cuts not built.
-     - Stretch row standby_leakage (gates nothing); signoff/pending standby_cuts.
+       flops 0.79, the wordline drivers 0.51, the slices 0.48 and the cells 0.35 uA. Tally per
+       device (doc/notes.md 8.4): no cut found that is cheap; the three weighed (load-matching
+       NOR3 tie-offs 24 nA, the wordline drivers' output PMOS on the WL rise path, latches for the
+       input flops 0.13 uA) are not built.
+     - Stretch row standby_leakage (gates nothing): 2.68 uA at ff; signoff/pending standby_leakage.
 
 4. Review of the revised plan
 -----------------------------

@@ -301,6 +301,21 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
 5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
    .ci/run), against 260: the five marches about 55 CPU-minutes each under load, the two reads 43 and
    recal 36 in all, the block benches and the faults the rest. Open: the budget of R4 is missed.
+   Attempts, each measured:
+   - Attempt 1 (R3): `xtrtol=7` and a 2 ns print step, 2.3 times faster (item 7.1).
+   - Attempt 2: fewer devices and cycles: Q loads as capacitors (8 % of the device evaluation), the
+     energy, standby and calibration benches folded into the march, read and recal cut to about 35 and
+     72 cycles (item 7.2; README section 5).
+   - Attempt 3: where a cycle's time goes, on copies of the march deck at tt ending at 200 ns (10
+     cycles from reset, five copies side by side, 4,898 PSP transistors): 231 s, 22 s a cycle; device
+     load 91 % of the analysis time, factor and solve 5 %; 148 time points a cycle (14 % rejected) and
+     4.3 Newton iterations a time point, so 6.5 us a device evaluation. abstol 1e-10 saved 4 %, vntol
+     1e-4 2 %, TMAX 2 ns 6 % (not taken: TMAX 0.5 ns holds item 7.3). The block benches' TMAX (their
+     50 ps print step is also their largest step): rowdec at tt 350 -> 272 s with TMAX 0.5 ns, pulsegen
+     144 -> 122 s with 0.2 ns, every figure within 0.4 ps; about 9 of the 436 CPU-minutes, not taken.
+   What is left is the floor of the plan itself: about 660 whole-macro cycles at 22-24 s each alone
+   (242-264 CPU-minutes), about 30 s each with eight runs side by side, before any block bench. The
+   budget stays in signoff/pending; the cycle counts come from the architecture's search and march.
 
 ## 8. Energy and standby current per block
 
@@ -339,6 +354,33 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    flops leak 0.79 uA (23-24 nA each, a cell of the kit that is not resized here), the wordline
    drivers 0.51 uA, the slices 0.48 uA, the cells 0.35 uA (1.28 nA each, item 1.5). No cut is built
    yet beyond the slices' dummy rows (item 2.7), whose standby figure is not measured again.
+4. **Standby current per device (R10).** `signoff sim signoff/fatpulse.toml split --corner ff` on
+   commit 5f95290 (slices extracted, dummy rows on VSS) gave 2.685 uA, and a copy of its deck printed
+   each of the 5,008 transistors' drain and source current at 500 ns, 100 ns into standby. A device
+   counts where its drain or source sits on a block's supply; the groups add up to 2.673 uA for the
+   macro (the bench's own buffers left out):
+
+   | group | devices on the supply | nA |
+   |---|---|---|
+   | input flops (23 kit flops on VIN) | 276 | 542 |
+   | slices: sense amplifier, latches, write driver | 304 | 380 |
+   | output PMOS of the 21 WL, RWL and DWL drivers (4 um, 13.9 nA each) | 21 | 291 |
+   | pulse generator | 96 | 286 |
+   | decoder otherwise: NAND2, NOR3 (27 of them load-matching dummies), enable gates, first driver stage | 103 | 245 |
+   | retiming flops | 132 | 236 |
+   | clock and control gates | 81 | 230 |
+   | cells: pull-ups | 512 | 190 |
+   | slices: precharge PMOS, carrying the bitlines' leakage into the cells and write drivers | 32 | 145 |
+   | Q buffers | 32 | 87 |
+   | replica slice and replica column | 141 | 42 |
+
+   Cuts weighed, none built: (a) the 27 load-matching NOR3s with input B at VDD as well as A, so that
+   two devices of the stack are off: 2.1 -> 1.2 nA a gate on the leaf at ff 85 C, 24 nA in all (0.9 %);
+   (b) the drivers' 4 um output PMOS sets the wordline rise that t_pw and the row wl_rise rest on, so
+   no width or length of it is a cheap cut; (c) kit latches in place of the 23 input flops leak 23 %
+   less each by the kit's slow Liberty at 125 C (1,837 against 2,384 pW), about 0.13 uA, but change the
+   macro's input timing. The kit cells (flops, clock gates, Q buffers) draw 1.1 uA at sizes the kit
+   sets. The stretch row stays missed at 2.68 uA (signoff/pending standby_leakage).
 
 ## 9. Crossings, skew and code sweep
 
