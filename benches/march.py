@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------------------------------
-# march.py: march command bench, whole macro and replica sweep
+# march.py: whole-macro command benches (march, read, recal) and the replica sweep
 # -----------------------------------------------------------------------------------------------------
 """Run by signoff in the project's root, once a corner and sample, with SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST set. Prints the march's figures as `name = value`; exits 1 when a simulation
 fails or its samples are incomplete.
 
+`python3 benches/march.py read` and `recal` run benches/read.sp or recal.sp as the march runs its
+deck, with the same rerun after a collapsed time step, and print fp_post's figures of that bench.
 `python3 benches/march.py model` runs the block runs and fp_model alone (the model bench): it prints
 the model's parameters and its access time over the march's reads of opposite data."""
 
@@ -99,24 +101,33 @@ def with_node_shunts(text):
     return "\n".join(lines) + "\n"
 
 
-def whole_macro(run_dir):
-    """The whole-macro march and the count of its reruns. A run whose time step collapses is simulated
-    once more with node shunts, which moves the step sequence; a second collapse fails the bench."""
-    march_deck = deck("benches/march.sp", run_dir, "march.sp", {"$ROOT": ROOT})
-    log = os.path.join(run_dir, "march.log")
+def whole_macro(run_dir, name="march"):
+    """A whole-macro deck's output and the count of its reruns. A run whose time step collapses is
+    simulated once more with node shunts, which moves the step sequence; a second collapse fails."""
+    macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
+    log = os.path.join(run_dir, f"{name}.log")
     try:
-        return simulate(march_deck, log), 0
+        return simulate(macro_deck, log), 0
     except fp_post.BadInput:
         with open(log, errors="replace") as handle:
             if STEP_FAILURE not in handle.read():
                 raise
-    os.replace(log, os.path.join(run_dir, "march_first.log"))
-    with open(march_deck) as handle:
+    os.replace(log, os.path.join(run_dir, f"{name}_first.log"))
+    with open(macro_deck) as handle:
         text = with_node_shunts(handle.read())
-    retry_deck = os.path.join(run_dir, "march_shunts.sp")
+    retry_deck = os.path.join(run_dir, f"{name}_shunts.sp")
     with open(retry_deck, "w") as handle:
         handle.write(text)
     return simulate(retry_deck, log), 1
+
+
+def macro_bench(name):
+    """The read or recal bench: its deck, then fp_post's figures of it."""
+    text, reruns = whole_macro(os.environ["SIGNOFF_DIR"], name)
+    figures = fp_post.BENCHES[name](fp_post.parse(text))
+    figures["step_reruns"] = reruns
+    for figure, value in figures.items():
+        print(f"{figure} = {value}", flush=True)
 
 
 def model_blocks(run_dir):
@@ -214,8 +225,10 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["model"]:
             model_only()
+        elif sys.argv[1:] in (["read"], ["recal"]):
+            macro_bench(sys.argv[1])
         elif sys.argv[1:]:
-            raise fp_post.BadInput(f"usage: march.py [model], not {sys.argv[1:]}")
+            raise fp_post.BadInput(f"usage: march.py [model|read|recal], not {sys.argv[1:]}")
         else:
             main()
     except (OSError, KeyError, fp_post.BadInput) as error:

@@ -206,9 +206,9 @@ fp_cal's path alone were run.
      - B
      - Tally per block at ff 85 C from the split bench (doc/notes.md 8): 2.74 uA, of which the 34 kit
        flops 0.79, the wordline drivers 0.51, the slices 0.48 and the cells 0.35 uA. Tally per
-       device (doc/notes.md 8.4): no cut found that is cheap; the three weighed (load-matching
-       NOR3 tie-offs 24 nA, the wordline drivers' output PMOS on the WL rise path, latches for the
-       input flops 0.13 uA) are not built.
+       device (doc/notes.md 8.4). Built: the 27 load-matching NOR3s with two stack PMOS off (2.685
+       -> 2.651 uA, split bench at ff). Not built: the wordline drivers' output PMOS (on the WL rise
+       path) and latches for the input flops (about 0.13 uA, input timing changes).
      - Stretch row standby_leakage (gates nothing): 2.68 uA at ff; signoff/pending standby_leakage.
 
 4. Review of the revised plan
@@ -305,9 +305,10 @@ These faults were found by the whole-macro and block benches while the review's 
        control, cause not found): the march at ff (CI run of 880b731) and mismatch sample 1 at fs at
        720.419 ns (CI runs of 7fa2bf0 and 8d77360), which loses every figure of the run.
      - B
-     - The march bench runs such a deck once more with 1e-17 F node shunts and prints step_reruns; the
-       read and recal decks have no rerun. The cause is open.
-     - march.step_reruns; doc/notes.md 7.4; signoff/pending deck_time_step.
+     - The march, read and recal benches (benches/march.py) run such a deck once more with 1e-17 F
+       node shunts and print step_reruns. The cause is open.
+     - march.step_reruns, read.step_reruns, recal.step_reruns; tests/test_march_reruns.py;
+       doc/notes.md 7.4; signoff/pending deck_time_step.
    * - B7
      - Method trap at reltol 1e-3 missed SAE_R firings at codes 0 and 1 that gear at 1e-3 and both
        methods at 1e-4 fire, and so calibrated mismatch sample 1 at fs to code 3.

@@ -2,6 +2,7 @@
 # test_march_reruns.py: tests of the march's rerun after a collapsed time step
 # -----------------------------------------------------------------------------------------------------
 import os
+import subprocess
 import sys
 
 import pytest
@@ -80,3 +81,29 @@ def test_second_collapse_fails(tmp_path, monkeypatch):
     with pytest.raises(fp_post.BadInput):
         march.whole_macro(str(tmp_path))
     assert calls == ["march.sp", "march_shunts.sp"]
+
+
+def test_read_deck_reruns_under_its_own_names(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small; time = 9.2e-09", True),
+                                  ("SAMPLE vdd 1.08\n", False)], calls)
+    assert march.whole_macro(str(tmp_path), "read") == ("SAMPLE vdd 1.08\n", 1)
+    assert calls == ["read.sp", "read_shunts.sp"]
+    assert "Timestep too small" in (tmp_path / "read_first.log").read_text()
+    assert not (tmp_path / "march_first.log").exists()
+
+
+def test_read_bench_prints_its_figures_and_reruns(tmp_path, monkeypatch, capsys):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small", True), ("SAMPLE vdd 1.08\n", False)], calls)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setitem(fp_post.BENCHES, "read", lambda samples: {"t_access_ns": len(samples)})
+    march.macro_bench("read")
+    assert capsys.readouterr().out.splitlines() == ["t_access_ns = 1", "step_reruns = 1"]
+
+
+@pytest.mark.parametrize("args", [["reads"], ["read", "recal"]])
+def test_unknown_mode_fails(args):
+    done = subprocess.run([sys.executable, march.__file__] + args, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR="/nonexistent"))
+    assert done.returncode == 1 and "usage" in done.stderr and done.stdout == ""

@@ -134,7 +134,7 @@ CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU tim
 | rtl/ | fp_cal.sv (the calibration search), fp_cal_cosim.sv (its d_cosim wrapper), fp_model.sv (real-number model) |
 | layout/ | fp_colslice.tcl (Magic), check_rules.py (LU.b and wide-line spacing), fp_colslice_png.py |
 | flow/ | config.mk, constraint.sdc and flow.tcl: fp_cal through the stock OpenROAD flow |
-| benches/ | ngspice decks; march.py (the march command bench), macro_tb.spice, drv/ (driver), post/ (figures) |
+| benches/ | ngspice decks; march.py (the march, read and recal command benches), macro_tb.spice, drv/ (driver), post/ (figures) |
 | signoff/ | fatpulse.toml, the locked fatpulse.limits.toml, parts/, colslice.toml, pending |
 | tests/ | pytest tests, rtl/ (Icarus benches), cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | notes.md (design failures), design_review.rst (review table), the layout plot |

@@ -258,7 +258,7 @@ The following figures miss their limits, and each stays open in signoff/pending.
 | figure | result | limit | reason |
 |---|---|---|---|
 | energy per read, tt | 4.04 pJ | 3 pJ | The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
-| standby current, ff and 85 C (stretch) | 2.68 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. No cut is built; those weighed are in doc/notes.md 8.4. |
+| standby current, ff and 85 C (stretch) | 2.68 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
 | shortest passing code (own row) | 0 | 1 to 5 | The cell discharges its bitline at 1.9 to 2.8 mV/ps, so even code 0 gives more than D. Three attempts with slower bitlines are recorded in doc/notes.md (1.8, 1.9); none is built. The calibration still meets the locked row cal_code. |
 
 

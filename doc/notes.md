@@ -297,7 +297,9 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    sample 2). So trap at 1e-3 misses sense enables and is not used. Fix, with the cause still open: the
    march bench runs a deck whose time step collapses once more with 1e-17 F node shunts and prints
    step_reruns; a second collapse fails the bench. The read and recal decks, plain decks without
-   reruns, ran through in the clean-clone CI run of commit 7fa2bf0.
+   reruns, ran through in the clean-clone CI run of commit 7fa2bf0; they now run through march.py
+   too (`python3 benches/march.py read` and `recal`, command benches), with the same rerun and
+   step_reruns.
 5. **CI over its CPU budget.** That CI run took 84 minutes on 8 cores and 436 CPU-minutes (user time of
    .ci/run), against 260: the five marches about 55 CPU-minutes each under load, the two reads 43 and
    recal 36 in all, the block benches and the faults the rest. Open: the budget of R4 is missed.
@@ -374,13 +376,14 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    | Q buffers | 32 | 87 |
    | replica slice and replica column | 141 | 42 |
 
-   Cuts weighed, none built: (a) the 27 load-matching NOR3s with input B at VDD as well as A, so that
-   two devices of the stack are off: 2.1 -> 1.2 nA a gate on the leaf at ff 85 C, 24 nA in all (0.9 %);
-   (b) the drivers' 4 um output PMOS sets the wordline rise that t_pw and the row wl_rise rest on, so
+   Cuts weighed: (a) built: the 27 load-matching NOR3s take input B at VDD as well as A, so that two
+   devices of the stack are off: 2.1 -> 1.2 nA a gate on the leaf at ff 85 C; the split bench at ff
+   then gave 479.5 nA for the decoder group (512.9 before) and 2.651 uA in all (2.685), and the rowdec
+   bench at tt and ss met its rows (wl_rise 79.3 and 108.6 ps, no wrong wordline); (b) the drivers' 4 um output PMOS sets the wordline rise that t_pw and the row wl_rise rest on, so
    no width or length of it is a cheap cut; (c) kit latches in place of the 23 input flops leak 23 %
    less each by the kit's slow Liberty at 125 C (1,837 against 2,384 pW), about 0.13 uA, but change the
-   macro's input timing. The kit cells (flops, clock gates, Q buffers) draw 1.1 uA at sizes the kit
-   sets. The stretch row stays missed at 2.68 uA (signoff/pending standby_leakage).
+   macro's input timing; not built. The kit cells (flops, clock gates, Q buffers) draw 1.1 uA at sizes
+   the kit sets. The stretch row stays missed at about 2.65 uA (signoff/pending standby_leakage).
 
 ## 9. Crossings, skew and code sweep
 
