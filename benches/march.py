@@ -138,7 +138,7 @@ def model_blocks(run_dir):
     path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
     path_samples = fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log")))
     path = fp_agree.path_params(path_samples)
-    unfired = sum(not read["fired"] for read in fp_agree.path_reads(path_samples))
+    unarmed = sum(not read["armed"] for read in fp_agree.path_reads(path_samples))
     offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
     d_mv = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
     flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
@@ -150,7 +150,7 @@ def model_blocks(run_dir):
     params_path = os.path.join(run_dir, "fp_model.params")
     with open(params_path, "w") as handle:
         handle.write(fp_agree.params_text(params, notes))
-    return params_path, params, unfired
+    return params_path, params, unarmed
 
 
 def model_march(run_dir, params_path):
@@ -175,14 +175,14 @@ def model_march(run_dir, params_path):
 
 def model_only():
     run_dir = os.environ["SIGNOFF_DIR"]
-    params_path, params, unfired = model_blocks(run_dir)
+    params_path, params, unarmed = model_blocks(run_dir)
     samples = model_march(run_dir, params_path)
     access = fp_agree.access_by_read(samples)
     if not access:
         raise fp_post.BadInput("the model's march has no read of opposite data")
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
-    print(f"path_unfired = {unfired}")
+    print(f"path_unarmed = {unarmed}")
     print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
 
@@ -197,14 +197,14 @@ def main():
     sweep = fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little
-    params_path, _, unfired = model_blocks(run_dir)
+    params_path, _, unarmed = model_blocks(run_dir)
 
     # Whole macro
     text, reruns = whole_macro(run_dir)
     samples = fp_post.parse(text)
     figures = fp_post.march(samples)
     figures["step_reruns"] = reruns
-    figures["path_unfired"] = unfired
+    figures["path_unarmed"] = unarmed
 
     figures.update(sweep)
     figures["code_error"] = fp_post.code_error(figures["cal_code"], sweep["shortest_pass"])

@@ -5,6 +5,8 @@ fatpulse pulsegen: fp_pulsegen with fp_rowdec's dummy wordline (DWL, its row loa
 * 12 cycles at 50 MHz (CLK rise at k*20 ns; every D changes 5 ns before its capturing edge):
 *   1-8  array reads, CODE = 0..7 (kit flops fed through 1 kOhm, 100 ps edges), A = 0 (kit tie cells)
 *   9    array write      10 idle (no RD, no WR)      11 replica read (RSEL0)      12 replica write
+*   13-16 idle      17   array and replica read, CODE = 0, DWLF held low by a switch: ARM's late set
+*        must fire SAE (a read whose dummy wordline never arms)
 * Loads: WL0 and RWL0 (the rows that move) a full row each (fp_rd_rowload, stand-in for fp_rowload);
 * SAE_A 16 StrongARM tails, WDE_A 16 write drivers, PCH_N 17 precharge gates, kit devices, plus wire.
 .include ../spice/fp_rowdec.spice
@@ -22,9 +24,9 @@ XTL lo vdd 0 sg13g2_tielo
 Vsc0 sc0 0 PULSE(0 {vdd} 35n 100p 100p 19.9n 40n)
 Vsc1 sc1 0 PULSE(0 {vdd} 55n 100p 100p 39.9n 80n)
 Vsc2 sc2 0 PULSE(0 {vdd} 95n 100p 100p 79.9n 160n)
-Vsrd srd 0 PWL(0 0 15n 0 15.1n {vdd} 175n {vdd} 175.1n 0 215n 0 215.1n {vdd} 235n {vdd} 235.1n 0)
-Vswr swr 0 PWL(0 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 235n 0 235.1n {vdd})
-Vsare sare 0 PWL(0 0 15n 0 15.1n {vdd} 195n {vdd} 195.1n 0)
+Vsrd srd 0 PWL(0 0 15n 0 15.1n {vdd} 175n {vdd} 175.1n 0 215n 0 215.1n {vdd} 235n {vdd} 235.1n 0 335n 0 335.1n {vdd})
+Vswr swr 0 PWL(0 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 235n 0 235.1n {vdd} 255n {vdd} 255.1n 0)
+Vsare sare 0 PWL(0 0 15n 0 15.1n {vdd} 195n {vdd} 195.1n 0 335n 0 335.1n {vdd})
 Vsren sren 0 PWL(0 0 215n 0 215.1n {vdd})
 Rsc0 sc0 dc0 1k
 Rsc1 sc1 dc1 1k
@@ -47,6 +49,10 @@ XRD lo lo lo lo are wlen hi lo lo lo ren
 + rwl0 rwl1 rwl2 rwl3 dwl dwlf vdd 0 fp_rowdec
 XL0 wl0 wlf0 vdd 0 fp_rd_rowload
 XLR0 rwl0 rwlf0 vdd 0 fp_rd_rowload
+* cycle 17: the dummy wordline's far end held at VSS, a read whose pulse never arms the detector
+Sdc dwlf 0 dclamp 0 swdc
+.model swdc sw vt={0.5*vdd} vh=0 ron=10 roff=1e12
+Vdc dclamp 0 PWL(0 0 338n 0 338.1n {vdd})
 
 * stand-in loads (see rowdec.sp)
 XMSA sae_a_n sae_a 0 0 sg13_lv_nmos w=1u l=0.13u m=16
@@ -66,7 +72,7 @@ XCPC pch_n 0 cparasitic c=8f
 .control
 set num_threads=1
 save clk wlen dwlf dwl wlf0 rwlf0 sae_a sae_r wde_a wde_r pch_n vdd
-tran 50p 252n uic
+tran 50p 355n uic
 let vd = vecmax(v(vdd))
 let v10 = 0.1*vd
 let v50 = 0.5*vd
@@ -74,6 +80,7 @@ let v90 = 0.9*vd
 let fails = 0
 let tpw = vector(8)
 let tpwwl = vector(8)
+let tsae = vector(8)
 let saedmax = 0
 let offmin = 1
 let peakmin = 10
@@ -133,6 +140,7 @@ while c lt 8
   let z8 = -1
   meas tran z8 max v(wde_a) from=$&t0 to=$&t1 > /dev/null
   let tpw[c] = (e2 - e1)*1e12
+  let tsae[c] = e7 - t0
   let tpwwl[c] = (e4 - e3)*1e12
   let z3 = e7 - e5
   if z3 gt saedmax
@@ -239,6 +247,19 @@ end
 if zc1 lt 0 or zc2 lt 0 or zc3 lt 0 or zw1 lt 0 or zw2 lt 0 or zw3 lt 0 or zr1 lt 0 or zr2 lt 0 or zr3 lt 0 or zq1 lt 0
   let fails = fails + 1
 end
+* cycle 17 (340 ns, code 0, DWLF held low): SAE_A and SAE_R from ARM's late set, against SAE_A of the
+* armed read at code 0 (cycle 1); nothing fires in the idle cycles 13-16
+let zf1 = -1
+meas tran zf1 when v(sae_a)=$&v50 rise=1 td=340n > /dev/null
+let zf2 = -1
+meas tran zf2 when v(sae_r)=$&v50 rise=1 td=340n > /dev/null
+let zf3 = -1
+meas tran zf3 max v(dwlf) from=338.2n to=352n > /dev/null
+let zf4 = -1
+meas tran zf4 max v(sae_a) from=260n to=338n > /dev/null
+if zf1 lt 0 or zf2 lt 0 or zf1 gt 345e-9 or zf2 gt 345e-9 or zf3 gt v10 or zf4 gt v10
+  let fails = fails + 1
+end
 let x = tpw[0]
 echo "tpw0_ps = $&x"
 let x = tpw[1]
@@ -279,6 +300,12 @@ let x = saedmax*1e12
 echo "sae_delay_ps = $&x"
 let x = zq1*1e12
 echo "sae_r_delay_ps = $&x"
+let x = (zf1 - 340e-9)*1e9
+echo "sae_unarmed_ns = $&x"
+let x = ((zf1 - 340e-9) - tsae[0])*1e12
+echo "unarmed_margin_ps = $&x"
+let x = zf3/vd
+echo "dwlf_held_frac = $&x"
 let x = offmin*1e12
 echo "wl_off_margin_ps = $&x"
 let x = peakmin

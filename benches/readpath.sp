@@ -84,7 +84,7 @@ xpchl VDD PCH_N VDD VDD sg13_lv_pmos w=40u l=0.13u ng=16
 .tran 1n 176n 0 0.5n
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(WLEN) v(SAE_A) v(BL) v(BLB) v(Q0) v(xs0.sn) v(xs0.rn)
+save v(VDD) v(CLK) v(WLEN) v(SAE_A) v(BL) v(BLB) v(Q0) v(xs0.sn) v(xs0.rn) v(xpg.dwlfn)
 run
 meas tran vsup find v(VDD) at=2n
 let vh = vsup / 2
@@ -92,7 +92,9 @@ echo "SAMPLE vdd $&vsup"
 
 * Each read K: its CLK rise, WLEN rise and fall, SAE_A rise, the StrongARM's decision (SN or RN
 * falling, the first), Q crossing VDD/2, BL - BLB as SAE_A starts to rise (10 % of VDD, below the tail
-* device's threshold: the wordline is off and the StrongARM still idle), and Q before the CLK fall.
+* device's threshold: the wordline is off and the StrongARM still idle), Q before the CLK fall, and
+* the least output of the dummy wordline's detector (above VDD/2: it never fired, the read never armed
+* sense enable, which then came, if at all, from ARM's late set).
 let k = 1
 while k le 8
   let tfrom = 2e-9 + 20e-9 * k
@@ -132,7 +134,9 @@ while k le 8
   meas tran vblb find v(BLB) at=$&tdv
   let dv = vbl - vblb
   meas tran qend find v(Q0) at=$&tend
-  echo "SAMPLE path $&k $&tck $&ton $&toff $&tsae $&tdec $&tq $&dv $&qend"
+  let detmin = -1
+  meas tran detmin min v(xpg.dwlfn) from=$&tck to=$&tend
+  echo "SAMPLE path $&k $&tck $&ton $&toff $&tsae $&tdec $&tq $&dv $&qend $&detmin"
   let k = k + 1
 end
 .endc

@@ -288,13 +288,17 @@ These faults were found by the whole-macro and block benches while the review's 
    * - B4
      - With mismatch at fs a code-0 pulse can be too short to arm SAE_R; the replica slice then holds
        its previous decision, which fp_cal takes as a read. The array path shows the same: in mismatch
-       sample 1 at fs the read path's code-0 read did not fire SAE_A (model bench). The array never
-       reads at code 0, since the calibrated code is at least 1.
+       sample 1 at fs (CI run of 8d77360) the read path's code-0 read did not fire SAE_A (model bench).
+       The array reads at code 0 only in test mode, since the calibrated code is at least 1.
      - B
-     - None yet: the sweep counts such a read as wrong, and the model's block run takes t_pw of an
-       unfired code from WLEN alone and its other delays from the reads that fired. A replica latch
-       that resets to "wrong" before each read is the planned fix.
-     - march.sweep_unfired, march.path_unfired; signoff/pending.
+     - Built: ARM is also set two delay cells after WLEN has risen and fallen (fp_pulsegen), so a read
+       that never arms senses with its wordline off, 0.71-1.10 ns after an armed read would have at
+       the five corners; t_pw moved by at most 1.9 ps. In mismatch sample 1 at fs the model bench's
+       code-0 read, unarmed and with a runt WLEN, was sensed so. The model bench's read path keeps
+       unarmed reads out of the model's delays. doc/notes.md 3.8.
+     - pulsegen row unarmed_read_senses (the far end held low in a read at code 0) at the five
+       corners; planted fault tests/faults/pulsegen_no_late_set.patch; march.sweep_unfired,
+       march.path_unarmed; tests/test_fp_agree.py, tests/test_samples_ctl.py.
    * - B5
      - The first read at a new code carries more differential than the next ones.
      - B

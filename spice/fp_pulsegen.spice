@@ -35,9 +35,25 @@ XW WLEN DCKD CLKI X VDD VSS sg13g2_and3_2
 * --- dummy-wordline far end: low-threshold detector
 XDT DWLF DWLFN VDD VSS fp_pg_det
 XDH DWLFH DWLFN VDD VSS sg13g2_inv_1
-* ARM: NAND latch, set while DWLF is high, cleared while CLKI is low
+* ARM: NAND latch, set while DWLF is high, cleared while CLKI is low. A pulse too short to lift the
+* dummy wordline's far end past the detector never sets it, and the slices would then keep their last
+* decision, which fp_cal would take as a read (review table B4); so ARM is also set (LATE) two delay
+* cells after the pulse has ended: well after DWLF's fall in any read that arms, and an unarmed
+* read then senses with its wordline off. LATE enters on the ARMB side (o21ai in place of a NAND2), so
+* ARM's clear at the CLK fall keeps its two stages: a NAND3 in XL1 held SAE 45-100 ps longer after it.
 XL1 ARM DWLFN ARMB VDD VSS sg13g2_nand2_1
-XL2 ARMB CLKI ARM VDD VSS sg13g2_nand2_1
+XL2 ARMB ARM LATE CLKI VDD VSS sg13g2_o21ai_1
+* WARM: NAND latch, set while WLEN is high, cleared while CLKI is low; ENDED = WARM . /WLEN is then a
+* level from the pulse's end, which the delay cells cannot lose. WLEN is tapped through fp_pg_tap, an
+* inverter skewed to a low threshold so that a runt WLEN still sets WARM (0.87 V at code 0, fs,
+* mismatch sample 1), with an input of about 1 fF against WLEN's 40 fF: a kit gate on the line's
+* output (DLY, DLYN) moved t_pw by 5-21 ps, one input on DCKD, DCK or X 3-8 ps.
+XWI WLEN WLENN VDD VSS fp_pg_tap
+XW1 WARM WLENN WARMB VDD VSS sg13g2_nand2_1
+XW2 WARMB CLKI WARM VDD VSS sg13g2_nand2_1
+XWE ENDED WARM WLENN VDD VSS sg13g2_and2_1
+XLD1 ENDD1 ENDED VDD VSS sg13g2_dlygate4sd3_1
+XLD2 LATE ENDD1 VDD VSS sg13g2_dlygate4sd3_1
 * --- static qualifiers (settled with the flops, long before WLEN): read / write of the array / replica
 XQ1 RDA RD ARE VDD VSS sg13g2_and2_1
 XQ2 RDR RD REN VDD VSS sg13g2_and2_1

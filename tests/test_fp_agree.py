@@ -27,8 +27,8 @@ def path_log(decode=None, dwl=None, sense=None, out=None, slew=1.5, lag_ps=50.0,
              flip_sign=(), wrong_q=(), edit=None, flat=None):
     """readpath.sp's samples with known answers: read K at code C = K - 1 has WLEN 1.0 ns after CLK, a
     pulse of 0.2 + 0.05 C ns, SAE_A 0.3 ns after WLEN falls, the decision 0.4 ns later and Q 0.7 ns after
-    that, and BL - BLB = slew (t_pw - lag) (or `flat`) signed by the stored bit (1 in odd reads). The
-    dicts give a read its own delays."""
+    that, and BL - BLB = slew (t_pw - lag) (or `flat`) signed by the stored bit (1 in odd reads); the
+    dummy wordline's detector output falls to 0. The dicts give a read its own delays."""
     lines = [f"SAMPLE vdd {VDD}"]
     for k in range(1, 9):
         if k == drop:
@@ -43,7 +43,7 @@ def path_log(decode=None, dwl=None, sense=None, out=None, slew=1.5, lag_ps=50.0,
         bit = k % 2 == 1
         signed = -dv if k in flip_sign else dv
         q = VDD if bit != (k in wrong_q) else 0.0
-        fields = [k] + [t * NS for t in times] + [signed if bit else -signed, q]
+        fields = [k] + [t * NS for t in times] + [signed if bit else -signed, q, 0.0]
         if edit:
             fields = edit(k, fields)
         lines.append("SAMPLE path " + " ".join(str(f) for f in fields))
@@ -131,13 +131,14 @@ def test_path_flat_differential_or_negative_lag_fails(kwargs, message):
 
 def test_path_case_from_a_run():
     got = params_of((CASES / "readpath_tt.txt").read_text())
-    # hand-read from the file: read 1 WLEN 2.61868e-08 to 2.63905e-08; read 8 WLEN 1.66196e-07 after
-    # CLK 1.6521e-07, the latest; read 8 WLEN falls at 1.66713e-07; read 1 Q 2.76619e-08, SAE 2.69369e-08, decision 2.72374e-08
-    assert got["t_pw_ns_0"] == pytest.approx(0.2037, abs=1e-6)
-    assert got["t_pw_ns_7"] == pytest.approx(0.517, abs=1e-6)
-    assert got["t_decode_ns"] == pytest.approx(0.986, abs=1e-6)
-    assert got["t_sense_ns"] == pytest.approx(0.3005, abs=1e-6)
-    assert got["t_out_ns"] == pytest.approx(0.4245, abs=1e-6)
+    # hand-read from the file: read 1 WLEN 2.61778e-08 to 2.63894e-08; read 8 WLEN 1.66197e-07 to
+    # 1.66722e-07; read 3 WLEN 6.61937e-08 after CLK 6.5204e-08, the latest; read 1 SAE 2.69325e-08,
+    # decision 2.72318e-08, Q 2.76659e-08, the longest SAE to Q
+    assert got["t_pw_ns_0"] == pytest.approx(0.2116, abs=1e-6)
+    assert got["t_pw_ns_7"] == pytest.approx(0.525, abs=1e-6)
+    assert got["t_decode_ns"] == pytest.approx(0.9897, abs=1e-6)
+    assert got["t_sense_ns"] == pytest.approx(0.2993, abs=1e-6)
+    assert got["t_out_ns"] == pytest.approx(0.4341, abs=1e-6)
     assert 1.0 < got["slew_mv_ps"] < 1.5 and 0.0 < got["t_wl_lag_ns"] < 0.1
 
 
@@ -287,44 +288,75 @@ def test_model_march_bad_parameters_fail(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------------------------------
 # Read path: reads whose pulse did not arm sense enable
 # ------------------------------------------------------------------------------------------------------
-def unfired(reads):
+def unarmed(reads, late=False):
+    """Reads whose dummy-wordline detector output stayed at 0.9 V: no sense enable, or with `late` one
+    from ARM's late set 0.8 ns after WLEN fell, deciding the wrong bit."""
     def edit(k, fields):
         if k in reads:
-            fields[4:7] = [-1.0, -1.0, -1.0]
+            fields[9] = 0.9
+            if late:
+                fields[4:7] = [fields[3] + 0.8 * NS, fields[3] + 1.2 * NS, fields[3] + 1.9 * NS]
+                fields[7], fields[8] = -fields[7], VDD - fields[8]
+            else:
+                fields[4:7] = [-1.0, -1.0, -1.0]
         return fields
     return edit
 
 
-def test_path_shortest_codes_unfired_keep_their_pulse():
-    text = path_log(edit=unfired({1, 2}), dwl={5: 0.45})
+@pytest.mark.parametrize("late", [False, True])
+def test_path_shortest_codes_unarmed_keep_their_pulse(late):
+    text = path_log(edit=unarmed({1, 2}, late), dwl={5: 0.45})
     reads = fp_agree.path_reads(fp_post.parse(text))
-    assert [r["fired"] for r in reads] == [False, False] + [True] * 6
+    assert [r["armed"] for r in reads] == [False, False] + [True] * 6
     got = params_of(text)
     assert got["t_pw_ns_0"] == pytest.approx(0.2, abs=1e-9)
     assert got["t_pw_ns_1"] == pytest.approx(0.25, abs=1e-9)
+    # the late set's 0.8 ns and its wrong bits stay out of the delays and the line
     assert got["t_dwl_ns"] == pytest.approx(0.45, abs=1e-9)
     assert got["slew_mv_ps"] == pytest.approx(1.5, rel=1e-9)
 
 
+def test_path_detector_at_half_vdd_counts_as_armed():
+    def edit(k, fields):
+        if k == 1:
+            fields[9] = VDD / 2
+        return fields
+    assert fp_agree.path_reads(fp_post.parse(path_log(edit=edit)))[0]["armed"]
+
+
 @pytest.mark.parametrize("reads", [{4}, {1, 3}, {1, 2, 3, 4, 5}])
-def test_path_unfired_longer_code_or_too_many_fails(reads):
-    with pytest.raises(fp_post.BadInput, match="did not fire"):
-        params_of(path_log(edit=unfired(reads)))
+def test_path_unarmed_longer_code_or_too_many_fails(reads):
+    with pytest.raises(fp_post.BadInput, match="did not arm"):
+        params_of(path_log(edit=unarmed(reads)))
 
 
-def test_path_unfired_with_a_missing_wlen_fails():
+def test_path_armed_read_without_sense_enable_fails():
+    with pytest.raises(fp_post.BadInput, match="out-of-order"):
+        params_of(path_log(edit=lambda k, f: f[:4] + [-1.0, -1.0, -1.0] + f[7:] if k == 1 else f))
+
+
+def test_path_unarmed_with_a_missing_wlen_fails():
     def edit(k, fields):
         if k == 1:
             fields[3:7] = [-1.0, -1.0, -1.0, -1.0]
+            fields[9] = 0.9
         return fields
     with pytest.raises(fp_post.BadInput, match="out-of-order"):
         params_of(path_log(edit=edit))
+
+
+def test_path_row_without_the_detector_fails():
+    text = "\n".join(" ".join(line.split()[:-1]) if line.startswith("SAMPLE path") else line
+                     for line in path_log().splitlines())
+    with pytest.raises(fp_post.BadInput):
+        params_of(text)
 
 
 def held_after_unfired(k_unfired, k_held, q_after):
     def edit(k, fields):
         if k == k_unfired:
             fields[4:7] = [-1.0, -1.0, -1.0]
+            fields[9] = 0.9
         if k == k_held:
             fields[6] = -1.0
             fields[8] = q_after
@@ -336,7 +368,7 @@ def test_path_read_after_an_unfired_one_may_keep_q():
     # read 1 did not fire, so Q still holds 0, the bit of read 2, and does not move
     text = path_log(edit=held_after_unfired(1, 2, 0.0), out={5: 0.9})
     reads = fp_agree.path_reads(fp_post.parse(text))
-    assert reads[1]["fired"] and reads[1]["q"] is None
+    assert reads[1]["armed"] and reads[1]["q"] is None
     got = params_of(text)
     assert got["t_out_ns"] == pytest.approx(0.9, abs=1e-9)
     assert got["t_dwl_ns"] == pytest.approx(0.3, abs=1e-9)

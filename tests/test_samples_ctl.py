@@ -185,24 +185,28 @@ def test_flip_sampling_rwl_not_held_fails(tmp_path):
         fp_post.flip(flip_samples(tmp_path, rwl_drop=True))
 
 
-def path_waveforms(drop=(), late_q=None):
+def path_waveforms(drop=(), late_q=None, unarmed=()):
     """The read path deck's nodes: read K (1..8) at the CLK rise at 5.05 + 20 K ns (50 % points), code
     K - 1: WLEN from 1.0 ns for 0.2 + 0.05 (K - 1) ns, SAE_A 0.3 ns after WLEN falls, SN (odd reads) or
     RN (even reads) falling 0.4 ns after SAE_A, Q0 moving 0.7 ns after that (rising in odd reads), and
-    BL - BLB = 1.5 mV/ps x (t_pw - 50 ps), signed by the read's bit. Read `late_q` moves Q0 0.5 ns later.
-    Every 50 % point lies in the middle of a 50 ps edge."""
+    BL - BLB = 1.5 mV/ps x (t_pw - 50 ps), signed by the read's bit. The dummy-wordline detector's
+    output xpg.dwlfn falls 0.1 ns after WLEN rises and rises 0.2 ns after it falls, to 0 V, or to 0.9 V
+    in the `unarmed` reads, whose SAE_A comes 0.8 ns after WLEN falls. Read `late_q` moves Q0 0.5 ns later. Every 50 % point lies in the middle of a 50 ps
+    edge."""
     lines = ["* known read path waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)"]
     reads = {k: 5.05 + 20 * k for k in range(1, 9)}
 
     def edge(t, before, after):
         return f"{t - 0.025:.4f}n {before} {t + 0.025:.4f}n {after}"
 
-    wlen, sae, sn, rn, q, bl, blb = [], [], [], [], [], [], []
+    wlen, sae, sn, rn, q, bl, blb, det = [], [], [], [], [], [], [], []
     level = 0.0
     for k, tck in reads.items():
         pw = 0.2 + 0.05 * (k - 1)
         on, off = tck + 1.0, tck + 1.0 + pw
-        tsae = off + 0.3
+        tsae = off + (0.8 if k in unarmed else 0.3)
+        dip = 0.9 if k in unarmed else 0.0
+        det += [edge(on + 0.1, 1.2, dip), edge(off + 0.2, dip, 1.2)]
         tdec = tsae + 0.4
         tq = tdec + 0.7 + (0.5 if k == late_q else 0.0)
         wlen += [edge(on, 0, 1.2), edge(off, 1.2, 0)]
@@ -217,7 +221,7 @@ def path_waveforms(drop=(), late_q=None):
         bl.append(f"{tck - 5:.4f}n {1.2 if k % 2 else low} {tck + 10:.4f}n {1.2 if k % 2 else low}")
         blb.append(f"{tck - 5:.4f}n {low if k % 2 else 1.2} {tck + 10:.4f}n {low if k % 2 else 1.2}")
     for name, points, start in [("WLEN", wlen, 0), ("SAE_A", sae, 0), ("xs0.sn", sn, 1.2), ("xs0.rn", rn, 1.2),
-                                ("Q0", q, 0), ("BL", bl, 1.2), ("BLB", blb, 1.2)]:
+                                ("Q0", q, 0), ("BL", bl, 1.2), ("BLB", blb, 1.2), ("xpg.dwlfn", det, 1.2)]:
         if name in drop:
             lines.append(f"v{name.replace('.', '_')} {name} 0 {start}")
         else:
@@ -252,7 +256,18 @@ def test_path_sampling_slowest_read_sets_the_output_delay(tmp_path):
     assert got["t_out_ns"] == pytest.approx(1.2, abs=0.002)
 
 
-@pytest.mark.parametrize("signal", ["SAE_A", "WLEN", "Q0"])
+def test_path_sampling_unarmed_read(tmp_path):
+    # read 1's detector output dips only to 0.9 V: unarmed, and its late SAE_A stays out of t_dwl
+    deck = (ROOT / "benches" / "readpath.sp").read_text()
+    path = tmp_path / "path_unarmed.sp"
+    path.write_text(path_waveforms(unarmed=(1,)) + deck[deck.index("\n.control\n") + 1:])
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    samples = fp_post.parse(done.stdout + done.stderr)
+    assert [r["armed"] for r in fp_agree.path_reads(samples)] == [False] + [True] * 7
+    assert fp_agree.path_params(samples)["t_dwl_ns"] == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("signal", ["SAE_A", "WLEN", "Q0", "xpg.dwlfn"])
 def test_path_sampling_missing_signal_fails(tmp_path, signal):
     with pytest.raises(fp_post.BadInput):
         path_params(tmp_path, drop=(signal,))

@@ -13,7 +13,7 @@ from fp_post import BadInput
 CODES = 8
 COLUMNS = 16
 PERIOD = 20e-9
-MIN_FIRED = 4       # reads that must fire for the delays and the line fit
+MIN_ARMED = 4       # reads that must arm sense enable, for the delays and the line fit
 
 # Order of fp_model's parameter file (rtl/fp_model.sv, load_params)
 NAMES = [f"t_pw_ns_{c}" for c in range(CODES)] + [
@@ -26,22 +26,27 @@ NAMES = [f"t_pw_ns_{c}" for c in range(CODES)] + [
 def path_reads(samples):
     """The eight reads of readpath.sp, read K at code K - 1 of the cell that holds (K odd): each a dict
     of its times (s), BL - BLB at SAE_A signed by the stored bit (V), and the bit read. A read whose
-    CLK and WLEN edges are in order but whose SAE_A, decision and Q are all missing is kept as unfired
-    (fired False): its pulse was too short to arm sense enable. The read after it keeps no Q time (q
-    None) when Q already held its bit."""
+    dummy-wordline detector output stayed above VDD/2 is kept as unarmed (armed False) with its CLK
+    and WLEN edges only, which must be in order: its pulse was too short to arm sense enable, which
+    came, if at all, from ARM's late set on a differential that the model's equations do not
+    describe, and whatever it decided is not judged. The read after it keeps no Q time (q None) when Q already held
+    its bit."""
     vdd = fp_post.only(samples, "vdd")
     reads = {}
     rows = sorted(fp_post.every(samples, "path"), key=lambda row: row[0])
-    for k, tck, ton, toff, tsae, tdec, tq, dv, qend in rows:
+    for k, tck, ton, toff, tsae, tdec, tq, dv, qend, detector_min in rows:
         if k in reads:
             raise BadInput(f"read path: read {k} sampled twice")
         times = [tck, ton, toff, tsae, tdec, tq]
-        if tck > 0 and tck < ton < toff < tck + PERIOD and tsae == tdec == tq == -1:
-            reads[k] = {"code": k - 1, "clk": tck, "wlen_on": ton, "wlen_off": toff, "fired": False}
+        if detector_min > vdd / 2:
+            if not 0 < tck < ton < toff < tck + PERIOD:
+                raise BadInput(f"read path: unarmed read {k} has missing or out-of-order edges "
+                               f"(CLK, WLEN rise, WLEN fall): {times[:3]}")
+            reads[k] = {"code": k - 1, "clk": tck, "wlen_on": ton, "wlen_off": toff, "armed": False}
             continue
 
-        # After an unfired read Q may already hold this read's bit, so it does not move
-        held = tq == -1 and k - 1 in reads and not reads[k - 1]["fired"]
+        # After an unarmed read Q may already hold this read's bit, so it does not move
+        held = tq == -1 and k - 1 in reads and not reads[k - 1]["armed"]
         if held:
             times = times[:5]
         if tck <= 0 or any(not a < b for a, b in zip(times, times[1:])) or times[-1] - tck > PERIOD:
@@ -54,14 +59,14 @@ def path_reads(samples):
         if signed <= 0:
             raise BadInput(f"read path: read {k} has BL - BLB of {dv:.4g} V against its stored bit")
         reads[k] = {"code": k - 1, "clk": tck, "wlen_on": ton, "wlen_off": toff, "sae": tsae,
-                    "decided": tdec, "q": None if held else tq, "dv": signed, "fired": True}
+                    "decided": tdec, "q": None if held else tq, "dv": signed, "armed": True}
     if sorted(reads) != list(range(1, CODES + 1)):
         raise BadInput(f"read path: reads {sorted(reads)} sampled, 1..{CODES} expected")
     ordered = [reads[k] for k in sorted(reads)]
-    unfired = [r["code"] for r in ordered if not r["fired"]]
-    if unfired != list(range(len(unfired))) or len(unfired) > CODES - MIN_FIRED:
-        raise BadInput(f"read path: codes {unfired} did not fire sense enable; only the shortest codes "
-                       f"may, and at least {MIN_FIRED} must fire")
+    unarmed = [r["code"] for r in ordered if not r["armed"]]
+    if unarmed != list(range(len(unarmed))) or len(unarmed) > CODES - MIN_ARMED:
+        raise BadInput(f"read path: codes {unarmed} did not arm sense enable; only the shortest codes "
+                       f"may, and at least {MIN_ARMED} must arm it")
     return ordered
 
 
@@ -86,12 +91,12 @@ def path_params(samples):
                 SAE_A-to-Q is the longest;
     slew_mv_ps, t_wl_lag_ns  the line dv = slew (t_pw - lag) fitted by least squares to the frozen
                 differential at SAE_A over the eight codes (fp_model's replica equation).
-    The delays after WLEN and the line come from the reads that fired sense enable.
+    The delays after WLEN and the line come from the reads that armed sense enable.
     Together CLK to Q = t_decode + t_pw + t_dwl + t_sense + t_out, edge by edge."""
     everything = path_reads(samples)
     params = {f"t_pw_ns_{r['code']}": (r["wlen_off"] - r["wlen_on"]) * 1e9 for r in everything}
     params["t_decode_ns"] = max(r["wlen_on"] - r["clk"] for r in everything) * 1e9
-    reads = [r for r in everything if r["fired"]]
+    reads = [r for r in everything if r["armed"]]
     params["t_dwl_ns"] = max(r["sae"] - r["wlen_off"] for r in reads) * 1e9
     slowest = max((r for r in reads if r["q"] is not None), key=lambda r: r["q"] - r["sae"])
     params["t_sense_ns"] = (slowest["decided"] - slowest["sae"]) * 1e9

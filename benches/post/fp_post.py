@@ -45,7 +45,7 @@ KINDS = {
     "flip": [float, float, "t"],
     "margin": [int, float],
     "qhold": [float, int, float],
-    "path": [int] + [float] * 8,
+    "path": [int] + [float] * 9,
     "cal": [int, float, int, int, int, int],
 }
 

@@ -21,7 +21,8 @@ The macro contains the following blocks:
   that carries a full row's load;
 - a pulse generator built as a current-starved inverter delay line, whose 3-bit code switches
   binary-weighted starving devices, and which fires the sense amplifiers at the dummy wordline's
-  far-end fall;
+  far-end fall, or, in a read whose pulse never lifts that far end past its detector, two delay cells
+  after the pulse, so that no read keeps the slices' previous decision;
 - per column, PMOS precharge, a cross-coupled write driver, a StrongARM latch sense amplifier with a
   common-centroid input pair, and an output latch (fp_colslice, drawn in Magic);
 - the replica slice fp_repslice, drawn by the same script, whose only change is a kit MIM capacitor

@@ -194,6 +194,27 @@ come from the schematic unless a note says otherwise, and each names the run tha
    retimed at the next rise, so accesses of the first two cycles of test mode were served (a write of
    the inverse reached row 5). TM_EN now enters the array gate's flop directly and blocks from the
    first rise that samples it.
+8. **A read that never armed kept the slices' last decision (B4).** SAE rises at the fall of the dummy
+   wordline's far end only once ARM is set, and ARM was set only while that far end stood above the
+   detector's threshold. In mismatch sample 1 at fs (CI run of commit 8d77360) the code-0 pulse did
+   not lift it so far in two of the four replica reads of the march's sweep, nor in the model bench's
+   array read at code 0: no SAE, and the slice kept its previous decision, which fp_cal takes as the
+   read. Fix: ARM is also set (LATE) two kit delay cells after WLEN has risen and fallen in the same CLK
+   high phase: a NAND latch WARM set by WLEN through fp_pg_tap, an AND with /WLEN, two dlygate4sd3, and
+   an o21ai in place of ARM's second NAND2. The pulsegen bench holds the far end low in a 17th cycle,
+   a read at code 0 (`signoff sim signoff/fatpulse.toml pulsegen --corner tt,ss,ff,fs,sf`): SAE_A
+   comes 0.71-1.10 ns after an armed read's SAE_A at code 0 (row unarmed_read_senses, at least 100
+   ps); against the same bench without LATE, t_pw moved by at most 1.9 ps (code 0) and SAE falls 6-7 ps
+   later after the CLK fall. The model bench at fs (`... model --corner fs --samples 2`) shows the case
+   itself: in sample 1 the read at code 0 never fired the detector (its output stayed at 1.05 V), WLEN
+   was a runt, and LATE sensed it 1.79 ns after WLEN fell. Cuts measured first and not kept: the delay
+   cells on DLY moved t_pw by 8-21 ps (a gate more on the line's slow output), on DLYN 5-12 ps, a kit
+   inv_1 on WLEN 5 ps at code 0, an input on DCKD -4 to -8 ps, on DCK +3 to +6 ps, a 0.6 fF tap on X +4
+   to +9 ps; a near-minimum tap on WLEN (0.2/0.3 um) moved t_pw by 1.4 ps but did not set WARM from the
+   runt WLEN (0.87 V peak) of that sample, hence fp_pg_tap's low threshold (0.6 um NMOS against 0.15
+   um PMOS, about 1 fF); a NAND3 for ARM's first gate held SAE 45-100 ps longer after the CLK fall.
+   The model bench's read path now marks a read whose detector output stayed above VDD/2 as unarmed
+   and keeps it out of the model's delays (march.path_unarmed).
 
 ## 4. Layout of the column slice
 
