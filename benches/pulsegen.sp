@@ -2,7 +2,7 @@ fatpulse pulsegen: fp_pulsegen with fp_rowdec's dummy wordline (DWL, its row loa
 * ----------------------------------------------------------------------------------------------------
 * pulsegen.sp: pulse generator with the dummy wordline
 * ----------------------------------------------------------------------------------------------------
-* 12 cycles at 50 MHz (CLK rise at k*20 ns; every D changes 5 ns before its capturing edge):
+* 17 cycles at 50 MHz (CLK rise at k*20 ns; every D changes 5 ns before its capturing edge):
 *   1-8  array reads, CODE = 0..7 (kit flops fed through 1 kOhm, 100 ps edges), A = 0 (kit tie cells)
 *   9    array write      10 idle (no RD, no WR)      11 replica read (RSEL0)      12 replica write
 *   13-16 idle      17   array and replica read, CODE = 0, DWLF held low by a switch: ARM's late set

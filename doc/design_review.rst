@@ -294,8 +294,9 @@ These faults were found by the whole-macro and block benches while the review's 
      - Built: ARM is also set two delay cells after WLEN has risen and fallen (fp_pulsegen), so a read
        that never arms senses with its wordline off, 0.71-1.10 ns after an armed read would have at
        the five corners; t_pw moved by at most 1.9 ps. In mismatch sample 1 at fs the model bench's
-       code-0 read, unarmed and with a runt WLEN, was sensed so. The model bench's read path keeps
-       unarmed reads out of the model's delays. doc/notes.md 3.8.
+       code-0 read, unarmed and with a runt WLEN, was sensed so (also in the CI run of fff5578). The
+       model bench's read path keeps unarmed reads out of the model's delays. Cost: 0.15 pJ a read
+       at tt and 43 nA of standby at ff (CI runs of 25d180a and fff5578). doc/notes.md 3.8.
      - pulsegen row unarmed_read_senses (the far end held low in a read at code 0) at the five
        corners; planted fault tests/faults/pulsegen_no_late_set.patch; march.sweep_unfired,
        march.path_unarmed; tests/test_fp_agree.py, tests/test_samples_ctl.py.

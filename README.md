@@ -48,36 +48,30 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
-schematics; block figures name their own view. "CI" is the clean-clone run of commit 8d77360 (`.ci/run`,
-section 5). In it every locked and own row passed or stood in signoff/pending (spec: 34 of 36 items
-passed, the other two the pending rows energy_per_read and shortest_pass_in_range), colslice ended in
-SIGNOFF PASS, and fatpulse in SIGNOFF FAIL only because the planted fault pulsegen_starve_weight was not
-caught: its entry lacked the build step that remakes the patched leaf's netlist, added in commit
-26ecec7. With it, `signoff run signoff/fatpulse.toml --only faults` in the CI clone saw tpw_monotonic
-fail under that patch at all five corners (-36.0 to -86.6 ps); that run was stopped before its clean
-baseline, which simulates the whole macro again, had finished, so no clean-clone CI run is green yet. The march of mismatch sample 1 at fs stopped at 720.419 ns on 'timestep too small' and ran
-again with 1e-17 F node shunts (doc/notes.md 7.4). The figures of tt, ff and fs sample 2 below were read
-from that run's logs; its run folders were then overwritten by a run of the faults alone, so the ss,
-read, recal and offset figures are those of the CI run of commit 7fa2bf0 (same netlists and decks), and
-fs sample 1's those of the same deck with node shunts run alone (48 minutes of one core).
+schematics; block figures name their own view. "CI" is the clean-clone run of commit fff5578 (`.ci/run`,
+section 5), which ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN, every row met or
+standing in signoff/pending (spec: 36 of 38 items passed, the other two the pending rows
+energy_per_read and shortest_pass_in_range) and every planted fault caught (4 of 4). In fs sample 1
+the march's read path at code 0 did not arm sense enable; ARM's late set sensed it, and it was kept
+out of the model's delays (path_unarmed 1; doc/notes.md 3.8).
 
 | figure | limit | result | run |
 |---|---|---|---|
-| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt): 0 and 0 at fs and sf |
-| access time at 1.08 V | <= 5 ns | 4.16 ns at -40 C, 4.05 ns at 85 C | CI: read at ss, -40 and 85 C |
-| bitline differential at SAE | >= 80 mV | 264 mV at tt, 219 at ss, 263 at ff, 174 and 239 at fs samples 1 and 2 | CI: march |
-| calibrated code less (shortest pass + 1) | 0 | 0 at tt, ss, ff and fs sample 2 (code 1 against a shortest pass of 0; R5 open); fs sample 1 calibrated to code 1 | CI: march, with its sweep of all eight codes on the replica path |
-| calibration cycles | <= 64 | 24 | CI: march |
+| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt, design of commit 85d2e16): 0 and 0 at fs and sf |
+| access time at 1.08 V | <= 5 ns | 4.21 ns at -40 C, 4.07 ns at 85 C | CI: read at ss, -40 and 85 C |
+| bitline differential at SAE | >= 80 mV | 256 mV at tt, 216 at ss, 315 at ff, 246 and 228 at fs samples 1 and 2 | CI: march |
+| calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (codes 1, 1, 2 against shortest passes of 0, 0, 1; R5 open); 1 and 0 at fs samples 1 and 2, which no row judges (doc/notes.md 3.8) | CI: march, with its sweep of all eight codes on the replica path |
+| calibration cycles | <= 64 | 24, 24, 26 at tt, ss, ff; 29 and 24 at fs samples 1 and 2 | CI: march |
 | SA offset sigma, 50 samples a corner | <= 12 mV | 5.08-6.26 mV over the five corners (extracted slice) | CI: offset, extracted slice |
-| energy per read at tt | <= 3 pJ | 4.04 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
-| standby current at ff 85 C (stretch) | <= 0.3 uA | 2.68 uA (missed) | CI: march at ff |
-| model agreement | <= 15 % | 1.65 % at tt, 3.85 % at ss, 0.92 % at ff, 1.97 % at fs sample 2 (worst read-by-read error; model 2.53, 4.26, 1.76, 3.26 ns against 2.50, 4.16, 1.75, 3.24 ns) | CI: march, its block runs and fp_model (ss: the model bench against the march log of commit 7fa2bf0) |
+| energy per read at tt | <= 3 pJ | 4.20 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
+| standby current at ff 85 C (stretch) | <= 0.3 uA | 2.70 uA (missed) | CI: march at ff; per device in doc/notes.md 8.4 |
+| model agreement | <= 15 % | 1.49 % at tt, 4.70 % at ss, 1.45 % at ff, 3.08 % at fs sample 1, 0.94 % at fs sample 2 (worst read-by-read error; model 2.52, 4.32, 1.76, 3.18, 3.24 ns against 2.51, 4.19, 1.79, 3.28, 3.24 ns) | CI: march, its block runs and fp_model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
 Open items stand in signoff/pending with their reasons, among them the read pulse's range (the
-shortest passing code is 0, R5, three attempts recorded) and the energy per read (R9, three attempts
-recorded). The datasheet is doc/datasheet.md.
+shortest passing code is 0 at tt and ss, R5, three attempts recorded) and the energy per read (R9,
+three attempts recorded). The datasheet is doc/datasheet.md.
 Outside CI: `make sweep` (runs/sweep.csv),
 `make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded with its misses.
 
@@ -113,6 +107,8 @@ this machine's 8 cores with the other runs of the same command beside them.
 | CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit 7fa2bf0 | 85 min | 438 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit 8d77360 (fs sample 1 run twice) | 91 min | 503 CPU-minutes (user and system time) |
+| CI, .ci/run on a clean clone of commit 25d180a (block runs of the next change beside it) | 97 min | 459 CPU-minutes (user and system time) |
+| CI, .ci/run on a clean clone of commit fff5578 | 73 min | 423 CPU-minutes (user and system time) |
 | march (one run, five side by side in CI) | 45-55 min | 45-55 CPU-minutes |
 | march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
 | read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each | 43 CPU-minutes in all |

@@ -98,10 +98,10 @@ are given in the table below.
 
 | condition | access time | limit | view | run |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 4.16 ns | 5 ns, met | transistors, slices extracted | CI, read |
-| ss, 1.08 V, 85 C | 4.05 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, -40 C | 4.21 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, 85 C | 4.07 ns | 5 ns, met | transistors, slices extracted | CI, read |
 
-"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 7fa2bf0, whose circuits equal the
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit fff5578, whose circuits equal the
 ones described here. No read bench runs at tt, ff, fs or sf.
 
 ### 3.3 Read pulse width
@@ -128,8 +128,9 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 The pulse width rises with the code at every corner. The steps between successive codes run from
 28.3 ps (ff) to 86.8 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
 least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
-tpw` (about 16 minutes of one core for the five corners) repeat the CI run's pulsegen figures
-exactly.
+tpw` (about 16 minutes of one core for the five corners) were made on commit 3dea793, before ARM's
+late set (commit fff5578, section 4.3); the pulsegen bench with it gives t_pw within 1.9 ps of the
+table at every code and corner (doc/notes.md 3.8).
 
 ## 4. Electrical characteristics
 
@@ -153,37 +154,36 @@ extracted slices. Block figures name their own view. The corners are those of th
 
 The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
 inverse over all 256 aged bits. The table below gives its figures at tt, ss and ff and in two
-fixed-seed mismatch samples at fs. The tt, ff and fs sample 2 columns come from the CI run of commit
-8d77360, the ss column from the CI run of commit 7fa2bf0 (same netlists and decks). Sample 1 at fs
-stopped at 720.419 ns on "timestep too small" in both CI runs; the march bench now runs such a deck again
-with 1e-17 F node shunts, and its column comes from that deck run alone (its sweep and model were not
-kept, marked n.k.).
+fixed-seed mismatch samples at fs, all from the CI run of commit fff5578.
 
 | figure | limit | tt | ss | ff | fs, sample 1 | fs, sample 2 | status |
 |---|---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | read flips | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| least bitline differential at SAE (mV) | >= 80 | 264.0 | 219.5 | 263.1 | 173.6 | 239.2 | met |
-| calibrated code | | 1 | 1 | 1 | 1 | 1 | |
-| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | n.k. | 0 | met |
-| calibration cycles from reset release | <= 64 | 24 | 24 | 24 | 24 | 24 | met |
-| energy per read (pJ) | <= 3 at tt | 4.04 | 3.17 | 5.28 | 3.32 | 3.35 | missed at tt |
-| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.092 | 0.033 | 2.68 | 0.43 | 0.43 | missed at ff |
-| shortest passing code (own row) | 1 to 5 | 0 | 0 | 0 | n.k. | 0 | missed |
-| model against transistors, worst read (%) | <= 15 | 1.65 | 3.85 | 0.92 | n.k. | 1.97 | met (section 6.3) |
+| least bitline differential at SAE (mV) | >= 80 | 255.7 | 215.9 | 314.7 | 245.7 | 228.0 | met |
+| calibrated code |  | 1 | 1 | 2 | 2 | 1 |  |
+| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | 1 | 0 | met at tt, ss, ff (fs not judged) |
+| calibration cycles from reset release | <= 64 | 24 | 24 | 26 | 29 | 24 | met |
+| energy per read (pJ) | <= 3 at tt | 4.20 | 3.28 | 5.52 | 3.47 | 3.46 | missed at tt |
+| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.093 | 0.033 | 2.70 | 0.43 | 0.44 | missed at ff |
+| shortest passing code (own row) | 1 to 5 | 0 | 0 | 1 | 0 | 0 | missed at tt, ss |
+| model against transistors, worst read (%) | <= 15 | 1.49 | 4.70 | 1.45 | 3.08 | 0.94 | met (section 6.3) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
 printed by the same runs and judged by nothing. The least differential of sample 1 moves with the
-solver's tolerance: 231.6 mV at reltol 5e-4 against 173.6 mV at the decks' 1e-3 (doc/notes.md 7.4).
+solver's tolerance: 231.6 mV at reltol 5e-4 against 173.6 mV at the decks' 1e-3 on an earlier design
+(doc/notes.md 7.4). Sample 1 calibrated one code above its own replica sweep's shortest pass + 1; the
+sweep is a block run whose mismatch draws differ from the macro's, and no row judges fs (doc/notes.md
+3.8).
 
 The same march runs carry the project's own timing rows, given below.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 7.21 | 5.96 | 8.04 |
-| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.435 | 0.731 | 0.319 |
-| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.025 | 0.013 | 0.013 |
-| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.102 | -0.022 | -0.054 |
+| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 7.22 | 5.97 | 8.06 |
+| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.435 | 0.738 | 0.322 |
+| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.021 | 0.010 | 0.021 |
+| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.027 | -0.003 | 0.001 |
 
 The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on the design of
 commit 85d2e16 with both slices extracted and their dummy rows still on TAIL. Its results are listed
@@ -212,10 +212,11 @@ The block benches run at all five corners. Their figures in the CI run are given
 | array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 5.46 | 5.08 | 6.26 | 5.67 | 5.14 | slice extracted |
 | array SA offset mean, same samples (mV) | | -5.53 | -2.69 | -10.13 | -5.95 | -2.91 | slice extracted |
 | replica designed offset D (mV) | 75 to 110 | 92.3 | 86.0 | 97.3 | 82.3 | 83.4 | replica slice extracted |
-| least t_pw step between codes (ps) | >= 1 | 33.9 | 55.8 | 28.3 | 44.0 | 45.1 | schematic |
+| least t_pw step between codes (ps) | >= 1 | 32.2 | 52.0 | 27.5 | 41.6 | 41.7 | schematic |
 | bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 6.94 | 5.86 | 7.90 | 6.03 | 6.31 | slice extracted |
 | wrong wordlines | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.0 | 108.5 | 61.6 | 106.4 | 82.9 | schematic |
+| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.4 | 108.7 | 61.1 | 106.3 | 82.4 | schematic |
+| unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 825 | 1096 | 706 | 1087 | 927 | schematic |
 
 The offset means were computed by benches/post/offset_csv.py from the logs of the same CI runs. The
 mean offset is a systematic offset of the extracted slice, from unequal coupling of the StrongARM's
@@ -243,9 +244,11 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on the design of commit 0bdfe80, with the replica slice's dummy rows still on TAIL.
+The sweep ran on the design of commit 0bdfe80, with the replica slice's dummy rows still on TAIL and
+before ARM's late set.
 Every code reads right at every corner, with 81 to 152 mV at code 0 (sf and fs), so the search stops at
-code 0 and calibrates to code 1 everywhere. At sf, code 0 reads right with 80.8 mV against a D of
+code 0 and calibrates to code 1 everywhere (in the CI run of commit fff5578 the march's own sweep at
+ff passed first at code 1, section 5.1). At sf, code 0 reads right with 80.8 mV against a D of
 83.4 mV from the repoffset bench. This is no lower threshold: at tt the offset capacitor has already
 lifted RBL by about 32 mV at SAE_R's 50 % point, and measured at the same instant the replica path
 switches within 0 to 9 mV of the repoffset bench (doc/notes.md, 1.10; ss, ff and sf not measured). The steps between codes run from 11 to
@@ -258,8 +261,8 @@ The following figures miss their limits, and each stays open in signoff/pending.
 
 | figure | result | limit | reason |
 |---|---|---|---|
-| energy per read, tt | 4.04 pJ | 3 pJ | The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
-| standby current, ff and 85 C (stretch) | 2.68 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
+| energy per read, tt | 4.20 pJ | 3 pJ | ARM's late set (doc/notes.md 3.8) costs about 0.15 pJ of it. The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
+| standby current, ff and 85 C (stretch) | 2.70 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
 | shortest passing code (own row) | 0 | 1 to 5 | The cell discharges its bitline at 1.9 to 2.8 mV/ps, so even code 0 gives more than D. Three attempts with slower bitlines are recorded in doc/notes.md (1.8, 1.9); none is built. The calibration still meets the locked row cal_code. |
 
 
@@ -284,8 +287,9 @@ the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends 
 code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
 within the 64 allowed.
 
-Every CI march passed at code 0 and held code 1, with CAL_DONE 24 cycles after the reset release (about
-465 ns). Two cycles after the search ends, fp_cal gates its own clock and that of its
+In the CI run of commit fff5578 the marches at tt, ss and fs sample 2 passed at code 0 and held code 1,
+with CAL_DONE 24 cycles after the reset release (about 465 ns); at ff and in fs sample 1 they passed at
+code 1 and held code 2, after 26 and 29 cycles. Two cycles after the search ends, fp_cal gates its own clock and that of its
 retiming flops. The code then holds until the next reset.
 
 ### 5.2 CAL_DONE and CAL_FAIL
@@ -375,9 +379,9 @@ gives the worst read-by-read error against the locked limit of 15 %.
 
 | corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
 |---|---|---|---|---|---|
-| tt | 2.50 | 2.53 | 1.65 | 1 / 1 | `signoff sim signoff/fatpulse.toml march --corner tt` (commit 1623510's march bench) |
-| ss | 4.16 | 4.26 | 3.85 | 1 / 1 | model bench at ss against the CI march log of commit 7fa2bf0 |
-| ff | 1.75 | 1.76 | 0.92 | 1 / 1 | model bench at ff against the CI march log of commit 7fa2bf0 |
+| tt | 2.51 | 2.52 | 1.49 | 1 / 1 | CI run of commit fff5578, march |
+| ss | 4.19 | 4.32 | 4.70 | 1 / 1 | CI run of commit fff5578, march |
+| ff | 1.79 | 1.76 | 1.45 | 1 / 2 | CI run of commit fff5578, march |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The
 held replica cell does not flip within the block run's window, so t_flip is that window, a lower
@@ -386,14 +390,16 @@ bound.
 ### 6.4 Access time over temperature
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
-parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv). The
-read bench on the transistors gives 4.16 ns at -40 C and 4.05 ns at 85 C (section 3.2).
+parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
+commit 8d77360, before ARM's late set). The
+read bench on the transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
 
 ![Model access time against temperature](fp_access_temp.png)
 
 ### 6.5 Calibration record
 
-`make model-cal` (runs/model_cal.csv) calibrates the model 500 times at each of tt, ss and ff, each
+`make model-cal` (runs/model_cal.csv, on commit 8d77360, before ARM's late set) calibrates the model
+500 times at each of tt, ss and ff, each
 time with a replica offset drawn from a normal distribution of 6.26 mV sigma, the largest sigma of the
 array sense amplifier in the CI run of commit 7fa2bf0. The parameters of each corner come from the
 model bench. In all 1,500 calibrations the code equals the model's own sweep (shortest pass + 1): code

@@ -215,6 +215,15 @@ come from the schematic unless a note says otherwise, and each names the run tha
    um PMOS, about 1 fF); a NAND3 for ARM's first gate held SAE 45-100 ps longer after the CLK fall.
    The model bench's read path now marks a read whose detector output stayed above VDD/2 as unarmed
    and keeps it out of the model's delays (march.path_unarmed).
+   Cost and effects, clean-clone CI runs of commits 25d180a (before) and fff5578 (with it): energy per
+   read at tt 4.04 -> 4.20 pJ (the latch, the AND and two delay cells switch in every read), standby
+   at ff 2.655 -> 2.698 uA. In fs sample 1 the march's read path at code 0 was unfired before and is
+   now unarmed and sensed late (path_unarmed 1); that sample's whole macro calibrated to code 2 where
+   it gave code 1 before, while its replica sweep (a block run with its own mismatch draws) still
+   passes at code 0, so its code_error is 1 (no row judges fs; not analysed further). At ff the sweep's
+   shortest pass moved from 0 to 1 and the macro calibrated to code 2 (code_error 0): code 0 at ff was
+   within a few mV of D, and t_pw(0) at ff is 1.7 ps shorter. One delay cell in place of two would
+   halve their share of the energy and leave part of the 706-1097 ps margin; not tried.
 
 ## 4. Layout of the column slice
 
