@@ -112,25 +112,24 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 | code | tt (ps) | ss (ps) | ff (ps) | fs (ps) | sf (ps) |
 |---|---|---|---|---|---|
-| 0 | 209.0 | 342.0 | 137.4 | 268.5 | 252.8 |
-| 1 | 264.5 | 428.7 | 177.0 | 339.7 | 321.6 |
-| 2 | 307.1 | 496.0 | 211.2 | 394.5 | 380.7 |
-| 3 | 351.1 | 561.4 | 244.1 | 449.1 | 432.1 |
-| 4 | 405.6 | 645.9 | 286.8 | 520.5 | 500.8 |
-| 5 | 450.4 | 713.5 | 317.6 | 577.3 | 556.1 |
-| 6 | 484.3 | 769.3 | 345.9 | 621.3 | 601.2 |
-| 7 | 524.6 | 828.9 | 375.3 | 673.9 | 648.4 |
-| far-end WL width, code 0 | 176.8 | 288.3 | 110.6 | 227.8 | 211.5 |
-| far-end WL width, code 7 | 493.5 | 774.3 | 354.3 | 633.6 | 608.6 |
+| 0 | 206.9 | 340.5 | 135.3 | 265.3 | 250.7 |
+| 1 | 263.7 | 427.9 | 176.3 | 339.0 | 320.4 |
+| 2 | 307.2 | 496.3 | 210.9 | 392.5 | 380.7 |
+| 3 | 350.0 | 561.2 | 243.7 | 448.5 | 432.1 |
+| 4 | 405.2 | 644.3 | 286.5 | 519.3 | 501.5 |
+| 5 | 449.9 | 714.3 | 317.4 | 576.9 | 556.1 |
+| 6 | 482.1 | 766.3 | 344.9 | 618.5 | 597.8 |
+| 7 | 524.0 | 831.4 | 374.6 | 672.7 | 648.9 |
+| far-end WL width, code 0 | 174.2 | 285.4 | 107.2 | 223.7 | 207.7 |
+| far-end WL width, code 7 | 493.2 | 778.1 | 354.2 | 632.8 | 610.1 |
 
 ![Read pulse width against code at the five corners](fp_tpw.png)
 
 The pulse width rises with the code at every corner. The steps between successive codes run from
-28.3 ps (ff) to 86.8 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
+27.5 ps (ff) to 87.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
 least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
-tpw` (about 16 minutes of one core for the five corners) were made on commit 3dea793, before ARM's
-late set (commit fff5578, section 4.3); the pulsegen bench with it gives t_pw within 1.9 ps of the
-table at every code and corner (doc/notes.md 3.8).
+tpw` (16 minutes for the five corners) were made on commit fc9ae3a, with ARM's late set, and repeat
+the pulsegen figures of the CI run of commit fff5578.
 
 ## 4. Electrical characteristics
 
