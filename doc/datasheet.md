@@ -390,15 +390,14 @@ bound.
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
 parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
-commit 8d77360, before ARM's late set). The
-read bench on the transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
+commit c9810ab, with ARM's late set): 4.32 ns at -40 C to 4.18 ns at 85 C. The read bench on the transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
 
 ![Model access time against temperature](fp_access_temp.png)
 
 ### 6.5 Calibration record
 
-`make model-cal` (runs/model_cal.csv, on commit 8d77360, before ARM's late set) calibrates the model
-500 times at each of tt, ss and ff, each
+`make model-cal` (runs/model_cal.csv, written on commit 8d77360 and again, byte for byte the same, on
+commit c9810ab with ARM's late set) calibrates the model 500 times at each of tt, ss and ff, each
 time with a replica offset drawn from a normal distribution of 6.26 mV sigma, the largest sigma of the
 array sense amplifier in the CI run of commit 7fa2bf0. The parameters of each corner come from the
 model bench. In all 1,500 calibrations the code equals the model's own sweep (shortest pass + 1): code
