@@ -390,7 +390,8 @@ bound.
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
 parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
-commit c9810ab, with ARM's late set): 4.32 ns at -40 C to 4.18 ns at 85 C. The read bench on the transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
+commit c9810ab, with ARM's late set): 4.32 ns at -40 C to 4.18 ns at 85 C. The read bench on the
+transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
 
 ![Model access time against temperature](fp_access_temp.png)
 
