@@ -287,3 +287,13 @@ def test_log_file_prints_figures(tmp_path, capsys):
     log.write_text(recal_log())
     assert fp_post.main(["fp_post.py", "recal", str(log)]) == 0
     assert capsys.readouterr().out.split("\n")[:3] == ["extra_reads = 0", "errors = 0", "q_changes = 0"]
+
+
+def test_default_log_is_the_benchs_own(tmp_path, capsys, monkeypatch):
+    # without LOG, recal reads $SIGNOFF_DIR/recal.log (where benches/march.py leaves it), not run.log
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(recal_log())
+    assert fp_post.main(["fp_post.py", "recal"]) == 1
+    (tmp_path / "recal.log").write_text(recal_log())
+    assert fp_post.main(["fp_post.py", "recal"]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["extra_reads = 0", "errors = 0", "q_changes = 0"]

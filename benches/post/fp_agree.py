@@ -29,8 +29,8 @@ def path_reads(samples):
     dummy-wordline detector output stayed above VDD/2 is kept as unarmed (armed False) with its CLK
     and WLEN edges only, which must be in order: its pulse was too short to arm sense enable, which
     came, if at all, from ARM's late set on a differential that the model's equations do not
-    describe, and whatever it decided is not judged. The read after it keeps no Q time (q None) when Q already held
-    its bit."""
+    describe, and whatever it decided is not judged. The read after it keeps no Q time (q None) when
+    Q already held its bit."""
     vdd = fp_post.only(samples, "vdd")
     reads = {}
     rows = sorted(fp_post.every(samples, "path"), key=lambda row: row[0])

@@ -1,7 +1,8 @@
 # -----------------------------------------------------------------------------------------------------
 # fp_post.py: figures of the whole-macro benches from their samples
 # -----------------------------------------------------------------------------------------------------
-"""Usage: python3 benches/post/fp_post.py {read|recal} [LOG]; LOG defaults to $SIGNOFF_DIR/run.log.
+"""Usage: python3 benches/post/fp_post.py {read|recal} [LOG]; LOG defaults to $SIGNOFF_DIR/read.log or
+recal.log, where benches/march.py leaves the deck's output.
 
 The decks print raw samples as `SAMPLE kind values...`. Any missing, garbled or short input is an
 error: exit 1 and no figure printed.
@@ -324,7 +325,7 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: fp_post.py {{{'|'.join(BENCHES)}}} [LOG]", file=sys.stderr)
         return 2
-    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{argv[1]}.log")
     try:
         with open(path, errors="replace") as handle:
             figures = BENCHES[argv[1]](parse(handle.read()))
