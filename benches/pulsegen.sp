@@ -72,7 +72,9 @@ XCPC pch_n 0 cparasitic c=8f
 .control
 set num_threads=1
 save clk wlen dwlf dwl wlf0 rwlf0 sae_a sae_r wde_a wde_r pch_n vdd
-tran 50p 355n uic
+* TMAX 0.5 ns: the 50 ps print step no longer caps the step (233 -> 173 s at tt, two runs side by side);
+* every time moved by 1.2 ps or less at tt and 3.8 ps at ss
+tran 50p 355n 0 0.5n uic
 let vd = vecmax(v(vdd))
 let v10 = 0.1*vd
 let v50 = 0.5*vd

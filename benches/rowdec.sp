@@ -110,7 +110,9 @@ save clk wlen dwlf a0 v(xdut.en_n) v(xdut.er_n) v(xdut.pan0) v(xdut.pan1) v(xdut
 + v(xdut.pbn0) v(xdut.pbn1) v(xdut.pbn2) v(xdut.pbn3)
 + wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15
 + rwlf0 rwlf1 rwlf2 rwlf3 vdd
-tran 50p 452n uic
+* TMAX 0.5 ns: the 50 ps print step no longer caps the step (341 -> 268 s at tt); every figure moved
+* by 0.5 ps or less at tt and 0.8 ps at ss
+tran 50p 452n 0 0.5n uic
 let vd = vecmax(v(vdd))
 let v10 = 0.1*vd
 let v50 = 0.5*vd
