@@ -21,6 +21,10 @@ set bar_min    0.73
 set row_gap    0.18
 set well_gap   0.62
 
+# MIM lengths at the 1.15 um width (um): the replica's offset capacitor and each bitline's
+set offset_l   3.85
+set bitline_l  26.00
+
 set track_of [dict create \
     Q 1  QB 3  QL 2  SB 1  RB 4  SI 2  RI 3  SN 1  RN 4  SAE 5  X 2  Y 3 \
     TAIL 0  D 1  WDE 4  DB 3  WDEB 2  PCH_N 2  BL 1  BLB 4  VDD 0  VSS 5]
@@ -202,6 +206,7 @@ proc place {floorplan} {
 
 proc draw_slice {cell replica} {
     global floorplan tracks track_of bitlines upper_nets balanced_nets pitch level_step bar_min
+    global offset_l bitline_l
     set left_edge $::diff_left
     load $cell -force
     select top cell
@@ -468,20 +473,50 @@ proc draw_slice {cell replica} {
         rect m5 1.00 [expr {$tap - 0.31}] 1.62 [expr {$tap + 0.31}]
         rect via5 1.00 [expr {$tap - 0.31}] 1.62 [expr {$tap + 0.31}]
 
-        set base [expr {$height + 2.90}]
+        # 1.15 um wide, as wide as the column allows; its length sets D
+        set base [expr {$height + 3.60}]
+        set grow [expr {$offset_l - 1.15}]
         set bx [lindex $tracks 1]
         rect m6 0.49 [expr {$tap - 0.63}] 2.13 [expr {$base - 1.36}]
-        rect m5 0.145 [expr {$base - 2.60}] 2.495 [expr {$base + 2.35}]
+        rect m5 0.145 [expr {$base - 2.60}] 2.495 [expr {$base + 2.35 + $grow}]
         rect m5 1.00 [expr {$base - 2.30}] 1.62 [expr {$base - 1.68}]
         rect via5 1.00 [expr {$base - 2.30}] 1.62 [expr {$base - 1.68}]
-        rect mimcap 0.745 [expr {$base + 0.60}] 1.895 [expr {$base + 1.75}]
-        rect mimcc 0.745 [expr {$base + 0.60}] 1.895 [expr {$base + 1.75}]
-        rect m6 0.23 [expr {$base + 0.355}] 2.14 [expr {$base + 3.81}]
-        rect m4 [expr {$bx - 0.10}] [expr {$height - 1.0}] [expr {$bx + 0.10}] [expr {$base + 3.33}]
-        rect via4 [expr {$bx - 0.10}] [expr {$base + 3.08}] [expr {$bx + 0.10}] [expr {$base + 3.28}]
-        rect m5 0.55 [expr {$base + 2.87}] 1.17 [expr {$base + 3.49}]
-        rect via5 0.55 [expr {$base + 2.87}] 1.17 [expr {$base + 3.49}]
+        rect mimcap 0.745 [expr {$base + 0.60}] 1.895 [expr {$base + 1.75 + $grow}]
+        rect mimcc 0.745 [expr {$base + 0.60}] 1.895 [expr {$base + 1.75 + $grow}]
+        rect m6 0.23 [expr {$base + 0.355}] 2.14 [expr {$base + 3.81 + $grow}]
+        rect via4 [expr {$bx - 0.10}] [expr {$base + 3.08 + $grow}] [expr {$bx + 0.10}] [expr {$base + 3.28 + $grow}]
+        rect m5 0.55 [expr {$base + 2.87 + $grow}] 1.17 [expr {$base + 3.49 + $grow}]
+        rect via5 0.55 [expr {$base + 2.87 + $grow}] 1.17 [expr {$base + 3.49 + $grow}]
+        set y0 [expr {$base + 3.81 + $grow + 1.14}]
+    } else {
+        set y0 [expr {$height + 1.01}]
     }
+
+    # bitline capacitors (R5): a MIM from each line to a VSS plane on TopMetal1, above the slice and
+    # the replica's offset capacitor, BLB's plate first. VSS rises on Metal4 down the column centre,
+    # 0.44 um from either line, from a tab on its strap to an island under the plane's far end.
+    rect m5 1.44 $height 2.50 [expr {$height + 0.71}]
+    rect m5 1.22 [expr {$height + 0.21}] 2.50 [expr {$height + 0.71}]
+    set cx [expr {$pitch / 2.0}]
+    rect via4 [expr {$cx - 0.10}] [expr {$height + 0.36}] [expr {$cx + 0.10}] [expr {$height + 0.56}]
+    set plate_l [expr {$bitline_l + 1.70}]
+    set plates {}
+    foreach net {BLB BL} {
+        set tx [lindex $tracks [dict get $track_of $net]]
+        rect m5 0.145 $y0 2.495 [expr {$y0 + $plate_l}]
+        rect m4 [expr {$tx - 0.10}] [expr {$height - 1.0}] [expr {$tx + 0.10}] [expr {$y0 + 0.60}]
+        rect via4 [expr {$tx - 0.10}] [expr {$y0 + 0.30}] [expr {$tx + 0.10}] [expr {$y0 + 0.50}]
+        rect mimcap 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
+        rect mimcc 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
+        lappend plates $y0
+        set y0 [expr {$y0 + $plate_l + 0.30}]
+    }
+    rect m4 [expr {$cx - 0.10}] [expr {$height + 0.26}] [expr {$cx + 0.10}] [expr {$y0 + 0.60}]
+    rect m5 [expr {$cx - 0.32}] $y0 [expr {$cx + 0.32}] [expr {$y0 + 0.70}]
+    rect via4 [expr {$cx - 0.10}] [expr {$y0 + 0.25}] [expr {$cx + 0.10}] [expr {$y0 + 0.45}]
+    rect via5 [expr {$cx - 0.31}] [expr {$y0 + 0.04}] [expr {$cx + 0.31}] [expr {$y0 + 0.66}]
+    rect m6 0.0 [expr {[lindex $plates 0] + 0.60}] $pitch [expr {$y0 + 1.05}]
+    set outline [expr {$y0 + 1.05}]
 
     # wells
     set start ""
@@ -517,7 +552,7 @@ proc draw_slice {cell replica} {
     }
 
     foreach message $errors {puts "fp_colslice.tcl: $message"}
-    puts "fp_colslice.tcl: $cell [format %.2f $pitch] x [format %.2f $height] um"
+    puts "fp_colslice.tcl: $cell [format %.2f $pitch] x [format %.2f $outline] um (devices [format %.2f $height] um)"
     return $errors
 }
 

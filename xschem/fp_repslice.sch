@@ -291,10 +291,10 @@ C {lab_pin.sym} 2220 1200 0 0 {name=l190 lab=QB}
 C {lab_pin.sym} 2260 1170 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 2260 1200 0 0 {name=l192 lab=VDD}
 T {M48: 2x M47} 2280 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=C1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=C1 model=cap_cmim w=1.15u l=3.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1410 0 0 {name=l193 lab=BL}
 C {lab_pin.sym} 0 1470 0 0 {name=l194 lab=SAE}
-T {C1 designed offset: MIM, ~2 fF from SAE lifts BL as SAE rises; D = 90 mV tracks VDD and the BL load} 30 1380 0 0 0.2 0.2 {}
+T {C1 designed offset: MIM, 7.0 fF from SAE lifts BL as SAE rises; D = 85-102 mV (extracted) tracks VDD and the BL load (C2)} 30 1380 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -1000 0 0 {name=p1 lab=BL}
 C {iopin.sym} -300 -980 0 0 {name=p2 lab=BLB}
 C {iopin.sym} -300 -960 0 0 {name=p3 lab=PCH_N}
@@ -304,3 +304,11 @@ C {iopin.sym} -300 -900 0 0 {name=p6 lab=SAE}
 C {iopin.sym} -300 -880 0 0 {name=p7 lab=Q}
 C {iopin.sym} -300 -860 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -840 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 1440 0 0 {name=C2 model=cap_cmim w=1.15u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1410 0 0 {name=l901 lab=VSS}
+C {lab_pin.sym} 400 1470 0 0 {name=l902 lab=BL}
+C {sg13g2_pr/cap_cmim.sym} 800 1440 0 0 {name=C3 model=cap_cmim w=1.15u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1410 0 0 {name=l903 lab=VSS}
+C {lab_pin.sym} 800 1470 0 0 {name=l904 lab=BLB}
+T {C2,C3 bitline MIMs, 47 fF each, bottom plate on the line, top plate on VSS: the line slows so that code 0 fails} 380 1500 0 0 0.2 0.2 {}
+T {at every corner (R5); 1.15 um wide, the widest MIM that fits the 2.64 um column; layout adds about 20 fF a line} 380 1522 0 0 0.2 0.2 {}
