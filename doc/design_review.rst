@@ -166,14 +166,14 @@ fp_cal's path alone were run.
    * - R5
      - One code step is 100-170 mV of bitline; the search stops at code 0 and tracks nothing.
      - A
-     - Planned: a slower read (about 0.4 mV/ps at ss) and codes re-set so the shortest pass lies in
-       1..5. Attempt 1 (a study on scratch copies, doc/notes.md 1.8) found a thick-oxide bitline
-       capacitor that puts the shortest pass at 2-3 at a cost in energy and area; attempts 2 and 3
-       (doc/notes.md 1.9: MIM bitline capacitors) moved it to 1 at ss and ff but not at tt. Not built.
-       At tt the replica path's threshold is D measured at the same instant: the sweep's differential at
-       SAE_R's 50 % point reads right from about D - 32 mV (doc/notes.md 1.10).
-     - Own row shortest_pass_in_range on the march's sweep: open (signoff/pending); runs/sweep.csv
-       (make sweep) records every code at every corner.
+     - Built (attempt 4, doc/notes.md 1.11): a 47 fF MIM from each bitline to VSS in both slices,
+       drawn above the slice under a VSS plane on TopMetal1, and the replica's offset MIM resized to
+       keep D at 85-102 mV. On the extracted slices code 0 fails at all five corners and the shortest
+       pass is 2 (1 at fs), with steps of 8-35 mV. Attempts 1-3 (doc/notes.md 1.8, 1.9) were
+       studies; at tt the replica path's threshold is D measured at the same instant: the sweep's
+       differential at SAE_R's 50 % point reads right from about D - 32 mV (doc/notes.md 1.10).
+     - Own row shortest_pass_in_range on the march's sweep at tt, ss and ff: met (2, 2 and 2 in the
+       CI run of commit 5cf933c); runs/sweep.csv (make sweep) records every code at every corner.
    * - R6
      - A generated netlist presented as hand-written; stray files; two documentation folders.
      - B
@@ -235,7 +235,7 @@ One reader checked the revised plan's budgets.
      - Code steps shorter than the wordline's edges.
      - A
      - As R5.
-     - As R5: open.
+     - As R5; steps under 20 mV remain at some codes (doc/notes.md 1.11).
    * - RV-3
      - Model agreement only at ss leaves 3 ns of the path without a per-corner parameter.
      - A

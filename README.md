@@ -48,32 +48,32 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
-schematics; block figures name their own view. "CI" is the clean-clone run of commit fff5578 (`.ci/run`,
+schematics; block figures name their own view. "CI" is the clean-clone run of commit 5cf933c (`.ci/run`,
 section 5), which ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN, every row met or
-standing in signoff/pending (spec: 36 of 38 items passed, the other two the pending rows
-energy_per_read and shortest_pass_in_range) and every planted fault caught (4 of 4). In fs sample 1
-the march's read path at code 0 did not arm sense enable; ARM's late set sensed it, and it was kept
-out of the model's delays (path_unarmed 1; doc/notes.md 3.8).
+standing in signoff/pending (spec: 37 of 38 items passed, the other one the pending row
+energy_per_read) and every planted fault caught (4 of 4). In fs sample 1 the model bench's read at
+code 0 did not arm sense enable; ARM's late set sensed it, and it was kept out of the model's delays
+(path_unarmed 1; doc/notes.md 3.8).
 
 | figure | limit | result | run |
 |---|---|---|---|
-| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt, design of commit 85d2e16): 0 and 0 at fs and sf |
-| access time at 1.08 V | <= 5 ns | 4.21 ns at -40 C, 4.07 ns at 85 C | CI: read at ss, -40 and 85 C |
-| bitline differential at SAE | >= 80 mV | 256 mV at tt, 216 at ss, 315 at ff, 246 and 228 at fs samples 1 and 2 | CI: march |
-| calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (codes 1, 1, 2 against shortest passes of 0, 0, 1; R5 open); 1 and 0 at fs samples 1 and 2, which no row judges (doc/notes.md 3.8) | CI: march, with its sweep of all eight codes on the replica path |
-| calibration cycles | <= 64 | 24, 24, 26 at tt, ss, ff; 29 and 24 at fs samples 1 and 2 | CI: march |
-| SA offset sigma, 50 samples a corner | <= 12 mV | 5.08-6.26 mV over the five corners (extracted slice) | CI: offset, extracted slice |
-| energy per read at tt | <= 3 pJ | 4.20 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
-| standby current at ff 85 C (stretch) | <= 0.3 uA | 2.70 uA (missed) | CI: march at ff; per device in doc/notes.md 8.4 |
-| model agreement | <= 15 % | 1.49 % at tt, 4.70 % at ss, 1.45 % at ff, 3.08 % at fs sample 1, 0.94 % at fs sample 2 (worst read-by-read error; model 2.52, 4.32, 1.76, 3.18, 3.24 ns against 2.51, 4.19, 1.79, 3.28, 3.24 ns) | CI: march, its block runs and fp_model |
+| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt, design of commit 85d2e16, before the bitline capacitors): 0 and 0 at fs and sf |
+| access time at 1.08 V | <= 5 ns | 4.36 ns at -40 C, 4.34 ns at 85 C | CI: read at ss, -40 and 85 C |
+| bitline differential at SAE | >= 80 mV | 141 mV at tt, 115 at ss, 152 at ff, 106 and 100 at fs samples 1 and 2 | CI: march |
+| calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (code 3 against a shortest pass of 2 at each); 0 and 0 at fs samples 1 and 2 (code 2, shortest pass 1) | CI: march, with its sweep of all eight codes on the replica path |
+| shortest passing code of the sweep (own row, R5) | 1 to 5 | 2 at tt, ss and ff; 1 at both fs samples | CI: march's sweep; `make sweep` (runs/sweep.csv): 2 at tt, ss, ff, sf and ss 85 C, 1 at fs |
+| calibration cycles | <= 64 | 28 at tt, ss and ff; 26 at both fs samples | CI: march |
+| SA offset sigma, 50 samples a corner | <= 12 mV | 5.58-7.74 mV over the five corners (extracted slice) | CI: offset, extracted slice |
+| energy per read at tt | <= 3 pJ | 4.48 pJ (missed) | CI: march at tt; split per block in doc/notes.md 8 |
+| standby current at ff 85 C (stretch) | <= 0.3 uA | 2.71 uA (missed) | CI: march at ff; per device in doc/notes.md 8.4 |
+| model agreement | <= 15 % | 0.46 % at tt, 1.80 % at ss, 1.74 % at ff, 2.67 % at fs sample 1, 1.84 % at fs sample 2 (worst read-by-read error; model 2.60, 4.30, 1.81, 3.24, 3.32 ns against 2.61, 4.38, 1.84, 3.33, 3.33 ns) | CI: march, its block runs and fp_model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
-Open items stand in signoff/pending with their reasons, among them the read pulse's range (the
-shortest passing code is 0 at tt and ss, R5, three attempts recorded) and the energy per read (R9,
-three attempts recorded). The datasheet is doc/datasheet.md.
-Outside CI: `make sweep` (runs/sweep.csv),
-`make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded with its misses.
+Open items stand in signoff/pending with their reasons, among them the energy per read (R9, three
+attempts recorded) and the CI's CPU time. The datasheet is doc/datasheet.md. Outside CI: `make sweep`
+(runs/sweep.csv), `make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded
+with its misses; skew and crossings ran on designs before the bitline capacitors.
 
 ## 4. Commands
 
@@ -97,10 +97,11 @@ and `make plots`.
 ## 5. Run times
 
 Whole-macro runs cost about 17-27 s of one core a simulated cycle alone, more with the cores shared.
-CI holds eight of them: the march at tt, ss, ff and two mismatch samples at fs (about 100 cycles
+CI holds eight of them: the march at tt, ss, ff and two mismatch samples at fs (about 104 cycles
 each, with the replica sweep of 40 cycles of the replica path), the read bench at ss at both
-temperature ends (about 45 cycles) and recal at tt (about 70 cycles). The times below were measured on
-this machine's 8 cores with the other runs of the same command beside them.
+temperature ends (about 42 cycles) and recal at tt (about 84 cycles), about 690 cycles in all since
+the calibration's shortest pass moved from 0 to 2 (28 cycles to CAL_DONE in place of 24). The times
+below were measured on this machine's 8 cores with the other runs of the same command beside them.
 
 | run | wall time | CPU |
 |---|---|---|
@@ -109,10 +110,11 @@ this machine's 8 cores with the other runs of the same command beside them.
 | CI, .ci/run on a clean clone of commit 8d77360 (fs sample 1 run twice) | 91 min | 503 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit 25d180a (block runs of the next change beside it) | 97 min | 459 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit fff5578 | 73 min | 423 CPU-minutes (user and system time) |
-| march (one run, five side by side in CI) | 45-55 min | 45-55 CPU-minutes |
+| CI, .ci/run on a clean clone of commit 5cf933c (bitline capacitors; `make sweep` and one read deck beside it for its first hour) | 96 min | 517 CPU-minutes (user and system time) |
+| march (one run, five side by side in CI) | 45-55 min (63-69 min in the CI run of 5cf933c) | 45-55 CPU-minutes |
 | march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
-| read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each | 43 CPU-minutes in all |
-| recal at tt | 36 min | 36 CPU-minutes |
+| read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each (25-26 min in the CI run of 5cf933c) | 43 CPU-minutes in all |
+| recal at tt | 36 min (40 min in the CI run of 5cf933c) | 36 CPU-minutes |
 | make skew (march at fs and sf, two cores) | 55 min | about 110 CPU-minutes |
 | make crossings (one core) | 46 min | 46 CPU-minutes |
 | make sweep (one core, six runs) | about 5 min a run | |

@@ -24,7 +24,8 @@ The macro contains the following blocks:
   far-end fall, or, in a read whose pulse never lifts that far end past its detector, two delay cells
   after the pulse, so that no read keeps the slices' previous decision;
 - per column, PMOS precharge, a cross-coupled write driver, a StrongARM latch sense amplifier with a
-  common-centroid input pair, and an output latch (fp_colslice, drawn in Magic);
+  common-centroid input pair, an output latch and a 47 fF MIM capacitor from each bitline to VSS, which
+  slows the read so that the code steps are 8 to 35 mV of bitline (fp_colslice, drawn in Magic);
 - the replica slice fp_repslice, drawn by the same script, whose only change is a kit MIM capacitor
   from SAE to BL that sets D;
 - the calibration search fp_cal in SystemVerilog, whose outputs are retimed by kit flops;
@@ -98,11 +99,13 @@ are given in the table below.
 
 | condition | access time | limit | view | run |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 4.21 ns | 5 ns, met | transistors, slices extracted | CI, read |
-| ss, 1.08 V, 85 C | 4.07 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, -40 C | 4.36 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, 85 C | 4.34 ns | 5 ns, met | transistors, slices extracted | CI, read |
 
-"CI" in this datasheet is the clean-clone run of `.ci/run` on commit fff5578, whose circuits equal the
-ones described here. No read bench runs at tt, ff, fs or sf.
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 5cf933c, whose circuits equal the
+ones described here. No read bench runs at tt, ff, fs or sf. The whole-macro decks run at reltol 1e-3;
+the read deck at ss and -40 C of an earlier design gave 3.99 ns at reltol 1e-4 against 4.21 ns at
+1e-3, so the table's figures are on the long side by about 0.2 ns (doc/notes.md 7.6).
 
 ### 3.3 Read pulse width
 
@@ -153,40 +156,38 @@ extracted slices. Block figures name their own view. The corners are those of th
 
 The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
 inverse over all 256 aged bits. The table below gives its figures at tt, ss and ff and in two
-fixed-seed mismatch samples at fs, all from the CI run of commit fff5578.
+fixed-seed mismatch samples at fs, all from the CI run of commit 5cf933c.
 
 | figure | limit | tt | ss | ff | fs, sample 1 | fs, sample 2 | status |
 |---|---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | read flips | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| least bitline differential at SAE (mV) | >= 80 | 255.7 | 215.9 | 314.7 | 245.7 | 228.0 | met |
-| calibrated code |  | 1 | 1 | 2 | 2 | 1 |  |
-| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | 1 | 0 | met at tt, ss, ff (fs not judged) |
-| calibration cycles from reset release | <= 64 | 24 | 24 | 26 | 29 | 24 | met |
-| energy per read (pJ) | <= 3 at tt | 4.20 | 3.28 | 5.52 | 3.47 | 3.46 | missed at tt |
-| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.093 | 0.033 | 2.70 | 0.43 | 0.44 | missed at ff |
-| shortest passing code (own row) | 1 to 5 | 0 | 0 | 1 | 0 | 0 | missed at tt, ss |
-| model against transistors, worst read (%) | <= 15 | 1.49 | 4.70 | 1.45 | 3.08 | 0.94 | met (section 6.3) |
+| least bitline differential at SAE (mV) | >= 80 | 141.4 | 115.4 | 151.8 | 106.3 | 100.2 | met |
+| calibrated code |  | 3 | 3 | 3 | 2 | 2 |  |
+| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | 0 | 0 | met at tt, ss, ff (fs not judged) |
+| calibration cycles from reset release | <= 64 | 28 | 28 | 28 | 26 | 26 | met |
+| energy per read (pJ) | <= 3 at tt | 4.48 | 3.50 | 5.87 | 3.65 | 3.66 | missed at tt |
+| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.094 | 0.034 | 2.71 | 0.44 | 0.44 | missed at ff |
+| shortest passing code (own row) | 1 to 5 | 2 | 2 | 2 | 1 | 1 | met at tt, ss, ff |
+| model against transistors, worst read (%) | <= 15 | 0.46 | 1.80 | 1.74 | 2.67 | 1.84 | met (section 6.3) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
-printed by the same runs and judged by nothing. The least differential of sample 1 moves with the
-solver's tolerance: 231.6 mV at reltol 5e-4 against 173.6 mV at the decks' 1e-3 on an earlier design
-(doc/notes.md 7.4). Sample 1 calibrated one code above its own replica sweep's shortest pass + 1; the
-sweep is a block run whose mismatch draws differ from the macro's, and no row judges fs (doc/notes.md
-3.8).
+printed by the same runs and judged by nothing. Both fs samples calibrated to their own replica
+sweep's shortest pass + 1; on the design before the bitline capacitors sample 1 had calibrated one
+code above it (doc/notes.md 3.8).
 
 The same march runs carry the project's own timing rows, given below.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 7.22 | 5.97 | 8.06 |
-| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.435 | 0.738 | 0.322 |
-| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.021 | 0.010 | 0.021 |
-| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.027 | -0.003 | 0.001 |
+| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 2.61 | 2.16 | 3.01 |
+| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.436 | 0.738 | 0.322 |
+| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.023 | 0.010 | 0.021 |
+| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.045 | 0.034 | 0.007 |
 
 The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on the design of
-commit 85d2e16 with both slices extracted and their dummy rows still on TAIL. Its results are listed
-below.
+commit 85d2e16 with both slices extracted and their dummy rows still on TAIL, before ARM's late set and
+the bitline capacitors. Its results are listed below.
 
 | figure | fs | sf |
 |---|---|---|
@@ -208,19 +209,22 @@ The block benches run at all five corners. Their figures in the CI run are given
 
 | figure | limit | tt | ss | ff | fs | sf | view |
 |---|---|---|---|---|---|---|---|
-| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 5.46 | 5.08 | 6.26 | 5.67 | 5.14 | slice extracted |
-| array SA offset mean, same samples (mV) | | -5.53 | -2.69 | -10.13 | -5.95 | -2.91 | slice extracted |
-| replica designed offset D (mV) | 75 to 110 | 92.3 | 86.0 | 97.3 | 82.3 | 83.4 | replica slice extracted |
-| least t_pw step between codes (ps) | >= 1 | 32.2 | 52.0 | 27.5 | 41.6 | 41.7 | schematic |
-| bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 6.94 | 5.86 | 7.90 | 6.03 | 6.31 | slice extracted |
+| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 6.43 | 5.58 | 7.74 | 6.67 | 5.71 | slice extracted |
+| array SA offset mean, same samples (mV) | | -16.20 | -12.09 | -20.62 | -14.86 | -12.64 | slice extracted |
+| replica designed offset D (mV) | 75 to 110 | 95.7 | 88.0 | 102.1 | 85.1 | 86.3 | replica slice extracted |
+| least t_pw step between codes (ps) | >= 1 | 32.4 | 51.4 | 27.6 | 42.0 | 42.0 | schematic |
+| bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 2.65 | 2.16 | 3.15 | 2.30 | 2.41 | slice extracted |
 | wrong wordlines | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.4 | 108.7 | 61.1 | 106.3 | 82.4 | schematic |
-| unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 825 | 1096 | 706 | 1087 | 927 | schematic |
+| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.1 | 108.6 | 61.1 | 106.3 | 82.4 | schematic |
+| unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 826 | 1093 | 706 | 1088 | 926 | schematic |
 
 The offset means were computed by benches/post/offset_csv.py from the logs of the same CI runs. The
-mean offset is a systematic offset of the extracted slice, from unequal coupling of the StrongARM's
-internal nodes to SAE and TAIL. It does not count in the sigma row but takes bitline margin. The
-march, which reads with at least 219.5 mV at SAE, shows no error at any corner that it ran.
+mean offset is a systematic offset of the extracted slice. Before the bitline capacitors it was -2.7
+to -10.1 mV, from unequal coupling of the StrongARM's internal nodes to SAE and TAIL. With the bitline
+capacitors it moved by about 10.7 mV at tt; the drawn capacitors add 5.2 fF more wiring to BL than to
+BLB, which a study puts at about 2.3 mV of it, and the rest is not analysed (doc/notes.md 2.9). It
+does not count in the sigma row but takes bitline margin. The march, which reads with at least 100.2
+mV at SAE, shows no error at any corner that it ran.
 
 The histogram below shows the 50 offset samples at tt from `make offset` (runs/offset.csv), which
 repeats the CI run's seeds 1 to 50.
@@ -243,16 +247,15 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on the design of commit 0bdfe80, with the replica slice's dummy rows still on TAIL and
-before ARM's late set.
-Every code reads right at every corner, with 81 to 152 mV at code 0 (sf and fs), so the search stops at
-code 0 and calibrates to code 1 everywhere (in the CI run of commit fff5578 the march's own sweep at
-ff passed first at code 1, section 5.1). At sf, code 0 reads right with 80.8 mV against a D of
-83.4 mV from the repoffset bench. This is no lower threshold: at tt the offset capacitor has already
-lifted RBL by about 32 mV at SAE_R's 50 % point, and measured at the same instant the replica path
-switches within 0 to 9 mV of the repoffset bench (doc/notes.md, 1.10; ss, ff and sf not measured). The steps between codes run from 11 to
-112 mV, against the 20 to 40 mV that the architecture budgets. No replica cell flipped within about
-99 ns of a held wordline.
+The sweep ran on the design of commit 5cf933c, with the bitline capacitors. Code 0 fails at every
+corner: its least differential is 25 mV at tt, 14 at ss, 12 at ss and 85 C, 30 at fs, -1 at sf and -42
+at ff, where the offset capacitor's lift outweighs the short pulse; every read fired SAE_R. The
+shortest pass is 2 at tt, ss, ff, sf and ss at 85 C and 1 at fs, so the calibration lands in the
+middle of the code range. Differentials are taken at SAE_R's 50 % point, after the offset capacitor
+has lifted RBL by about a third of D (doc/notes.md 1.10). The steps between codes run from 7 to 43 mV
+(ff's 101 mV from code 0 to 1 left out), against the 20 to 40 mV that the architecture budgets; the
+steps under 20 mV are listed as misses in the file. No replica cell flipped within about 99 ns of a
+held wordline.
 
 ### 4.5 Limits not met
 
@@ -260,10 +263,8 @@ The following figures miss their limits, and each stays open in signoff/pending.
 
 | figure | result | limit | reason |
 |---|---|---|---|
-| energy per read, tt | 4.20 pJ | 3 pJ | ARM's late set (doc/notes.md 3.8) costs about 0.15 pJ of it. The split bench puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator of 4.48 pJ at tt (doc/notes.md, section 8). A smaller bitline swing and a lighter input pair are not built. |
-| standby current, ff and 85 C (stretch) | 2.70 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
-| shortest passing code (own row) | 0 | 1 to 5 | The cell discharges its bitline at 1.9 to 2.8 mV/ps, so even code 0 gives more than D. Three attempts with slower bitlines are recorded in doc/notes.md (1.8, 1.9); none is built. The calibration still meets the locked row cal_code. |
-
+| energy per read, tt | 4.48 pJ | 3 pJ | The split bench (its own read of 4.48 pJ at tt) puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator, on the design before ARM's late set (about 0.15 pJ, doc/notes.md 3.8) and the bitline capacitors (doc/notes.md, section 8). The capacitors made a firing dearer (125.7 against 108.3 fJ in the slice bench at tt): the smaller differential regenerates more slowly. A lighter input pair and a leaner start of the pulse generator are not built. |
+| standby current, ff and 85 C (stretch) | 2.71 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
 
 ## 5. Calibration and test mode
 
@@ -286,10 +287,10 @@ the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends 
 code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
 within the 64 allowed.
 
-In the CI run of commit fff5578 the marches at tt, ss and fs sample 2 passed at code 0 and held code 1,
-with CAL_DONE 24 cycles after the reset release (about 465 ns); at ff and in fs sample 1 they passed at
-code 1 and held code 2, after 26 and 29 cycles. Two cycles after the search ends, fp_cal gates its own clock and that of its
-retiming flops. The code then holds until the next reset.
+In the CI run of commit 5cf933c the marches at tt, ss and ff failed code 0 and code 1, passed at code
+2 and held code 3, with CAL_DONE 28 cycles after the reset release; both fs samples passed at code 1
+and held code 2 after 26 cycles. Two cycles after the search ends, fp_cal gates its own clock and that
+of its retiming flops. The code then holds until the next reset.
 
 ### 5.2 CAL_DONE and CAL_FAIL
 
@@ -378,13 +379,17 @@ gives the worst read-by-read error against the locked limit of 15 %.
 
 | corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
 |---|---|---|---|---|---|
-| tt | 2.51 | 2.52 | 1.49 | 1 / 1 | CI run of commit fff5578, march |
-| ss | 4.19 | 4.32 | 4.70 | 1 / 1 | CI run of commit fff5578, march |
-| ff | 1.79 | 1.76 | 1.45 | 1 / 2 | CI run of commit fff5578, march |
+| tt | 2.61 | 2.60 | 0.46 | 2 / 3 | CI run of commit 5cf933c, march |
+| ss | 4.38 | 4.30 | 1.80 | 2 / 3 | CI run of commit 5cf933c, march |
+| ff | 1.84 | 1.81 | 1.74 | 2 / 3 | CI run of commit 5cf933c, march |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The
 held replica cell does not flip within the block run's window, so t_flip is that window, a lower
-bound.
+bound. With the bitline capacitors the model calibrates one code below the transistors at all three
+corners, which no row judges; the cause is not analysed (the model's slew comes from an array cell on
+the read path, while the replica cells are aged). Each keeps its own code through the march, so the
+agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to
+65 ps) apart.
 
 ### 6.4 Access time over temperature
 
@@ -406,21 +411,25 @@ model bench. In all 1,500 calibrations the code equals the model's own sweep (sh
 
 ## 7. Layout
 
-The column slice and the replica slice are drawn by one Magic Tcl script (layout/fp_colslice.tcl) at
-a pitch of 2.64 um, matched to the cell. The StrongARM input pair is an ABBA common-centroid pair with
+The column slice and the replica slice are drawn by one Magic Tcl script (layout/fp_colslice.tcl) at a
+pitch of 2.64 um, matched to the cell. The StrongARM input pair is an ABBA common-centroid pair with
 dummy rows. SAE runs on Metal4 down the column centre with the rows mirrored about it. In the replica
-slice it climbs to TopMetal1 above the Metal5 supplies to reach the offset capacitor. The figures of
-the drawn slices are given below, from the CI run of signoff/colslice.toml (kind analog).
+slice it climbs to TopMetal1 above the Metal5 supplies to reach the offset capacitor. Above the
+devices each slice carries its two bitline capacitors, 1.15 x 26 um MIMs (the widest that the column
+takes inside Metal5's enclosure) with their bottom plates on the lines and their top plates on a VSS
+plane of TopMetal1 drawn edge to edge, so that abutting slices share it (no array is drawn); VSS rises
+to the plane on Metal4 down the column centre, 0.44 um from either line. The figures of the drawn
+slices are given below, from the CI run of signoff/colslice.toml (kind analog).
 
 | figure | fp_colslice | fp_repslice |
 |---|---|---|
-| area | 221.7 um2 (2.98 x 74.4 um) | 241.7 um2 (2.98 x 81.1 um) |
+| area | 394.8 um2 (2.98 x 132.5 um) | 425.3 um2 (2.98 x 142.7 um) |
 | DRC | no violation | no violation |
-| LVS | 47 devices and 9 ports match | 48 devices and 9 ports match |
-| extracted wiring capacitance | 99.3 fF | 111.1 fF |
+| LVS | 49 devices and 9 ports match | 50 devices and 9 ports match |
+| extracted wiring capacitance | 116.4 fF | 132.0 fF |
 | slice function, extracted, stand-in cell | 0 errors | |
-| offset sigma at tt, 20 samples | 5.53 mV | |
-| designed offset D, five corners | | 82.3 to 97.3 mV |
+| offset sigma at tt, 20 samples | 7.88 mV | |
+| designed offset D, five corners | | 85.1 to 102.0 mV |
 
 The outlines include the n-well's overhang of 0.17 um on each side. Both slices are extracted with
 capacitance only, and the extracted netlists replace all sixteen array slices and the replica slice in

@@ -84,6 +84,28 @@ come from the schematic unless a note says otherwise, and each names the run tha
     both benches) move the threshold by no more than the bracket. The sweep's figure compares with D
     less about 32 mV at tt; ss and ff are not measured, nor how much of the 194 against 115-134 mV of
     note 10.3 (SAE_A at 10 %, SAE_R at 50 %) the instant accounts for.
+11. **Bitline MIMs, attempt 4 (R5, built).** Two schematic variants first (scratch copies, slices as
+    schematics, `signoff sim signoff/fatpulse.toml sweep --samples 0 --schematic` and repoffset at the
+    five corners): a MIM of 6 x 6 um (55 fF) from each line to VSS with a 2.15 um offset MIM gave the
+    shortest pass 1 at tt, ss, ff and fs, but code 0 at fs read 38-48 mV at SAE_R's 50 % point against
+    a threshold of about 53 mV; 7 x 7 um (74.6 fF) with 2.4 um gave 2, 2, 2 and 1 (code 0 at 4-31 mV),
+    D 85-101 mV. Drawn as 1.15 um wide MIMs above the slice (the widest that the 2.64 um column takes
+    inside Metal5's 0.6 um enclosure), bottom plate on the line, top plate on a VSS plane of
+    TopMetal1, 74.6 fF took the shortest pass to 4 at tt and ff, 3 at fs and 5 at ss (sweep,
+    extracted): the first layout ran each line on Metal4 under both plates and VSS up beside BLB, so
+    the extraction gave 12.6 fF from BL to BLB and 34.8 fF from BLB to VSS against 14.3 fF from BL.
+    Built: VSS rises down the column centre, 0.44 um from either line, each line stops at its own
+    plate, and the MIMs are 1.15 x 26 um (47 fF) with the offset MIM at 1.15 x 3.85 um (7.0 fF); the
+    replica slice's wire capacitance is then 27.6 fF on BL (4.9 fF of it to BLB) and 20.9 fF on BLB.
+    On the extracted slices (the tree of commit 5cf933c, `signoff sim signoff/fatpulse.toml sweep` and
+    `signoff sim signoff/colslice.toml repoffset slice`): code 0 fails at all five corners (14-39 mV
+    at SAE_R's 50 % point, unfired reads at ff), the shortest pass is 2 at tt, ss, ff and sf and 1 at
+    fs, steps of 8-35 mV between codes (the last three reads of each), no flip over the held 100 ns; D 95.7, 88.0, 102.0, 85.1 and 86.3 mV at tt, ss,
+    ff, fs and sf; the slice bench reads right at every corner with 35-95 mV at SAE (its fixed
+    wordline pulse), a firing costs 125.7 fJ at tt (108.3 before: the smaller differential regenerates
+    more slowly) and a written line is back within 2.2 mV. The slice is 132.2 um tall (74.1 before),
+    the replica slice 142.4 um. Steps under the budget's 20 mV remain at some codes at every corner
+    (8-15 mV; the delay line's steps of 36-60 ps are uneven, item 1.8).
 
 ## 2. Column slice and replica slice
 
@@ -159,6 +181,17 @@ come from the schematic unless a note says otherwise, and each names the run tha
    its limit by projection; the pair's cut waits on R5's added bitline capacitance (item 1.9), which
    lowers D again.
 
+9. **Systematic offset grew with the bitline capacitors (open).** The mean input offset of the
+   extracted slice over the offset bench's 50 samples (`benches/post/offset_csv.py` on the CI run
+   folders) went from -5.53 mV at tt (CI run of fff5578; -2.7 to -10.1 mV over the corners) to
+   -16.20 mV (CI run of 5cf933c; -12.1 to -20.6 mV), the sigma from 5.46 to 6.43 mV. The drawn
+   capacitors left BL with 24.2 fF of wiring against 19.0 fF on BLB, since BL's Metal4 runs on under
+   BLB's plate. A scratch copy whose BLB line runs on under its own plate as far (24.2 against 22.7
+   fF; `signoff sim signoff/fatpulse.toml offset --corner tt --samples 50`, D 83.5-100.2 mV) gave
+   -13.92 mV and a sigma of 6.46 mV, so the wiring accounts for about 2.3 mV; the rest is not
+   analysed. Not built. The march reads with at least 100.2 mV at SAE (fs sample 2), so the worst
+   sample's -38.3 mV (ff) leaves margin, but the offset bench's systematic part now takes a sixth of it.
+
 ## 3. Calibration path and macro
 
 1. **fp_cal stepped twice a clock edge (R1).** The adc bridges into d_cosim had two thresholds (0.45
@@ -224,6 +257,9 @@ come from the schematic unless a note says otherwise, and each names the run tha
    shortest pass moved from 0 to 1 and the macro calibrated to code 2 (code_error 0): code 0 at ff was
    within a few mV of D, and t_pw(0) at ff is 1.7 ps shorter. One delay cell in place of two would
    halve their share of the energy and leave part of the 706-1097 ps margin; not tried.
+   With the bitline capacitors (CI run of commit 5cf933c) both fs samples calibrate to code 2 against
+   a sweep whose shortest pass is 1 (code_error 0); sample 1's code-0 read in the model bench is still
+   unarmed and sensed late (path_unarmed 1).
 
 ## 4. Layout of the column slice
 
@@ -345,9 +381,34 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
      1e-4 2 %, TMAX 2 ns 6 % (not taken: TMAX 0.5 ns holds item 7.3). The block benches' TMAX (their
      50 ps print step is also their largest step): rowdec at tt 350 -> 272 s with TMAX 0.5 ns, pulsegen
      144 -> 122 s with 0.2 ns, every figure within 0.4 ps; about 9 of the 436 CPU-minutes, not taken.
-   What is left is the floor of the plan itself: about 660 whole-macro cycles at 22-24 s each alone
-   (242-264 CPU-minutes), about 30 s each with eight runs side by side, before any block bench. The
+   - Attempt 4: the time step's charge tolerance and the block benches' TMAX. Copies of the march deck
+     at tt of the CI run of commit fff5578 ending at 300 ns, six side by side: 317 s with the default
+     chgtol of 1e-14 C, 274 s at 2e-14, 243 s at 5e-14 and 215 s at 1e-13 (2,509 to 1,345 time
+     points); `.option newtrunc` and `maxord=3` left the run unchanged. But from 2e-14 up the first
+     replica read after the replica writes lost its wordline pulse: DCK to DLY of the delay line at
+     code 0 came out 162 ps in place of 259 ps, before DCKD could raise WLEN, and the calibration then
+     went another way. At 5e-15 the same path took 265 ps and WLEN 219 ps in place of 206 ps, so the
+     decks keep 1e-14. Taken: TMAX 0.5 ns in the pulsegen and rowdec benches, whose 50 ps print step
+     had capped the step (pulsegen 233 -> 173 s at tt side by side, rowdec 341 -> 268 s; rowdec's
+     figures within 0.8 ps, the pulsegen's times within 1.2 ps at tt and 3.8 ps at ss); reltol 1e-3
+     there cut the time 2.7 and 2.9 times but moved the wordline rise from 79.4 to 110.8 ps and t_pw
+     by up to 15 ps, so those benches keep 1e-4. By the file times of its run folders, the CI run of
+     fff5578 spent about 263 of its 423 CPU-minutes on the whole-macro decks (the five marches' whole-
+     macro parts about 204, the reads 31, recal 28), the march's block runs about 30, the pulsegen
+     bench and its three planted faults 68, rowdec 29, the offset bench 19, the rest about 14.
+   The clean-clone CI run of commit 5cf933c (bitline capacitors) took 517 CPU-minutes in 96 minutes,
+   with `make sweep` and a read deck beside it for its first hour. Its decks cost what they did per
+   cycle (300 ns of the march deck at tt, the designs of fff5578 and 5cf933c side by side: 405 and 402
+   s, 2,509 and 2,489 time points); the calibration takes 28 cycles in place of 24, about 690
+   whole-macro cycles in all, and the rest of the rise is the load beside it.
+   What is left is the floor of the plan itself: about 690 whole-macro cycles at 22-24 s each alone
+   (253-276 CPU-minutes), about 30 s each with eight runs side by side, before any block bench. The
    budget stays in signoff/pending; the cycle counts come from the architecture's search and march.
+6. **What reltol 1e-3 costs the whole-macro figures.** The read deck at ss, 1.08 V, -40 C of the CI run
+   of commit fff5578, run again alone with reltol 1e-4: t_access_ns 3.986 against the CI run's 4.21
+   (errors 0 in both), in 42 minutes of one core against 16 in CI. The access time of the whole-macro
+   decks is therefore about 0.22 ns long at their reltol of 1e-3, on the safe side of the 5 ns row;
+   the datasheet gives the CI figure.
 
 ## 8. Energy and standby current per block
 
