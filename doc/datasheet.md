@@ -49,7 +49,7 @@ The block diagram below shows the signal flow.
 
 Aging is modelled as a 50 mV rise in |Vth| of each pull-up that holds a zero under the checkerboard
 pattern, replica cells included. The aging bench shows the model's shift as 50.0 mV at tt (signoff run
-of commit 7fa2bf0, schematic).
+of commit 5cf933c, schematic).
 
 ## 2. Ports
 
@@ -88,7 +88,7 @@ the clock through a kit and2 and buf_4 with 100 ps source edges. Shorter setup a
 simulated, so the macro's least setup and hold times are not characterised. TM_EN and TM_CODE must
 settle within 2 ns of the CLK rise, since fp_cal samples them again at the following CLK fall. The
 OpenROAD flow of fp_cal is constrained with that bound, and its worst setup slack at the slow corner
-is 3.56 ns (CI run of commit 7fa2bf0, routed layout, 5 % derate).
+is 3.56 ns (CI run of commit 5cf933c, routed layout, 5 % derate).
 
 ### 3.2 Access time
 
@@ -231,13 +231,13 @@ repeats the CI run's seeds 1 to 50.
 
 ![Offset histogram of the array sense amplifier at tt](fp_offset.png)
 
-The 50 samples have a mean of -5.53 mV and a sigma of 5.46 mV, and span -17.1 to 5.3 mV. They equal
-the CI run's samples one for one. The run took about 5 minutes of one core.
+The 50 samples have a mean of -16.20 mV and a sigma of 6.43 mV, and span -30.4 to -1.9 mV. They equal
+the CI run's samples of commit 5cf933c one for one. The run took about 5 minutes of one core.
 
 The corner crossings (`make crossings`, runs/crossings_rows.txt) ran each block's shortest bench at
 slow and cold, at fast and hot with 1.08 V, and with ss and ff MOS against the opposite passives, on
-the design of commit 0bdfe80. Every row that they judge was met. The closest was the replica's D at
-78.2 mV (ff, 1.08 V, 85 C).
+the design of commit 0bdfe80, before ARM's late set and the bitline capacitors. Every row that they
+judge was met. The closest was the replica's D at 78.2 mV (ff, 1.08 V, 85 C).
 
 ### 4.4 Replica sweep
 
@@ -386,8 +386,9 @@ gives the worst read-by-read error against the locked limit of 15 %.
 The model's parameters come from the schematic with the slices extracted, as the march does. The
 held replica cell does not flip within the block run's window, so t_flip is that window, a lower
 bound. With the bitline capacitors the model calibrates one code below the transistors at all three
-corners, which no row judges; the cause is not analysed (the model's slew comes from an array cell on
-the read path, while the replica cells are aged). Each keeps its own code through the march, so the
+corners, which no row judges. The cause is not analysed; on an earlier design the replica path's
+frozen threshold at tt lay 5 to 13 mV above D (doc/notes.md 1.10), while the model passes a code at D,
+and the steps between codes are now 7 to 43 mV. Each keeps its own code through the march, so the
 agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to
 65 ps) apart.
 
@@ -395,19 +396,22 @@ agreement compares the model's reads at code 2 with the transistors' at code 3, 
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
 parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
-commit c9810ab, with ARM's late set): 4.32 ns at -40 C to 4.18 ns at 85 C. The read bench on the
-transistors gives 4.21 ns at -40 C and 4.07 ns at 85 C (section 3.2).
+commit 5e4c964, with the bitline capacitors): 4.30 ns at -40 C, 4.33 ns at 0 C and 4.25 ns at 85 C,
+each with the model's own calibrated code 2. The read bench on the transistors gives 4.36 ns at -40 C
+and 4.34 ns at 85 C with code 3 (section 3.2).
 
 ![Model access time against temperature](fp_access_temp.png)
 
 ### 6.5 Calibration record
 
-`make model-cal` (runs/model_cal.csv, written on commit 8d77360 and again, byte for byte the same, on
-commit c9810ab with ARM's late set) calibrates the model 500 times at each of tt, ss and ff, each
-time with a replica offset drawn from a normal distribution of 6.26 mV sigma, the largest sigma of the
-array sense amplifier in the CI run of commit 7fa2bf0. The parameters of each corner come from the
-model bench. In all 1,500 calibrations the code equals the model's own sweep (shortest pass + 1): code
-1 in 24 cycles, because code 0 already gives more than D (section 4.5).
+`make model-cal` (runs/model_cal.csv, written on commit 5e4c964, with the bitline capacitors)
+calibrates the model 500 times at each of tt, ss and ff, each time with a replica offset drawn from a
+normal distribution of 6.26 mV sigma, the largest sigma of the array sense amplifier in the CI run of
+commit 7fa2bf0 (the CI run of 5cf933c gives 7.74 mV at ff; the record was not run with it). The
+parameters of each corner come from the model bench. In all 1,500 calibrations the code equals the
+model's own sweep (shortest pass + 1), and none fails: at tt code 2 in 478 and code 1 in 22, at ss
+code 2 in 497 and code 3 in 3, at ff code 2 in 368 and code 3 in 132, in 24, 26 or 28 cycles for codes
+1, 2 and 3. The transistors calibrate to code 3 at all three corners (section 6.3).
 
 ## 7. Layout
 

@@ -100,12 +100,13 @@ come from the schematic unless a note says otherwise, and each names the run tha
     On the extracted slices (the tree of commit 5cf933c, `signoff sim signoff/fatpulse.toml sweep` and
     `signoff sim signoff/colslice.toml repoffset slice`): code 0 fails at all five corners (14-39 mV
     at SAE_R's 50 % point, unfired reads at ff), the shortest pass is 2 at tt, ss, ff and sf and 1 at
-    fs, steps of 8-35 mV between codes (the last three reads of each), no flip over the held 100 ns; D 95.7, 88.0, 102.0, 85.1 and 86.3 mV at tt, ss,
-    ff, fs and sf; the slice bench reads right at every corner with 35-95 mV at SAE (its fixed
-    wordline pulse), a firing costs 125.7 fJ at tt (108.3 before: the smaller differential regenerates
-    more slowly) and a written line is back within 2.2 mV. The slice is 132.2 um tall (74.1 before),
-    the replica slice 142.4 um. Steps under the budget's 20 mV remain at some codes at every corner
-    (8-15 mV; the delay line's steps of 36-60 ps are uneven, item 1.8).
+    fs, steps of 8-35 mV between codes (the last three reads of each), no flip over the held 100 ns; D
+    95.7, 88.0, 102.0, 85.1 and 86.3 mV at tt, ss, ff, fs and sf; the slice bench reads right at every
+    corner with 35-95 mV at SAE (its fixed wordline pulse), a firing costs 125.7 fJ at tt (108.3
+    before: the smaller differential regenerates more slowly) and a written line is back within 2.2
+    mV. The slice is 132.2 um tall (74.1 before), the replica slice 142.4 um. Steps under the budget's
+    20 mV remain at some codes at every corner (8-15 mV; the delay line's steps of 36-60 ps are
+    uneven, item 1.8).
 
 ## 2. Column slice and replica slice
 
