@@ -115,24 +115,25 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 | code | tt (ps) | ss (ps) | ff (ps) | fs (ps) | sf (ps) |
 |---|---|---|---|---|---|
-| 0 | 206.9 | 340.5 | 135.3 | 265.3 | 250.7 |
-| 1 | 263.7 | 427.9 | 176.3 | 339.0 | 320.4 |
-| 2 | 307.2 | 496.3 | 210.9 | 392.5 | 380.7 |
-| 3 | 350.0 | 561.2 | 243.7 | 448.5 | 432.1 |
-| 4 | 405.2 | 644.3 | 286.5 | 519.3 | 501.5 |
-| 5 | 449.9 | 714.3 | 317.4 | 576.9 | 556.1 |
-| 6 | 482.1 | 766.3 | 344.9 | 618.5 | 597.8 |
-| 7 | 524.0 | 831.4 | 374.6 | 672.7 | 648.9 |
-| far-end WL width, code 0 | 174.2 | 285.4 | 107.2 | 223.7 | 207.7 |
-| far-end WL width, code 7 | 493.2 | 778.1 | 354.2 | 632.8 | 610.1 |
+| 0 | 207.1 | 340.3 | 135.3 | 265.3 | 250.7 |
+| 1 | 263.5 | 427.5 | 176.3 | 339.0 | 320.5 |
+| 2 | 306.8 | 495.0 | 210.9 | 393.1 | 378.5 |
+| 3 | 350.2 | 561.8 | 243.7 | 448.4 | 432.3 |
+| 4 | 405.7 | 643.6 | 287.3 | 519.3 | 501.5 |
+| 5 | 450.2 | 715.0 | 317.4 | 576.8 | 555.8 |
+| 6 | 482.6 | 766.4 | 345.0 | 618.8 | 597.8 |
+| 7 | 524.3 | 830.0 | 374.7 | 672.9 | 648.7 |
+| far-end WL width, code 0 | 174.2 | 285.1 | 107.2 | 223.6 | 206.7 |
+| far-end WL width, code 7 | 493.7 | 776.2 | 354.4 | 632.9 | 609.4 |
 
 ![Read pulse width against code at the five corners](fp_tpw.png)
 
 The pulse width rises with the code at every corner. The steps between successive codes run from
-27.5 ps (ff) to 87.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
-least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
-tpw` (16 minutes for the five corners) were made on commit fc9ae3a, with ARM's late set, and repeat
-the pulsegen figures of the CI run of commit fff5578.
+27.6 ps (ff) to 87.2 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
+least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.34 ns (ss) after CLK. These runs of `make
+tpw` (18 minutes for the five corners, beside the CI run of bb8ade9) were made on commit bb8ade9,
+whose pulsegen bench takes a TMAX of 0.5 ns, and repeat the pulsegen figures of the CI run of commit
+5cf933c. The pulse generator does not see the bitline capacitors.
 
 ## 4. Electrical characteristics
 
