@@ -306,4 +306,4 @@ C {sg13g2_pr/cap_cmim.sym} 800 1440 0 0 {name=C3 model=cap_cmim w=1.15u l=26u m=
 C {lab_pin.sym} 800 1410 0 0 {name=l903 lab=VSS}
 C {lab_pin.sym} 800 1470 0 0 {name=l904 lab=BLB}
 T {C2,C3 bitline MIMs, 47 fF each, bottom plate on the line, top plate on VSS: the line slows so that code 0 fails} 380 1500 0 0 0.2 0.2 {}
-T {at every corner (R5); 1.15 um wide, the widest MIM that fits the 2.64 um column; layout adds about 20 fF a line} 380 1522 0 0 0.2 0.2 {}
+T {at every corner (R5); 1.15 um wide, the widest MIM that fits the 2.64 um column; the drawn slices have 19-28 fF of wiring a line} 380 1522 0 0 0.2 0.2 {}
