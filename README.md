@@ -57,7 +57,7 @@ code 0 did not arm sense enable; ARM's late set sensed it, and it was kept out o
 
 | figure | limit | result | run |
 |---|---|---|---|
-| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt, design of commit 85d2e16, before the bitline capacitors): 0 and 0 at fs and sf |
+| march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs; `make skew` (runs/skew.txt, commit a400fd5): 0 and 0 at fs and sf, where sf calibrated one code above its sweep's shortest pass + 1 (datasheet 4.2) |
 | access time at 1.08 V | <= 5 ns | 4.36 ns at -40 C, 4.34 ns at 85 C | CI: read at ss, -40 and 85 C |
 | bitline differential at SAE | >= 80 mV | 141 mV at tt, 115 at ss, 152 at ff, 106 and 100 at fs samples 1 and 2 | CI: march |
 | calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (code 3 against a shortest pass of 2 at each); 0 and 0 at fs samples 1 and 2 (code 2, shortest pass 1) | CI: march, with its sweep of all eight codes on the replica path |
@@ -73,7 +73,7 @@ code 0 did not arm sense enable; ARM's late set sensed it, and it was kept out o
 Open items stand in signoff/pending with their reasons, among them the energy per read (R9, three
 attempts recorded) and the CI's CPU time. The datasheet is doc/datasheet.md. Outside CI: `make sweep`
 (runs/sweep.csv), `make skew` (runs/skew.txt) and `make crossings` (runs/crossings_*), each recorded
-with its misses; skew and crossings ran on designs before the bitline capacitors.
+with its misses; crossings ran on a design before ARM's late set and the bitline capacitors.
 
 ## 4. Commands
 
@@ -115,7 +115,7 @@ below were measured on this machine's 8 cores with the other runs of the same co
 | march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
 | read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each (25-26 min in the CI run of 5cf933c) | 43 CPU-minutes in all |
 | recal at tt | 36 min (40 min in the CI run of 5cf933c) | 36 CPU-minutes |
-| make skew (march at fs and sf, two cores) | 55 min | about 110 CPU-minutes |
+| make skew (march at fs and sf, two cores) | 55 min (81 min on commit a400fd5, beside a CI run) | about 110 CPU-minutes |
 | make crossings (one core) | 46 min | 46 CPU-minutes |
 | make sweep (one core, six runs) | about 5 min a run | |
 | model bench (the march's block runs and fp_model, no whole macro), alone | 1 min 16 s at tt (beside one other run), 1 min 49 s at ss (alone) | about the same |

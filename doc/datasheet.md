@@ -186,18 +186,24 @@ The same march runs carry the project's own timing rows, given below.
 | dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.023 | 0.010 | 0.021 |
 | dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.045 | 0.034 | 0.007 |
 
-The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on the design of
-commit 85d2e16 with both slices extracted and their dummy rows still on TAIL, before ARM's late set and
-the bitline capacitors. Its results are listed below.
+The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on commit a400fd5
+(the design of 5cf933c) with both slices extracted. Its results are listed below.
 
 | figure | fs | sf |
 |---|---|---|
 | bit errors, read flips | 0, 0 | 0, 0 |
-| least bitline differential at SAE (mV) | 234.4 | 208.6 |
-| calibration cycles, calibrated code | 24, 1 | 24, 1 |
-| energy per read (pJ), printed only | 3.70 | 3.51 |
-| standby current (uA), printed only | 0.52 | 0.13 |
-| shortest passing code | 0 | 0 |
+| least bitline differential at SAE (mV) | 109.8 | 131.2 |
+| calibration cycles, calibrated code | 26, 2 | 31, 4 |
+| shortest passing code of the march's sweep | 1 | 2 |
+| calibrated code less (shortest pass + 1), printed only | 0 | 1 |
+| energy per read (pJ), printed only | 3.64 | 3.56 |
+| standby current (uA), printed only | 0.41 | 0.045 |
+| model against transistors, worst read (%) | 1.38 | 2.75 |
+
+At sf the whole macro calibrated one code above its sweep's shortest pass + 1: its search passed only
+at code 3, while the sweep's code 2 reads right with 54.7 mV at SAE_R's 50 % point, close to where the
+replica path switches (section 4.4). The longer code costs pulse width, not function (errors 0, 131 mV
+at SAE); no row judges sf, and the case is not analysed further.
 
 The recal bench at tt (CI) reads data back after idle cycles, a reset in the middle of a read, a
 recalibration and writes tried in test mode. It found 0 wrong bits, 0 Q bits that moved and 0 array
