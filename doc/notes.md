@@ -261,6 +261,11 @@ come from the schematic unless a note says otherwise, and each names the run tha
    With the bitline capacitors (CI run of commit 5cf933c) both fs samples calibrate to code 2 against
    a sweep whose shortest pass is 1 (code_error 0); sample 1's code-0 read in the model bench is still
    unarmed and sensed late (path_unarmed 1).
+9. **sf calibrated one code high (not analysed).** `make skew` on commit a400fd5 (the design of
+   5cf933c): at sf the whole macro's search passed only at code 3 and held code 4, while its replica
+   sweep's shortest pass is 2 (54.7 mV at SAE_R's 50 % point at code 2, a few mV above where the replica
+   path switches); errors 0, 131 mV at SAE. No row judges sf; the replica read at code 2 in the macro
+   is not looked at.
 
 ## 4. Layout of the column slice
 
