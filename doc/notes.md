@@ -263,7 +263,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    unarmed and sensed late (path_unarmed 1).
 9. **sf calibrated one code high (not analysed).** `make skew` on commit a400fd5 (the design of
    5cf933c): at sf the whole macro's search passed only at code 3 and held code 4, while its replica
-   sweep's shortest pass is 2 (54.7 mV at SAE_R's 50 % point at code 2, a few mV above where the replica
+   sweep's shortest pass is 2 (54.7 mV at SAE_R's 50 % point at code 2, close to where the replica
    path switches); errors 0, 131 mV at SAE. No row judges sf; the replica read at code 2 in the macro
    is not looked at.
 
