@@ -111,6 +111,7 @@ below were measured on this machine's 8 cores with the other runs of the same co
 | CI, .ci/run on a clean clone of commit 25d180a (block runs of the next change beside it) | 97 min | 459 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit fff5578 | 73 min | 423 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit 5cf933c (bitline capacitors; `make sweep` and one read deck beside it for its first hour) | 96 min | 517 CPU-minutes (user and system time) |
+| CI, .ci/run on a clean clone of commit bb8ade9 (the same circuits; `make skew` and `make tpw` beside it) | 100 min | 511 CPU-minutes (user and system time) |
 | march (one run, five side by side in CI) | 45-55 min (63-69 min in the CI run of 5cf933c) | 45-55 CPU-minutes |
 | march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
 | read at ss, 1.08 V, -40 and 85 C (two runs) | about 22 min each (25-26 min in the CI run of 5cf933c) | 43 CPU-minutes in all |
