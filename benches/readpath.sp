@@ -4,8 +4,8 @@ fatpulse readpath: the array read path of the macro at each of the eight codes, 
 * ----------------------------------------------------------------------------------------------------
 * The macro's read path from CLK to one Q pin, its blocks and their instance names as in fp_macro:
 * the bench's clock gate and buffer, the macro's CLKI buffer and the flops on it, the operation gates,
-* fp_pulsegen, fp_rowdec with its dummy wordline, one column and its fp_colslice, and the Q buffer on
-* the bench's Q load. No whole-macro cycle is run.
+* fp_pulsegen, fp_rowdec with its dummy wordline, one column and its fp_colslice driving the bench's
+* Q load. No whole-macro cycle is run.
 * Column: fp_replica, the array column's bitline pair, wire and cells with a full row's load on each
 * of its four wordlines. Its cells xa0 and xa1 sit on array rows 0 and 1 (WL0, WL1 of fp_rowdec):
 * xa0 holds 1 (BLB falls), xa1 holds 0 (BL falls), so Q changes on every read.
@@ -67,8 +67,7 @@ xpg CLKI CODEQ0 CODEQ1 CODEQ2 RD WR ARE LO DWLF WLEN WDE_A WDE_R SAE_A SAE_R PCH
 xrd0 AQ0 AQ1 AQ2 AQ3 ARE WLEN LO LO LO LO LO
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 DWL DWLF VDD 0 fp_rowdec
 xcol WL0 WL1 RWL2 RWL3 BL BLB VDD 0 fp_replica
-xs0 BL BLB PCH_N WDE_A LO SAE_A SQ0 VDD 0 fp_colslice
-xqb0 Q0 SQ0 VDD 0 sg13g2_buf_1
+xs0 BL BLB PCH_N WDE_A LO SAE_A Q0 VDD 0 fp_colslice
 xqc0 Q0 0 cparasitic c=11.42f
 
 * Loads of the other slices

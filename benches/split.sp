@@ -29,7 +29,6 @@ varr   VARR  0 {vdd}
 vsl    VSL   0 {vdd}
 vrepc  VREPC 0 {vdd}
 vreps  VREPS 0 {vdd}
-vq     VQ    0 {vdd}
 * Ground returns of the cells: their net charge over a cycle is what the bitlines lost to the cells,
 * which the slices' precharge puts back, so the bitline share is split out of the slices' charge
 varrs  VSSA  0 0
@@ -196,54 +195,34 @@ xrd0 AQ0 AQ1 AQ2 AQ3 ARE WLEN RSELQ0 RSELQ1 RSELQ2 RSELQ3 RENQ
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 DWL DWLF VDEC 0 fp_rowdec
 
 * ----------------------------------------------------------------------------------------------------
-*  Array (VARR, VSSA), slices (VSL), replica cells (VREPC, VSSR) and replica slice (VREPS)
+*  Array (VARR, VSSA), slices with their Q pins (VSL), replica cells (VREPC, VSSR) and replica slice (VREPS)
 * ----------------------------------------------------------------------------------------------------
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 VARR VSSA fp_array
 xrep RWL0 RWL1 RWL2 RWL3 RBL RBLB VREPC VSSR fp_replica
-xs0 BL0 BLB0 PCH_N WDE_A DQ0 SAE_A SQ0 VSL 0 fp_colslice
-xs1 BL1 BLB1 PCH_N WDE_A DQ1 SAE_A SQ1 VSL 0 fp_colslice
-xs2 BL2 BLB2 PCH_N WDE_A DQ2 SAE_A SQ2 VSL 0 fp_colslice
-xs3 BL3 BLB3 PCH_N WDE_A DQ3 SAE_A SQ3 VSL 0 fp_colslice
-xs4 BL4 BLB4 PCH_N WDE_A DQ4 SAE_A SQ4 VSL 0 fp_colslice
-xs5 BL5 BLB5 PCH_N WDE_A DQ5 SAE_A SQ5 VSL 0 fp_colslice
-xs6 BL6 BLB6 PCH_N WDE_A DQ6 SAE_A SQ6 VSL 0 fp_colslice
-xs7 BL7 BLB7 PCH_N WDE_A DQ7 SAE_A SQ7 VSL 0 fp_colslice
-xs8 BL8 BLB8 PCH_N WDE_A DQ8 SAE_A SQ8 VSL 0 fp_colslice
-xs9 BL9 BLB9 PCH_N WDE_A DQ9 SAE_A SQ9 VSL 0 fp_colslice
-xs10 BL10 BLB10 PCH_N WDE_A DQ10 SAE_A SQ10 VSL 0 fp_colslice
-xs11 BL11 BLB11 PCH_N WDE_A DQ11 SAE_A SQ11 VSL 0 fp_colslice
-xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A SQ12 VSL 0 fp_colslice
-xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A SQ13 VSL 0 fp_colslice
-xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A SQ14 VSL 0 fp_colslice
-xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A SQ15 VSL 0 fp_colslice
+xs0 BL0 BLB0 PCH_N WDE_A DQ0 SAE_A Q0 VSL 0 fp_colslice
+xs1 BL1 BLB1 PCH_N WDE_A DQ1 SAE_A Q1 VSL 0 fp_colslice
+xs2 BL2 BLB2 PCH_N WDE_A DQ2 SAE_A Q2 VSL 0 fp_colslice
+xs3 BL3 BLB3 PCH_N WDE_A DQ3 SAE_A Q3 VSL 0 fp_colslice
+xs4 BL4 BLB4 PCH_N WDE_A DQ4 SAE_A Q4 VSL 0 fp_colslice
+xs5 BL5 BLB5 PCH_N WDE_A DQ5 SAE_A Q5 VSL 0 fp_colslice
+xs6 BL6 BLB6 PCH_N WDE_A DQ6 SAE_A Q6 VSL 0 fp_colslice
+xs7 BL7 BLB7 PCH_N WDE_A DQ7 SAE_A Q7 VSL 0 fp_colslice
+xs8 BL8 BLB8 PCH_N WDE_A DQ8 SAE_A Q8 VSL 0 fp_colslice
+xs9 BL9 BLB9 PCH_N WDE_A DQ9 SAE_A Q9 VSL 0 fp_colslice
+xs10 BL10 BLB10 PCH_N WDE_A DQ10 SAE_A Q10 VSL 0 fp_colslice
+xs11 BL11 BLB11 PCH_N WDE_A DQ11 SAE_A Q11 VSL 0 fp_colslice
+xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A Q12 VSL 0 fp_colslice
+xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A Q13 VSL 0 fp_colslice
+xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A Q14 VSL 0 fp_colslice
+xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A Q15 VSL 0 fp_colslice
 xsr RBL RBLB PCH_N WDE_R 0 SAE_R REPQ VREPS 0 fp_repslice
-
-* ----------------------------------------------------------------------------------------------------
-*  Q buffers (VQ)
-* ----------------------------------------------------------------------------------------------------
-xqb0 Q0 SQ0 VQ 0 sg13g2_buf_1
-xqb1 Q1 SQ1 VQ 0 sg13g2_buf_1
-xqb2 Q2 SQ2 VQ 0 sg13g2_buf_1
-xqb3 Q3 SQ3 VQ 0 sg13g2_buf_1
-xqb4 Q4 SQ4 VQ 0 sg13g2_buf_1
-xqb5 Q5 SQ5 VQ 0 sg13g2_buf_1
-xqb6 Q6 SQ6 VQ 0 sg13g2_buf_1
-xqb7 Q7 SQ7 VQ 0 sg13g2_buf_1
-xqb8 Q8 SQ8 VQ 0 sg13g2_buf_1
-xqb9 Q9 SQ9 VQ 0 sg13g2_buf_1
-xqb10 Q10 SQ10 VQ 0 sg13g2_buf_1
-xqb11 Q11 SQ11 VQ 0 sg13g2_buf_1
-xqb12 Q12 SQ12 VQ 0 sg13g2_buf_1
-xqb13 Q13 SQ13 VQ 0 sg13g2_buf_1
-xqb14 Q14 SQ14 VQ 0 sg13g2_buf_1
-xqb15 Q15 SQ15 VQ 0 sg13g2_buf_1
 
 .tran 1n 500n 0 0.5n
 .control
 set num_threads=1
 save v(VDRV) v(CLK) v(SAE_A) v(CODEQ0) v(ARE)
-foreach s vck vin vrt vdec vpg varr vsl vrepc vreps vq varrs vreprs
+foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
   save i($s)
 end
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -293,14 +272,14 @@ echo "code0_v = $&code0"
 * A source's current is negative while it delivers, so each charge is negated. The cells' ground
 * return carries the bitlines' read charge (less the cells' own supply current), which the slices'
 * precharge restores: it is printed as bitlines and taken out of the slices' figure.
-foreach s vck vin vrt vdec vpg varr vsl vrepc vreps vq varrs vreprs
+foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
   let q_{$s} = 0
 end
 let k = 8
 while k le 12
   meas tran tck when v(CLK)=$&vh rise=$&k
   let tnext = tck + 20e-9
-  foreach s vck vin vrt vdec vpg varr vsl vrepc vreps vq varrs vreprs
+  foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
     meas tran qc integ i($s) from=$&tck to=$&tnext
     let q_{$s} = q_{$s} + qc
   end
@@ -316,9 +295,8 @@ let e_cells = q_varr * scale
 let e_bitlines = -(q_varrs + q_varr) * scale
 let e_slices = q_vsl * scale - e_bitlines
 let e_replica = (q_vrepc + q_vreps) * scale
-let e_q = q_vq * scale
 let e_total = e_clock_control + e_input_flops + e_retiming_flops + e_decode_wl + e_pulsegen
-let e_total = e_total + e_cells + e_bitlines + e_slices + e_replica + e_q
+let e_total = e_total + e_cells + e_bitlines + e_slices + e_replica
 echo "e_clock_control_pj = $&e_clock_control"
 echo "e_input_flops_pj = $&e_input_flops"
 echo "e_retiming_flops_pj = $&e_retiming_flops"
@@ -328,7 +306,6 @@ echo "e_cells_pj = $&e_cells"
 echo "e_bitlines_pj = $&e_bitlines"
 echo "e_slices_pj = $&e_slices"
 echo "e_replica_pj = $&e_replica"
-echo "e_q_pj = $&e_q"
 echo "e_read_pj = $&e_total"
 
 * ----------------------------------------------------------------------------------------------------
@@ -337,14 +314,14 @@ echo "e_read_pj = $&e_total"
 * The cells' figure is their ground return (array and replica, 272 cells): their own supply and the
 * leakage of the bitlines through the access devices. Their share of the slices' supply is taken out
 * of the slices' figure.
-foreach s vck vin vrt vdec vpg varr vsl vrepc vreps vq varrs vreprs
+foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
   meas tran il avg i($s) from=400n to=500n
   let i_{$s} = il * -1e9
 end
 let i_cells = -(i_varrs + i_vreprs)
 let i_bitline_leak = i_cells - i_varr - i_vrepc
 let i_slices = i_vsl + i_vreps - i_bitline_leak
-let i_periphery = i_vck + i_vin + i_vrt + i_vdec + i_vpg + i_slices + i_vq
+let i_periphery = i_vck + i_vin + i_vrt + i_vdec + i_vpg + i_slices
 let i_total = i_periphery + i_cells
 let i_cell = i_cells / 272
 echo "i_clock_control_na = $&i_vck"
@@ -353,7 +330,6 @@ echo "i_retiming_flops_na = $&i_vrt"
 echo "i_decode_wl_na = $&i_vdec"
 echo "i_pulsegen_na = $&i_vpg"
 echo "i_slices_na = $&i_slices"
-echo "i_q_na = $&i_vq"
 echo "i_cells_na = $&i_cells"
 echo "i_cell_na = $&i_cell"
 echo "i_periphery_na = $&i_periphery"

@@ -109,43 +109,27 @@ xrd0 AQ0 AQ1 AQ2 AQ3 ARE WLEN RSELQ0 RSELQ1 RSELQ2 RSELQ3 RENQ
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 VDD VSS fp_array
 xrep RWL0 RWL1 RWL2 RWL3 RBL RBLB VDD VSS fp_replica
-xs0 BL0 BLB0 PCH_N WDE_A DQ0 SAE_A SQ0 VDD VSS fp_colslice
-xs1 BL1 BLB1 PCH_N WDE_A DQ1 SAE_A SQ1 VDD VSS fp_colslice
-xs2 BL2 BLB2 PCH_N WDE_A DQ2 SAE_A SQ2 VDD VSS fp_colslice
-xs3 BL3 BLB3 PCH_N WDE_A DQ3 SAE_A SQ3 VDD VSS fp_colslice
-xs4 BL4 BLB4 PCH_N WDE_A DQ4 SAE_A SQ4 VDD VSS fp_colslice
-xs5 BL5 BLB5 PCH_N WDE_A DQ5 SAE_A SQ5 VDD VSS fp_colslice
-xs6 BL6 BLB6 PCH_N WDE_A DQ6 SAE_A SQ6 VDD VSS fp_colslice
-xs7 BL7 BLB7 PCH_N WDE_A DQ7 SAE_A SQ7 VDD VSS fp_colslice
-xs8 BL8 BLB8 PCH_N WDE_A DQ8 SAE_A SQ8 VDD VSS fp_colslice
-xs9 BL9 BLB9 PCH_N WDE_A DQ9 SAE_A SQ9 VDD VSS fp_colslice
-xs10 BL10 BLB10 PCH_N WDE_A DQ10 SAE_A SQ10 VDD VSS fp_colslice
-xs11 BL11 BLB11 PCH_N WDE_A DQ11 SAE_A SQ11 VDD VSS fp_colslice
-xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A SQ12 VDD VSS fp_colslice
-xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A SQ13 VDD VSS fp_colslice
-xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A SQ14 VDD VSS fp_colslice
-xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A SQ15 VDD VSS fp_colslice
+xs0 BL0 BLB0 PCH_N WDE_A DQ0 SAE_A Q0 VDD VSS fp_colslice
+xs1 BL1 BLB1 PCH_N WDE_A DQ1 SAE_A Q1 VDD VSS fp_colslice
+xs2 BL2 BLB2 PCH_N WDE_A DQ2 SAE_A Q2 VDD VSS fp_colslice
+xs3 BL3 BLB3 PCH_N WDE_A DQ3 SAE_A Q3 VDD VSS fp_colslice
+xs4 BL4 BLB4 PCH_N WDE_A DQ4 SAE_A Q4 VDD VSS fp_colslice
+xs5 BL5 BLB5 PCH_N WDE_A DQ5 SAE_A Q5 VDD VSS fp_colslice
+xs6 BL6 BLB6 PCH_N WDE_A DQ6 SAE_A Q6 VDD VSS fp_colslice
+xs7 BL7 BLB7 PCH_N WDE_A DQ7 SAE_A Q7 VDD VSS fp_colslice
+xs8 BL8 BLB8 PCH_N WDE_A DQ8 SAE_A Q8 VDD VSS fp_colslice
+xs9 BL9 BLB9 PCH_N WDE_A DQ9 SAE_A Q9 VDD VSS fp_colslice
+xs10 BL10 BLB10 PCH_N WDE_A DQ10 SAE_A Q10 VDD VSS fp_colslice
+xs11 BL11 BLB11 PCH_N WDE_A DQ11 SAE_A Q11 VDD VSS fp_colslice
+xs12 BL12 BLB12 PCH_N WDE_A DQ12 SAE_A Q12 VDD VSS fp_colslice
+xs13 BL13 BLB13 PCH_N WDE_A DQ13 SAE_A Q13 VDD VSS fp_colslice
+xs14 BL14 BLB14 PCH_N WDE_A DQ14 SAE_A Q14 VDD VSS fp_colslice
+xs15 BL15 BLB15 PCH_N WDE_A DQ15 SAE_A Q15 VDD VSS fp_colslice
 * Replica slice, writing 0: D on VSS itself (through a tie cell, the march at ff stopped at 927 ns on
 * 'timestep too small' at the tie's output)
 xsr RBL RBLB PCH_N WDE_R VSS SAE_R REPQ VDD VSS fp_repslice
 
 * Outputs
-xqb0 Q0 SQ0 VDD VSS sg13g2_buf_1
-xqb1 Q1 SQ1 VDD VSS sg13g2_buf_1
-xqb2 Q2 SQ2 VDD VSS sg13g2_buf_1
-xqb3 Q3 SQ3 VDD VSS sg13g2_buf_1
-xqb4 Q4 SQ4 VDD VSS sg13g2_buf_1
-xqb5 Q5 SQ5 VDD VSS sg13g2_buf_1
-xqb6 Q6 SQ6 VDD VSS sg13g2_buf_1
-xqb7 Q7 SQ7 VDD VSS sg13g2_buf_1
-xqb8 Q8 SQ8 VDD VSS sg13g2_buf_1
-xqb9 Q9 SQ9 VDD VSS sg13g2_buf_1
-xqb10 Q10 SQ10 VDD VSS sg13g2_buf_1
-xqb11 Q11 SQ11 VDD VSS sg13g2_buf_1
-xqb12 Q12 SQ12 VDD VSS sg13g2_buf_1
-xqb13 Q13 SQ13 VDD VSS sg13g2_buf_1
-xqb14 Q14 SQ14 VDD VSS sg13g2_buf_1
-xqb15 Q15 SQ15 VDD VSS sg13g2_buf_1
 xodone CAL_DONE DONEQ VDD VSS sg13g2_buf_1
 xofail CAL_FAIL FAILQ VDD VSS sg13g2_buf_1
 xoc0 CAL_CODE0 CODEQ0 VDD VSS sg13g2_buf_1
