@@ -9,8 +9,8 @@ fatpulse split: read energy and standby current of each block on its own supply
 * load code 1 and then sit clock-gated as after calibration.
 *
 * Cycle k has its CLK rise at 5 + 20k ns, its inputs set 5 ns after the previous fall. Cycles 2-5
-* write the checkerboard into rows 0-3, cycles 6-11 read rows 0, 1, 2, 3, 0, 1, so every Q bit moves
-* on every read after the first. Cycle 12 is idle, then the clock stops at 260 ns for standby.
+* write rows 0-3, cycles 6-11 read rows 0, 1, 2, 3, 0, 1. Cycle 12 is idle, then the clock stops at
+* 260 ns for standby.
 .option reltol=1e-3
 .include ../spice/fp_array.spice
 .include ../spice/fp_replica.spice
@@ -53,9 +53,44 @@ va0 A0S 0 pwl 0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd} 120n {
 + 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0 220n 0 220.1n {vdd}
 + 240n {vdd} 240.1n 0
 va1 A1S 0 pwl 0 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0
-* Even data bits 1 in rows 0 and 2 (0x5555), odd bits 1 in rows 1 and 3 (0xAAAA)
-vde DES 0 pwl 0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0
-vdo DOS 0 pwl 0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0
+* Data: row R is on the pins from 40 + 20R ns. data = 0 writes the checkerboard (word R 0x5555 for
+* even R, every Q bit moves on a read); data = 1 writes 0x5555, 0x3333, 0x0F0F, 0x00FF (bit C of word R
+* is 1 when bit R of C is 0), so that half the Q bits move on a read.
+.param data = 0
+.func bit(r, c) = {data > 0.5 ? 1 - (floor(c/pwr(2, r)) - 2*floor(c/pwr(2, r + 1))) : 1 - (r + c - 2*floor((r + c)/2))}
+vdata DATA 0 {data}
+vd0 DS0 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 0)} 60n {vdd*bit(0, 0)} 60.1n {vdd*bit(1, 0)} 80n {vdd*bit(1, 0)} 80.1n {vdd*bit(2, 0)}
++ 100n {vdd*bit(2, 0)} 100.1n {vdd*bit(3, 0)} 120n {vdd*bit(3, 0)} 120.1n 0
+vd1 DS1 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 1)} 60n {vdd*bit(0, 1)} 60.1n {vdd*bit(1, 1)} 80n {vdd*bit(1, 1)} 80.1n {vdd*bit(2, 1)}
++ 100n {vdd*bit(2, 1)} 100.1n {vdd*bit(3, 1)} 120n {vdd*bit(3, 1)} 120.1n 0
+vd2 DS2 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 2)} 60n {vdd*bit(0, 2)} 60.1n {vdd*bit(1, 2)} 80n {vdd*bit(1, 2)} 80.1n {vdd*bit(2, 2)}
++ 100n {vdd*bit(2, 2)} 100.1n {vdd*bit(3, 2)} 120n {vdd*bit(3, 2)} 120.1n 0
+vd3 DS3 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 3)} 60n {vdd*bit(0, 3)} 60.1n {vdd*bit(1, 3)} 80n {vdd*bit(1, 3)} 80.1n {vdd*bit(2, 3)}
++ 100n {vdd*bit(2, 3)} 100.1n {vdd*bit(3, 3)} 120n {vdd*bit(3, 3)} 120.1n 0
+vd4 DS4 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 4)} 60n {vdd*bit(0, 4)} 60.1n {vdd*bit(1, 4)} 80n {vdd*bit(1, 4)} 80.1n {vdd*bit(2, 4)}
++ 100n {vdd*bit(2, 4)} 100.1n {vdd*bit(3, 4)} 120n {vdd*bit(3, 4)} 120.1n 0
+vd5 DS5 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 5)} 60n {vdd*bit(0, 5)} 60.1n {vdd*bit(1, 5)} 80n {vdd*bit(1, 5)} 80.1n {vdd*bit(2, 5)}
++ 100n {vdd*bit(2, 5)} 100.1n {vdd*bit(3, 5)} 120n {vdd*bit(3, 5)} 120.1n 0
+vd6 DS6 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 6)} 60n {vdd*bit(0, 6)} 60.1n {vdd*bit(1, 6)} 80n {vdd*bit(1, 6)} 80.1n {vdd*bit(2, 6)}
++ 100n {vdd*bit(2, 6)} 100.1n {vdd*bit(3, 6)} 120n {vdd*bit(3, 6)} 120.1n 0
+vd7 DS7 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 7)} 60n {vdd*bit(0, 7)} 60.1n {vdd*bit(1, 7)} 80n {vdd*bit(1, 7)} 80.1n {vdd*bit(2, 7)}
++ 100n {vdd*bit(2, 7)} 100.1n {vdd*bit(3, 7)} 120n {vdd*bit(3, 7)} 120.1n 0
+vd8 DS8 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 8)} 60n {vdd*bit(0, 8)} 60.1n {vdd*bit(1, 8)} 80n {vdd*bit(1, 8)} 80.1n {vdd*bit(2, 8)}
++ 100n {vdd*bit(2, 8)} 100.1n {vdd*bit(3, 8)} 120n {vdd*bit(3, 8)} 120.1n 0
+vd9 DS9 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 9)} 60n {vdd*bit(0, 9)} 60.1n {vdd*bit(1, 9)} 80n {vdd*bit(1, 9)} 80.1n {vdd*bit(2, 9)}
++ 100n {vdd*bit(2, 9)} 100.1n {vdd*bit(3, 9)} 120n {vdd*bit(3, 9)} 120.1n 0
+vd10 DS10 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 10)} 60n {vdd*bit(0, 10)} 60.1n {vdd*bit(1, 10)} 80n {vdd*bit(1, 10)} 80.1n {vdd*bit(2, 10)}
++ 100n {vdd*bit(2, 10)} 100.1n {vdd*bit(3, 10)} 120n {vdd*bit(3, 10)} 120.1n 0
+vd11 DS11 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 11)} 60n {vdd*bit(0, 11)} 60.1n {vdd*bit(1, 11)} 80n {vdd*bit(1, 11)} 80.1n {vdd*bit(2, 11)}
++ 100n {vdd*bit(2, 11)} 100.1n {vdd*bit(3, 11)} 120n {vdd*bit(3, 11)} 120.1n 0
+vd12 DS12 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 12)} 60n {vdd*bit(0, 12)} 60.1n {vdd*bit(1, 12)} 80n {vdd*bit(1, 12)} 80.1n {vdd*bit(2, 12)}
++ 100n {vdd*bit(2, 12)} 100.1n {vdd*bit(3, 12)} 120n {vdd*bit(3, 12)} 120.1n 0
+vd13 DS13 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 13)} 60n {vdd*bit(0, 13)} 60.1n {vdd*bit(1, 13)} 80n {vdd*bit(1, 13)} 80.1n {vdd*bit(2, 13)}
++ 100n {vdd*bit(2, 13)} 100.1n {vdd*bit(3, 13)} 120n {vdd*bit(3, 13)} 120.1n 0
+vd14 DS14 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 14)} 60n {vdd*bit(0, 14)} 60.1n {vdd*bit(1, 14)} 80n {vdd*bit(1, 14)} 80.1n {vdd*bit(2, 14)}
++ 100n {vdd*bit(2, 14)} 100.1n {vdd*bit(3, 14)} 120n {vdd*bit(3, 14)} 120.1n 0
+vd15 DS15 0 pwl 0 0 40n 0 40.1n {vdd*bit(0, 15)} 60n {vdd*bit(0, 15)} 60.1n {vdd*bit(1, 15)} 80n {vdd*bit(1, 15)} 80.1n {vdd*bit(2, 15)}
++ 100n {vdd*bit(2, 15)} 100.1n {vdd*bit(3, 15)} 120n {vdd*bit(3, 15)} 120.1n 0
 vhi HIS 0 {vdd}
 vlo LOS 0 0
 xdbcen CEN CENS VDRV 0 sg13g2_buf_1
@@ -66,22 +101,22 @@ xdba2 A2 LOS VDRV 0 sg13g2_buf_1
 xdba3 A3 LOS VDRV 0 sg13g2_buf_1
 xdbrst RST_N HIS VDRV 0 sg13g2_buf_1
 xdbtm TM_EN LOS VDRV 0 sg13g2_buf_1
-xdbd0 D0 DES VDRV 0 sg13g2_buf_1
-xdbd1 D1 DOS VDRV 0 sg13g2_buf_1
-xdbd2 D2 DES VDRV 0 sg13g2_buf_1
-xdbd3 D3 DOS VDRV 0 sg13g2_buf_1
-xdbd4 D4 DES VDRV 0 sg13g2_buf_1
-xdbd5 D5 DOS VDRV 0 sg13g2_buf_1
-xdbd6 D6 DES VDRV 0 sg13g2_buf_1
-xdbd7 D7 DOS VDRV 0 sg13g2_buf_1
-xdbd8 D8 DES VDRV 0 sg13g2_buf_1
-xdbd9 D9 DOS VDRV 0 sg13g2_buf_1
-xdbd10 D10 DES VDRV 0 sg13g2_buf_1
-xdbd11 D11 DOS VDRV 0 sg13g2_buf_1
-xdbd12 D12 DES VDRV 0 sg13g2_buf_1
-xdbd13 D13 DOS VDRV 0 sg13g2_buf_1
-xdbd14 D14 DES VDRV 0 sg13g2_buf_1
-xdbd15 D15 DOS VDRV 0 sg13g2_buf_1
+xdbd0 D0 DS0 VDRV 0 sg13g2_buf_1
+xdbd1 D1 DS1 VDRV 0 sg13g2_buf_1
+xdbd2 D2 DS2 VDRV 0 sg13g2_buf_1
+xdbd3 D3 DS3 VDRV 0 sg13g2_buf_1
+xdbd4 D4 DS4 VDRV 0 sg13g2_buf_1
+xdbd5 D5 DS5 VDRV 0 sg13g2_buf_1
+xdbd6 D6 DS6 VDRV 0 sg13g2_buf_1
+xdbd7 D7 DS7 VDRV 0 sg13g2_buf_1
+xdbd8 D8 DS8 VDRV 0 sg13g2_buf_1
+xdbd9 D9 DS9 VDRV 0 sg13g2_buf_1
+xdbd10 D10 DS10 VDRV 0 sg13g2_buf_1
+xdbd11 D11 DS11 VDRV 0 sg13g2_buf_1
+xdbd12 D12 DS12 VDRV 0 sg13g2_buf_1
+xdbd13 D13 DS13 VDRV 0 sg13g2_buf_1
+xdbd14 D14 DS14 VDRV 0 sg13g2_buf_1
+xdbd15 D15 DS15 VDRV 0 sg13g2_buf_1
 
 * fp_cal after calibration: code 1, done, no replica operation; running for the first two cycles
 vrun brun 0 pwl 0 {vdd} 40n {vdd} 40.1n 0
@@ -221,7 +256,7 @@ xsr RBL RBLB PCH_N WDE_R 0 SAE_R REPQ VREPS 0 fp_repslice
 .tran 1n 500n 0 0.5n
 .control
 set num_threads=1
-save v(VDRV) v(CLK) v(SAE_A) v(CODEQ0) v(ARE)
+save v(VDRV) v(CLK) v(SAE_A) v(CODEQ0) v(ARE) v(DATA)
 foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
   save i($s)
 end
@@ -236,8 +271,9 @@ let vh = vsup / 2
 * ----------------------------------------------------------------------------------------------------
 *  Reads: Q against the checkerboard, and the bits that moved
 * ----------------------------------------------------------------------------------------------------
-* Read cycles 6-11 are CLK rises 7-12, rows 0 1 2 3 0 1; word R holds 0x5555 for even R. Q is taken
-* 1 ns before the next CLK rise. The first read's moves are not counted (Q starts from power-up).
+* Read cycles 6-11 are CLK rises 7-12, rows 0 1 2 3 0 1. Q is taken 1 ns before the next CLK rise.
+* The first read's moves are not counted (Q starts from power-up).
+meas tran dsel find v(DATA) at=1n
 let errors = 0
 let moves = 0
 let sae = 0
@@ -252,6 +288,9 @@ while k le 12
     meas tran qv find v(Q{$c}) at=$&tend
     let bit = qv gt vh
     let want = ((row + $c) % 2) eq 0
+    if dsel gt 0.5
+      let want = (floor($c / (2 ^ row)) % 2) eq 0
+    end
     let errors = errors + (bit ne want)
     if k gt 7
       let moves = moves + (bit ne qlast{$c})
