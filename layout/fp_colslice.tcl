@@ -22,7 +22,7 @@ set row_gap    0.18
 set well_gap   0.62
 
 # MIM lengths at the 1.15 um width (um): the replica's offset capacitor and each bitline's
-set offset_l   3.85
+set offset_l   3.45
 set bitline_l  26.00
 
 set track_of [dict create \
@@ -54,17 +54,17 @@ set balanced_nets {SAE TAIL}
 
 set floorplan {
     {rail VDD}
-    {row qp    pmos 1.20 up   {{Q 0} {QB J} {VDD R}}}
-    {row qn    nmos 0.60 down {{Q 0} {QB 0} {VSS R}}}
+    {row qp    pmos 0.90 up   {{Q 0} {QB J} {VDD R}}}
+    {row qn    nmos 0.30 down {{Q 0} {QB 0} {VSS R}}}
     {rail VSS}
-    {row nandn nmos 0.50 up   {{QL 0} {SB J} {- -} {QB J} {VSS R} {QL J} {- -} {RB J} {QB 1}}}
-    {row nandp pmos 0.50 down {{VDD R} {SB 0} {QL 0} {QB 1} {VDD R} {QL 2} {QB 1} {RB 0} {VDD R}}}
+    {row nandn nmos 0.30 up   {{QL 0} {SB J} {- -} {QB J} {VSS R} {QL J} {- -} {RB J} {QB 1}}}
+    {row nandp pmos 0.30 down {{VDD R} {SB 0} {QL 0} {QB 1} {VDD R} {QL 2} {QB 1} {RB 0} {VDD R}}}
     {rail VDD}
-    {row inv2p pmos 0.60 up   {{SB 0} {SI J} {VDD R} {RI J} {RB 0}}}
+    {row inv2p pmos 0.30 up   {{SB 0} {SI J} {VDD R} {RI J} {RB 0}}}
     {row inv2n nmos 0.30 down {{SB 0} {SI 0} {VSS R} {RI 1} {RB 0}}}
     {rail VSS}
     {row inv1n nmos 0.30 up   {{SI 0} {SN J} {VSS R} {RN J} {RI 1}}}
-    {row inv1p pmos 0.90 down {{SI 0} {SN 0} {VDD R} {RN 1} {RI 1}}}
+    {row inv1p pmos 0.45 down {{SI 0} {SN 0} {VDD R} {RN 1} {RI 1}}}
     {rail VDD}
     {row latp  pmos 1.00 up   {{SN 0} {RN 0 0.40} {VDD R} {SN 1 0.40} {RN 0}}}
     {row rstp1 pmos 0.50 down {{SN 0} {SAE 0} {VDD R} {SAE 0} {RN 0}}}
@@ -74,12 +74,10 @@ set floorplan {
     {row latn2 nmos 2.00 up   {{Y 0} {SN 0 0.25} {RN 1} {SN 0 0.25} {Y 0}}}
     {row tailn nmos 0.80 down {{TAIL 0} {SAE 0} {VSS R}}}
     {rail VSS}
-    {row dum1  nmos 1.50 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
-    {row pair1 nmos 1.50 down {{X 1} {BL 0} {TAIL 2} {BLB 2} {Y 0} {BLB 2} {TAIL 2} {BL 0} {X 1}}}
-    {row pair2 nmos 1.50 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row pair3 nmos 1.50 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
-    {row pair4 nmos 1.50 up   {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row dum2  nmos 1.50 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row dum1  nmos 1.00 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row pair1 nmos 1.00 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
+    {row pair2 nmos 1.00 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
+    {row dum2  nmos 1.00 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
     {rail VSS}
     {row wrn2  nmos 1.00 up   {{BLB 0} {WDE J} {- -} {D J} {VSS R} {DB 0} {- -} {WDE 1} {BL 2}}}
     {row wrn1  nmos 0.30 down {{WDEB 0} {WDE 1} {VSS R} {D 0} {DB 1}} left}
@@ -499,12 +497,15 @@ proc draw_slice {cell replica} {
     rect m5 1.22 [expr {$height + 0.21}] 2.50 [expr {$height + 0.71}]
     set cx [expr {$pitch / 2.0}]
     rect via4 [expr {$cx - 0.10}] [expr {$height + 0.36}] [expr {$cx + 0.10}] [expr {$height + 0.56}]
+    # Both lines run on Metal4 to BL's plate, the far one, so that each passes under the other's
+    # plate as far: BLB stopping at its own plate left BL with 5 fF more wiring.
     set plate_l [expr {$bitline_l + 1.70}]
     set plates {}
+    set line_top [expr {$y0 + $plate_l + 0.30 + 0.60}]
     foreach net {BLB BL} {
         set tx [lindex $tracks [dict get $track_of $net]]
         rect m5 0.145 $y0 2.495 [expr {$y0 + $plate_l}]
-        rect m4 [expr {$tx - 0.10}] [expr {$height - 1.0}] [expr {$tx + 0.10}] [expr {$y0 + 0.60}]
+        rect m4 [expr {$tx - 0.10}] [expr {$height - 1.0}] [expr {$tx + 0.10}] $line_top
         rect via4 [expr {$tx - 0.10}] [expr {$y0 + 0.30}] [expr {$tx + 0.10}] [expr {$y0 + 0.50}]
         rect mimcap 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
         rect mimcc 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
@@ -550,6 +551,15 @@ proc draw_slice {cell replica} {
         port make $order
         incr order
     }
+
+    # row places for the layout plot
+    set rows [open $cell.rows w]
+    foreach entry $placed {
+        lassign $entry element bottom top
+        if {[lindex $element 0] eq "row"} {puts $rows "[lindex $element 1] $bottom $top"}
+    }
+    puts $rows "bitline_capacitors $height $outline"
+    close $rows
 
     foreach message $errors {puts "fp_colslice.tcl: $message"}
     puts "fp_colslice.tcl: $cell [format %.2f $pitch] x [format %.2f $outline] um (devices [format %.2f $height] um)"

@@ -193,6 +193,47 @@ come from the schematic unless a note says otherwise, and each names the run tha
    analysed. Not built. The march reads with at least 100.2 mV at SAE (fs sample 2), so the worst
    sample's -38.3 mV (ff) leaves margin, but the offset bench's systematic part now takes a sixth of it.
 
+10. **StrongARM and output stage cut for energy (first cut, RV-6, RV-7).** The input pair is now
+   2 x 2u/0.13u a side (two ABBA rows, BAAB above ABBA, a 4u dummy row at each end on VSS), the
+   output stage keeps two inverters a side at minimum (0.3u NMOS, PMOS 0.45u then 0.3u), the NAND SR
+   latch is 0.3u and the Q driver 0.3u/0.9u, sized for the Q pin (kit flop D + 10 fF) with no kit
+   buffer. Failures met on the way:
+   - A NOR SR latch behind one inverter a side needs a four-gate row whose gate order cannot face its
+     PMOS row in the layout script; not drawn. The two-inverter NAND form is kept at minimum.
+   - Cutting the latch NMOS to 2u/0.25u and the reset PMOS to 0.3u (the review probe) raised the
+     offset sigma at ff from 11.1 to 15.3 mV (10 samples, schematic; the unchanged slice gives 8.4 mV
+     on the same seeds, `/work/h/runs/sa/var{A..H,O}_off_ff`): each cut adds about 2 mV, the reset
+     PMOS through their mismatch as SAE rises. Both stay at 4u/0.25u and 0.5u; the latch PMOS stays
+     1u/0.4u. With only the pair cut the sigma is 10.9-11.1 mV on those seeds (1.3 times the
+     unchanged slice).
+   Measured (signoff sim signoff/colslice.toml, runs under /work/h/runs/sa):
+
+   | figure | before | after | bench, corner, netlist |
+   |---|---|---|---|
+   | energy a firing (fJ) | 103.4 | 64.7 | slice, tt, schematic |
+   | energy a firing (fJ) | 121.9 | 85.9 | slice, tt, extracted |
+   | t_sa, t_q (ps) | 241, 613 | 164, 621 | slice, tt, extracted |
+   | t_sa, t_q (ps) | 412, 1078 | 281, 1105 | slice, ss, extracted |
+   | errors, precharge recovery (mV) | 0, 2.7 | 0, 2.8 | slice, tt, extracted |
+   | D from previous Q 1 and 0 (mV) | | 94.8, 95.2 (tt); 87.9, 87.6 and 87.0, 87.3 (ss, sf); 101.5, 101.6 (ff); 83.0, 83.0 (fs) | repoffset, extracted |
+
+   A firing's split (schematic, tt, a copy of the slice bench with one supply a group): X/Y reset
+   34.6 fJ, SN/RN reset 6.8, latch PMOS 17.2, inverters 5.8, SR latch below 0.1 when Q holds; a rise
+   of Q takes 20.0 fJ from the Q driver and 3.6 from the SR latch, a fall 6.9 from the SR latch. For 16
+   slices that is 0.94 pJ in the StrongARMs, 0.09-0.2 pJ in the output stages and SR latch, and about
+   0.16 pJ on the Q pins with alternating data, before extraction. The t_q at ss is 27 ps later than
+   before (latch and Q 824 ps against 666): the faster StrongARM does not make up for the minimum
+   output stage, so the 0.7 ns of the latch and Q is missed by 0.12 ns (open).
+   repoffset now measures D after a first firing that sets the SR latch to 1 and then to 0; the two
+   differ by at most 0.5 mV. The offset MIM is 3.45u long (7 fF to 6.3 fF), which brought ff from
+   109.3 to 101.6 mV.
+11. **Systematic offset of the extracted slice (open).** The offset bench at tt on the extracted
+   slice gave a mean of -21.4 mV over its first 15 samples (sigma 8.6 mV), as before the cut. The run of
+   five corners with 50 samples took about a minute a sample on the shared machine and was stopped
+   there (`/work/h/runs/sa/v4_offset_5c`), so sa_offset_sigma and the new sa_offset_mean row are not
+   measured at five corners. The extracted slice still carries SN 7.71 fF against RN 6.77 fF and X-SN
+   2.54 fF against Y-RN 1.96 fF from the latch NMOS rows, which item 4.7 has not changed.
+
 ## 3. Calibration path and macro
 
 1. **fp_cal stepped twice a clock edge (R1).** The adc bridges into d_cosim had two thresholds (0.45
@@ -285,6 +326,14 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    It does not count in the sigma row but takes bitline margin. In the CI run of commit 7fa2bf0 the
    means of the 50 mismatch samples a corner are -5.53 (tt), -2.69 (ss), -10.13 (ff), -5.95 (fs) and
    -2.91 mV (sf), from benches/post/offset_csv.py on that run's offset logs.
+
+7. **Bitline wiring (RV-10, in part).** BL's Metal4 ran on under BLB's plate to its own; BLB now runs
+   on under BL's plate as far. With the smaller pair rows the extracted slice has 20.31 fF of wiring
+   on BL against 18.78 fF on BLB (24.2 against 19.0 before), 1.5 fF apart against the 1 fF asked.
+   The rest comes from the supply straps (BL to VDD 2.51 fF, BLB 0.82 fF; BLB to VSS 0.72 fF more) and
+   the tracks beside BL (TAIL 0.27 against 0.08 fF, WDEB 0.56 against 0.35 fF). The slice is 119.67 um
+   tall (132.16 before) and passes DRC and LVS (`signoff run signoff/colslice.toml --only drc,lvs`).
+   The layout plot now stands the slices upright with the StrongARM enlarged and its rows labelled.
 
 ## 5. Calibration logic through the OpenROAD flow
 
