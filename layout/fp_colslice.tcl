@@ -39,6 +39,11 @@ set upper_nets {BL BLB SAE}
 # so that they cross the true and complement tracks alike.
 set balanced_nets {SAE TAIL}
 
+# True and complement tracks run over the same span, so that each sees the
+# same neighbours: RN stopping at its strap left SN 2.5 fF more wire beside X.
+set mirror_nets {SN RN X Y SI RI SB RB}
+set sae_twin {1 2}
+
 # ----------------------------------------------------------------------------
 #  Slice floorplan, bottom to top
 # ----------------------------------------------------------------------------
@@ -203,7 +208,7 @@ proc place {floorplan} {
 # ----------------------------------------------------------------------------
 
 proc draw_slice {cell replica} {
-    global floorplan tracks track_of bitlines upper_nets balanced_nets pitch level_step bar_min
+    global floorplan tracks track_of bitlines upper_nets balanced_nets mirror_nets pitch level_step bar_min
     global offset_l bitline_l
     set left_edge $::diff_left
     load $cell -force
@@ -357,7 +362,20 @@ proc draw_slice {cell replica} {
     }
 
     # Metal3 tracks; bitlines also on Metal4, rails stacked to Metal5
+    set spans [dict create]
+    foreach {true complement} $mirror_nets {
+        set ys {}
+        foreach net [list $true $complement] {
+            foreach point [dict get $points $net] {
+                if {[lindex $point 2] ne "rail"} {lappend ys [lindex $point 1]}
+            }
+        }
+        set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        dict set spans $true $span
+        dict set spans $complement $span
+    }
     set segments {}
+    set rails {}
     dict for {net list} $points {
         set track [dict get $track_of $net]
         set tx [lindex $tracks $track]
@@ -376,11 +394,14 @@ proc draw_slice {cell replica} {
                 lappend segments [list $track $net [expr {$y - 0.36}] [expr {$y + 0.36}]]
                 rect m3 [expr {$tx - 0.10}] [expr {$y - 0.36}] [expr {$tx + 0.10}] [expr {$y + 0.36}]
                 lappend rail_ys $y
+
+                lappend rails [list $track $y]
             } else {
                 lappend ys $y
             }
         }
         if {$ys eq {}} continue
+        if {[dict exists $spans $net]} {lappend ys {*}[dict get $spans $net]}
         set ys [lsort -real $ys]
         if {$net in $upper_nets} {
             set groups {}
@@ -399,15 +420,17 @@ proc draw_slice {cell replica} {
         } else {
             set groups [list $ys]
         }
-        # a supply's bars (the pair's dummies) reach its nearest rail down the track
+        # each bar of a supply (the pair's dummy rows) reaches its nearest rail down the track, so the
+        # track between the dummy rows stays free for TAIL's twin
         if {$rail_ys ne {}} {
-            set group [lindex $groups 0]
-            set best [lindex $rail_ys 0]
-            foreach r $rail_ys {
-                if {min(abs($r - [lindex $group 0]), abs($r - [lindex $group end])) <
-                    min(abs($best - [lindex $group 0]), abs($best - [lindex $group end]))} {set best $r}
+            set groups {}
+            foreach y $ys {
+                set best [lindex $rail_ys 0]
+                foreach r $rail_ys {
+                    if {abs($r - $y) < abs($best - $y)} {set best $r}
+                }
+                lappend groups [lsort -real [list $y $best]]
             }
-            set groups [list [lsort -real [concat $group $best]]]
         }
         foreach group $groups {
             set y1 [expr {[lindex $group 0] - 0.15}]
@@ -419,8 +442,83 @@ proc draw_slice {cell replica} {
             }
             rect m3 [expr {$tx - 0.10}] [snap $y1] [expr {$tx + 0.10}] [snap $y2]
             lappend segments [list $track $net $y1 $y2]
+
+            # SAE's stub on track 5 faces RN, so a twin on track 0 faces SN
+            if {$net eq "SAE" && [lsearch $groups $group] in $::sae_twin} {
+                set mx [lindex $tracks 0]
+                rect m3 [expr {$mx - 0.10}] [snap $y1] [expr {$mx + 0.10}] [snap $y2]
+                foreach y $group {
+                    rect via2 [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+                    rect via3 [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+                }
+                lappend segments [list 0 $net $y1 $y2]
+            }
         }
     }
+    # Each rail also gets a stub up to Metal4 on the far edge track where that is free, so that the
+    # true and complement tracks pass the same supply stubs: VDD rails on track 0 alone put SN 0.5 fF
+    # and BL 1 fF more on the supplies than RN and BLB.
+    foreach rail $rails {
+        lassign $rail track y
+        set mirror [expr {5 - $track}]
+        set free 1
+        foreach segment $segments {
+            lassign $segment other net y1 y2
+            if {$other == $mirror && $y - 0.36 < $y2 + 0.21 && $y1 < $y + 0.36 + 0.21} {set free 0}
+        }
+        if {!$free} continue
+        set mx [lindex $tracks $mirror]
+        set x1 [expr {$track == 0 ? $mx - 0.57 : $mx - 0.15}]
+        rect m2 $x1 [expr {$y - 0.10}] [expr {$x1 + 0.72}] [expr {$y + 0.10}]
+        foreach via {via1 via2 via3} {
+            rect $via [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+        }
+        rect m3 [expr {$mx - 0.10}] [expr {$y - 0.36}] [expr {$mx + 0.10}] [expr {$y + 0.36}]
+        rect m4 [expr {$mx - 0.10}] [expr {$y - 0.36}] [expr {$mx + 0.10}] [expr {$y + 0.36}]
+        lappend segments [list $mirror twin [expr {$y - 0.36}] [expr {$y + 0.36}]]
+    }
+
+    # TAIL's track 0 faces X and BL, so a twin on track 5 faces Y and BLB where that is free
+    set tail_ys {}
+    foreach point [dict get $points TAIL] {lappend tail_ys [lindex $point 1]}
+    set top [tcl::mathfunc::max {*}$tail_ys]
+    set low [expr {[tcl::mathfunc::min {*}$tail_ys] - 0.15}]
+    set high [expr {$top + 0.15}]
+    foreach segment $segments {
+        lassign $segment track net y1 y2
+        if {$track == 5 && $y2 < $top} {set low [expr {max($low, $y2 + 0.21)}]}
+    }
+    set tx [lindex $tracks 5]
+    rect m3 [expr {$tx - 0.10}] [snap $low] [expr {$tx + 0.10}] [snap $high]
+    foreach y $tail_ys {
+        if {$y > $low} {rect via2 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]}
+    }
+    lappend segments [list 5 TAIL $low $high]
+
+    # VSS shields on tracks 1 and 4 from the latch to the pair, off the VSS rail under the dummy row:
+    # without them Y saw the dummies' VSS track and X saw TAIL (Y 0.5 fF more to VSS, -6 mV)
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $placed [expr {$i - 1}] 0 1] eq "tailn"} {
+            set y [expr {([lindex $placed $i 1] + [lindex $placed $i 2]) / 2.0}]
+        }
+    }
+    set low 0.0
+    set high $height
+    foreach segment $segments {
+        lassign $segment track net y1 y2
+        if {$track != 1 && $track != 4} continue
+        if {$y2 < $y} {set low [expr {max($low, $y2 + 0.21)}]}
+        if {$y1 > $y} {set high [expr {min($high, $y1 - 0.21)}]}
+    }
+    foreach track {1 4} x1 {0.13 1.79} {
+        set tx [lindex $tracks $track]
+        rect m3 [expr {$tx - 0.10}] [snap $low] [expr {$tx + 0.10}] [snap $high]
+        rect m2 $x1 [expr {$y - 0.10}] [expr {$x1 + 0.72}] [expr {$y + 0.10}]
+        rect via1 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]
+        rect via2 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]
+        lappend segments [list $track VSS $low $high]
+    }
+
     foreach a $segments {
         foreach b $segments {
             lassign $a ta na a1 a2
