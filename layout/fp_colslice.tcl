@@ -22,7 +22,7 @@ set row_gap    0.18
 set well_gap   0.62
 
 # MIM lengths at the 1.15 um width (um): the replica's offset capacitor and each bitline's
-set offset_l   3.45
+set offset_l   4.50
 set bitline_l  26.00
 
 set track_of [dict create \
@@ -332,6 +332,7 @@ proc draw_slice {cell replica} {
             set tx [lindex $tracks $track]
             set x1 [expr {min([tcl::mathfunc::min {*}$xs], $tx) - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs], $tx) + 0.15}]
+            if {$net eq "SAE"} {set x1 [expr {min($x1, [lindex $tracks 0] - 0.15)}]}
             if {$net in $balanced_nets} {
                 set x1 [expr {min($x1, $pitch - $x2)}]
                 set x2 [expr {$pitch - $x1}]
@@ -540,7 +541,7 @@ proc draw_slice {cell replica} {
             set cx [expr {$pitch / 2.0}]
             rect m4 [expr {$cx - 0.10}] [snap $y1] [expr {$cx + 0.10}] [snap $y2]
             foreach y $ys {
-                rect m4 [lindex $tracks 0] [expr {$y - 0.15}] [expr {[lindex $tracks 5] + 0.10}] [expr {$y + 0.15}]
+                rect m4 [expr {[lindex $tracks 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $tracks 5] + 0.15}] [expr {$y + 0.15}]
             }
             continue
         }
