@@ -308,7 +308,7 @@ C {lab_pin.sym} 800 1410 0 0 {name=l903 lab=VSS}
 C {lab_pin.sym} 800 1470 0 0 {name=l904 lab=BLB}
 T {C2,C3 bitline MIMs, 47 fF each, bottom plate on the line, top plate on VSS: the line slows so that code 0 fails} 380 1500 0 0 0.2 0.2 {}
 T {at every corner (R5); 1.15 um wide, the widest MIM that fits the 2.64 um column} 380 1522 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=C1 model=cap_cmim w=1.15u l=3.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=C1 model=cap_cmim w=1.15u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1410 0 0 {name=l193 lab=BL}
 C {lab_pin.sym} 0 1470 0 0 {name=l194 lab=SAE}
 T {C1 designed offset: MIM from SAE lifts BL as SAE rises; its length sets D} 30 1380 0 0 0.2 0.2 {}

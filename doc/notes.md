@@ -225,14 +225,48 @@ come from the schematic unless a note says otherwise, and each names the run tha
    before (latch and Q 824 ps against 666): the faster StrongARM does not make up for the minimum
    output stage, so the 0.7 ns of the latch and Q is missed by 0.12 ns (open).
    repoffset now measures D after a first firing that sets the SR latch to 1 and then to 0; the two
-   differ by at most 0.5 mV. The offset MIM is 3.45u long (7 fF to 6.3 fF), which brought ff from
-   109.3 to 101.6 mV.
-11. **Systematic offset of the extracted slice (open).** The offset bench at tt on the extracted
-   slice gave a mean of -21.4 mV over its first 15 samples (sigma 8.6 mV), as before the cut. The run of
-   five corners with 50 samples took about a minute a sample on the shared machine and was stopped
-   there (`/work/h/runs/sa/v4_offset_5c`), so sa_offset_sigma and the new sa_offset_mean row are not
-   measured at five corners. The extracted slice still carries SN 7.71 fF against RN 6.77 fF and X-SN
-   2.54 fF against Y-RN 1.96 fF from the latch NMOS rows, which item 4.7 has not changed.
+   differ by at most 0.5 mV. The offset MIM was 3.45u long (7 fF to 6.3 fF), which brought ff from
+   109.3 to 101.6 mV. It is 4.5u since item 11.
+11. **Systematic offset of the extracted slice (RV-10).** Without mismatch the offset bench gives
+   -0.06 mV on the schematic and -19.8 mV on the extracted slice at tt, so the systematic part is all
+   layout (`/work/h/runs/sa2/nom_sch_tt`, `nom_ext_tt`). Each unequal coupling was proved on a scratch
+   copy of the extracted netlist, with the smaller side raised to the larger and the offset deck run
+   again at tt (`/work/h/runs/sa2/probe`). All pairs equal gives -0.06 mV. One pair at a time:
+   SN-X against RN-Y (2.54 and 1.96 fF) moved it by +11 mV, X against Y to ground (0.69 fF) by +8 mV,
+   SAE-SN against SAE-RN (0.73 and 0.88 fF) by +12.6 mV for 0.15 fF, and RN to ground (0.67 fF less
+   than SN) by -14.5 mV. The bitline pair moved it by 1 mV. A coupling from SAE is the strongest
+   lever (about 85 mV/fF), because SAE's edge lands on SN and RN as they are released. The layout
+   fixes are in item 4.8. After them, on the extracted slice (`signoff sim signoff/colslice.toml
+   offset --samples 50 -j 3`, `/work/h/runs/sa2/off50_5c`):
+
+   | corner | mean (mV) | sigma (mV) |
+   |---|---|---|
+   | tt | -2.65 | 10.38 |
+   | ss | -2.28 | 9.20 |
+   | ff | -2.96 | 11.95 |
+   | fs | -2.43 | 10.48 |
+   | sf | -2.35 | 9.43 |
+
+   The mean now lies within 5 mV at every corner (it was -21.4 mV at tt). The sigma meets the 12 mV
+   row, with only 0.05 mV to spare at ff. The 10 mV aim is missed at tt, ff and fs. That sigma comes from the
+   pair cut of item 10, not from the wiring. Taking it back means a larger pair, which costs energy.
+   Without mismatch the extracted slice gives -1.8 to -2.2 mV at the five corners
+   (`/work/h/runs/sa2/nom_final_5c`).
+   With the systematic part gone, the replica's D fell by 15-18 mV (fs 68.7 mV, `/work/h/runs/sa2/rep5c`),
+   because the old offset had added to it. The offset MIM is now 4.5u long (3.45u before). Both
+   slices after the change, extracted:
+
+   | figure | tt | ss | ff | fs | sf | run |
+   |---|---|---|---|---|---|---|
+   | D from previous Q 1 and 0 (mV) | 96.6, 97.0 | 91.5, 92.0 | 100.7, 100.9 | 85.2, 85.2 | 90.2, 90.4 | rep5c_final |
+   | errors | 0 | 0 | | | | slice_final |
+   | t_sa, t_q (ps) | 172, 647 | 295, 1158 | | | | slice_final |
+   | energy a firing (fJ) | 89.3 | 69.2 | | | | slice_final |
+   | precharge recovery (mV) | 2.8 | 2.3 | | | | slice_final |
+
+   The mirrored wiring costs 3.4 fJ a firing at tt (85.9 before), mostly the 0.6 fF that X and Y
+   each gained to VSS. That leaves no room under 90 fJ to size up the output stage. Latch and Q take
+   863 ps at ss against 0.7 ns (open, 39 ps slower than before). The output stage was not resized.
 
 ## 3. Calibration path and macro
 
@@ -334,6 +368,26 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    the tracks beside BL (TAIL 0.27 against 0.08 fF, WDEB 0.56 against 0.35 fF). The slice is 119.67 um
    tall (132.16 before) and passes DRC and LVS (`signoff run signoff/colslice.toml --only drc,lvs`).
    The layout plot now stands the slices upright with the StrongARM enlarged and its rows labelled.
+8. **True and complement nets drawn alike (RV-10).** The unequal couplings of item 2.11 came from the
+   Metal3 tracks. The script now draws them as follows:
+   - SN, RN, X, Y, SI, RI, SB and RB each run over the union of their own and their mirror's span.
+     RN had stopped at its strap, 2.8 um short of SN, which ran on beside X.
+   - SAE's Metal3 stub on track 5 faced RN alone. Its two stubs at the reset rows get twins on
+     track 0. Twins on all three stubs overshot (+16.9 mV), and the tail row's stub adds nothing.
+   - Each supply rail also gets a stub up to Metal4 on the far edge track where that is free. VDD
+     rails only on track 0 had put SN 0.5 fF and BL 1 fF more on the supplies than RN and BLB.
+   - VSS shields run on tracks 1 and 4 from the latch to the pair. Without them, Y saw the dummy
+     rows' VSS track while X saw TAIL.
+   - Each dummy-row VSS bar reaches its own nearest rail. TAIL's track 0 gets a twin on track 5
+     beside Y and BLB.
+   - The SAE bars and Metal4 jogs reach 0.15 um past track 0's via. The first cut missed the Metal2
+     and Metal4 endcap rules there.
+   The extracted slice now has SN 8.11 against RN 8.05 fF, X 11.11 against Y 11.39 fF and SAE-SN
+   0.89 against SAE-RN 0.92 fF. BL carries 20.57 fF of wiring against 19.24 fF on BLB, 1.33 fF apart,
+   so the 1 fF asked is not met. The rest is BL to VDD (2.50 against 1.51 fF) and the write driver's
+   rows (WDEB, D and WDE: 0.41 fF more on BL), which were not traced further. X and Y each gained
+   about 0.6 fF to VSS. DRC, LVS and the planted layout fault pass (`signoff run
+   signoff/colslice.toml --only drc,lvs,faults`), and so does `make test-layout-rules`.
 
 ## 5. Calibration logic through the OpenROAD flow
 
