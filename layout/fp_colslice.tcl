@@ -42,6 +42,10 @@ set balanced_nets {SAE TAIL}
 # True and complement tracks run over the same span, so that each sees the
 # same neighbours: RN stopping at its strap left SN 2.5 fF more wire beside X.
 set mirror_nets {SN RN X Y SI RI SB RB}
+
+# SAE's taps bottom to top (SN/RN reset, X/Y reset, tail) that also get a
+# stub on track 0: one reset row's twin evens SAE-SN with SAE-RN (0.89 and
+# 0.92 fF), both overshoot to +16.9 mV; the tail's adds nothing.
 set sae_twin {1 2}
 
 # ----------------------------------------------------------------------------

@@ -372,8 +372,9 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    Metal3 tracks. The script now draws them as follows:
    - SN, RN, X, Y, SI, RI, SB and RB each run over the union of their own and their mirror's span.
      RN had stopped at its strap, 2.8 um short of SN, which ran on beside X.
-   - SAE's Metal3 stub on track 5 faced RN alone. Its two stubs at the reset rows get twins on
-     track 0. Twins on all three stubs overshot (+16.9 mV), and the tail row's stub adds nothing.
+   - SAE's Metal3 stubs on track 5 faced RN alone. The stubs at the X/Y reset row and at the tail
+     row get twins on track 0. A twin at one reset row adds about 0.15 fF to SAE-SN, and the tail
+     row's twin adds almost nothing. Twins at both reset rows overshot (+16.9 mV).
    - Each supply rail also gets a stub up to Metal4 on the far edge track where that is free. VDD
      rails only on track 0 had put SN 0.5 fF and BL 1 fF more on the supplies than RN and BLB.
    - VSS shields run on tracks 1 and 4 from the latch to the pair. Without them, Y saw the dummy
