@@ -22,7 +22,7 @@ set row_gap    0.18
 set well_gap   0.62
 
 # MIM lengths at the 1.15 um width (um): the replica's offset capacitor and each bitline's
-set offset_l   3.85
+set offset_l   4.50
 set bitline_l  26.00
 
 set track_of [dict create \
@@ -39,6 +39,15 @@ set upper_nets {BL BLB SAE}
 # so that they cross the true and complement tracks alike.
 set balanced_nets {SAE TAIL}
 
+# True and complement tracks run over the same span, so that each sees the
+# same neighbours: RN stopping at its strap left SN 2.5 fF more wire beside X.
+set mirror_nets {SN RN X Y SI RI SB RB}
+
+# SAE's taps bottom to top (SN/RN reset, X/Y reset, tail) that also get a
+# stub on track 0: one reset row's twin evens SAE-SN with SAE-RN (0.89 and
+# 0.92 fF), both overshoot to +16.9 mV; the tail's adds nothing.
+set sae_twin {1 2}
+
 # ----------------------------------------------------------------------------
 #  Slice floorplan, bottom to top
 # ----------------------------------------------------------------------------
@@ -54,17 +63,17 @@ set balanced_nets {SAE TAIL}
 
 set floorplan {
     {rail VDD}
-    {row qp    pmos 1.20 up   {{Q 0} {QB J} {VDD R}}}
-    {row qn    nmos 0.60 down {{Q 0} {QB 0} {VSS R}}}
+    {row qp    pmos 0.90 up   {{Q 0} {QB J} {VDD R}}}
+    {row qn    nmos 0.30 down {{Q 0} {QB 0} {VSS R}}}
     {rail VSS}
-    {row nandn nmos 0.50 up   {{QL 0} {SB J} {- -} {QB J} {VSS R} {QL J} {- -} {RB J} {QB 1}}}
-    {row nandp pmos 0.50 down {{VDD R} {SB 0} {QL 0} {QB 1} {VDD R} {QL 2} {QB 1} {RB 0} {VDD R}}}
+    {row nandn nmos 0.30 up   {{QL 0} {SB J} {- -} {QB J} {VSS R} {QL J} {- -} {RB J} {QB 1}}}
+    {row nandp pmos 0.30 down {{VDD R} {SB 0} {QL 0} {QB 1} {VDD R} {QL 2} {QB 1} {RB 0} {VDD R}}}
     {rail VDD}
-    {row inv2p pmos 0.60 up   {{SB 0} {SI J} {VDD R} {RI J} {RB 0}}}
+    {row inv2p pmos 0.30 up   {{SB 0} {SI J} {VDD R} {RI J} {RB 0}}}
     {row inv2n nmos 0.30 down {{SB 0} {SI 0} {VSS R} {RI 1} {RB 0}}}
     {rail VSS}
     {row inv1n nmos 0.30 up   {{SI 0} {SN J} {VSS R} {RN J} {RI 1}}}
-    {row inv1p pmos 0.90 down {{SI 0} {SN 0} {VDD R} {RN 1} {RI 1}}}
+    {row inv1p pmos 0.45 down {{SI 0} {SN 0} {VDD R} {RN 1} {RI 1}}}
     {rail VDD}
     {row latp  pmos 1.00 up   {{SN 0} {RN 0 0.40} {VDD R} {SN 1 0.40} {RN 0}}}
     {row rstp1 pmos 0.50 down {{SN 0} {SAE 0} {VDD R} {SAE 0} {RN 0}}}
@@ -74,12 +83,10 @@ set floorplan {
     {row latn2 nmos 2.00 up   {{Y 0} {SN 0 0.25} {RN 1} {SN 0 0.25} {Y 0}}}
     {row tailn nmos 0.80 down {{TAIL 0} {SAE 0} {VSS R}}}
     {rail VSS}
-    {row dum1  nmos 1.50 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
-    {row pair1 nmos 1.50 down {{X 1} {BL 0} {TAIL 2} {BLB 2} {Y 0} {BLB 2} {TAIL 2} {BL 0} {X 1}}}
-    {row pair2 nmos 1.50 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row pair3 nmos 1.50 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
-    {row pair4 nmos 1.50 up   {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row dum2  nmos 1.50 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row dum1  nmos 1.00 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row pair1 nmos 1.00 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
+    {row pair2 nmos 1.00 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
+    {row dum2  nmos 1.00 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
     {rail VSS}
     {row wrn2  nmos 1.00 up   {{BLB 0} {WDE J} {- -} {D J} {VSS R} {DB 0} {- -} {WDE 1} {BL 2}}}
     {row wrn1  nmos 0.30 down {{WDEB 0} {WDE 1} {VSS R} {D 0} {DB 1}} left}
@@ -205,7 +212,7 @@ proc place {floorplan} {
 # ----------------------------------------------------------------------------
 
 proc draw_slice {cell replica} {
-    global floorplan tracks track_of bitlines upper_nets balanced_nets pitch level_step bar_min
+    global floorplan tracks track_of bitlines upper_nets balanced_nets mirror_nets pitch level_step bar_min
     global offset_l bitline_l
     set left_edge $::diff_left
     load $cell -force
@@ -329,6 +336,7 @@ proc draw_slice {cell replica} {
             set tx [lindex $tracks $track]
             set x1 [expr {min([tcl::mathfunc::min {*}$xs], $tx) - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs], $tx) + 0.15}]
+            if {$net eq "SAE"} {set x1 [expr {min($x1, [lindex $tracks 0] - 0.15)}]}
             if {$net in $balanced_nets} {
                 set x1 [expr {min($x1, $pitch - $x2)}]
                 set x2 [expr {$pitch - $x1}]
@@ -359,7 +367,20 @@ proc draw_slice {cell replica} {
     }
 
     # Metal3 tracks; bitlines also on Metal4, rails stacked to Metal5
+    set spans [dict create]
+    foreach {true complement} $mirror_nets {
+        set ys {}
+        foreach net [list $true $complement] {
+            foreach point [dict get $points $net] {
+                if {[lindex $point 2] ne "rail"} {lappend ys [lindex $point 1]}
+            }
+        }
+        set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        dict set spans $true $span
+        dict set spans $complement $span
+    }
     set segments {}
+    set rails {}
     dict for {net list} $points {
         set track [dict get $track_of $net]
         set tx [lindex $tracks $track]
@@ -378,11 +399,14 @@ proc draw_slice {cell replica} {
                 lappend segments [list $track $net [expr {$y - 0.36}] [expr {$y + 0.36}]]
                 rect m3 [expr {$tx - 0.10}] [expr {$y - 0.36}] [expr {$tx + 0.10}] [expr {$y + 0.36}]
                 lappend rail_ys $y
+
+                lappend rails [list $track $y]
             } else {
                 lappend ys $y
             }
         }
         if {$ys eq {}} continue
+        if {[dict exists $spans $net]} {lappend ys {*}[dict get $spans $net]}
         set ys [lsort -real $ys]
         if {$net in $upper_nets} {
             set groups {}
@@ -401,15 +425,17 @@ proc draw_slice {cell replica} {
         } else {
             set groups [list $ys]
         }
-        # a supply's bars (the pair's dummies) reach its nearest rail down the track
+        # each bar of a supply (the pair's dummy rows) reaches its nearest rail down the track, so the
+        # track between the dummy rows stays free for TAIL's twin
         if {$rail_ys ne {}} {
-            set group [lindex $groups 0]
-            set best [lindex $rail_ys 0]
-            foreach r $rail_ys {
-                if {min(abs($r - [lindex $group 0]), abs($r - [lindex $group end])) <
-                    min(abs($best - [lindex $group 0]), abs($best - [lindex $group end]))} {set best $r}
+            set groups {}
+            foreach y $ys {
+                set best [lindex $rail_ys 0]
+                foreach r $rail_ys {
+                    if {abs($r - $y) < abs($best - $y)} {set best $r}
+                }
+                lappend groups [lsort -real [list $y $best]]
             }
-            set groups [list [lsort -real [concat $group $best]]]
         }
         foreach group $groups {
             set y1 [expr {[lindex $group 0] - 0.15}]
@@ -421,8 +447,83 @@ proc draw_slice {cell replica} {
             }
             rect m3 [expr {$tx - 0.10}] [snap $y1] [expr {$tx + 0.10}] [snap $y2]
             lappend segments [list $track $net $y1 $y2]
+
+            # SAE's stub on track 5 faces RN, so a twin on track 0 faces SN
+            if {$net eq "SAE" && [lsearch $groups $group] in $::sae_twin} {
+                set mx [lindex $tracks 0]
+                rect m3 [expr {$mx - 0.10}] [snap $y1] [expr {$mx + 0.10}] [snap $y2]
+                foreach y $group {
+                    rect via2 [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+                    rect via3 [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+                }
+                lappend segments [list 0 $net $y1 $y2]
+            }
         }
     }
+    # Each rail also gets a stub up to Metal4 on the far edge track where that is free, so that the
+    # true and complement tracks pass the same supply stubs: VDD rails on track 0 alone put SN 0.5 fF
+    # and BL 1 fF more on the supplies than RN and BLB.
+    foreach rail $rails {
+        lassign $rail track y
+        set mirror [expr {5 - $track}]
+        set free 1
+        foreach segment $segments {
+            lassign $segment other net y1 y2
+            if {$other == $mirror && $y - 0.36 < $y2 + 0.21 && $y1 < $y + 0.36 + 0.21} {set free 0}
+        }
+        if {!$free} continue
+        set mx [lindex $tracks $mirror]
+        set x1 [expr {$track == 0 ? $mx - 0.57 : $mx - 0.15}]
+        rect m2 $x1 [expr {$y - 0.10}] [expr {$x1 + 0.72}] [expr {$y + 0.10}]
+        foreach via {via1 via2 via3} {
+            rect $via [expr {$mx - 0.10}] [expr {$y - 0.10}] [expr {$mx + 0.10}] [expr {$y + 0.10}]
+        }
+        rect m3 [expr {$mx - 0.10}] [expr {$y - 0.36}] [expr {$mx + 0.10}] [expr {$y + 0.36}]
+        rect m4 [expr {$mx - 0.10}] [expr {$y - 0.36}] [expr {$mx + 0.10}] [expr {$y + 0.36}]
+        lappend segments [list $mirror twin [expr {$y - 0.36}] [expr {$y + 0.36}]]
+    }
+
+    # TAIL's track 0 faces X and BL, so a twin on track 5 faces Y and BLB where that is free
+    set tail_ys {}
+    foreach point [dict get $points TAIL] {lappend tail_ys [lindex $point 1]}
+    set top [tcl::mathfunc::max {*}$tail_ys]
+    set low [expr {[tcl::mathfunc::min {*}$tail_ys] - 0.15}]
+    set high [expr {$top + 0.15}]
+    foreach segment $segments {
+        lassign $segment track net y1 y2
+        if {$track == 5 && $y2 < $top} {set low [expr {max($low, $y2 + 0.21)}]}
+    }
+    set tx [lindex $tracks 5]
+    rect m3 [expr {$tx - 0.10}] [snap $low] [expr {$tx + 0.10}] [snap $high]
+    foreach y $tail_ys {
+        if {$y > $low} {rect via2 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]}
+    }
+    lappend segments [list 5 TAIL $low $high]
+
+    # VSS shields on tracks 1 and 4 from the latch to the pair, off the VSS rail under the dummy row:
+    # without them Y saw the dummies' VSS track and X saw TAIL (Y 0.5 fF more to VSS, -6 mV)
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $placed [expr {$i - 1}] 0 1] eq "tailn"} {
+            set y [expr {([lindex $placed $i 1] + [lindex $placed $i 2]) / 2.0}]
+        }
+    }
+    set low 0.0
+    set high $height
+    foreach segment $segments {
+        lassign $segment track net y1 y2
+        if {$track != 1 && $track != 4} continue
+        if {$y2 < $y} {set low [expr {max($low, $y2 + 0.21)}]}
+        if {$y1 > $y} {set high [expr {min($high, $y1 - 0.21)}]}
+    }
+    foreach track {1 4} x1 {0.13 1.79} {
+        set tx [lindex $tracks $track]
+        rect m3 [expr {$tx - 0.10}] [snap $low] [expr {$tx + 0.10}] [snap $high]
+        rect m2 $x1 [expr {$y - 0.10}] [expr {$x1 + 0.72}] [expr {$y + 0.10}]
+        rect via1 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]
+        rect via2 [expr {$tx - 0.10}] [expr {$y - 0.10}] [expr {$tx + 0.10}] [expr {$y + 0.10}]
+        lappend segments [list $track VSS $low $high]
+    }
+
     foreach a $segments {
         foreach b $segments {
             lassign $a ta na a1 a2
@@ -444,7 +545,7 @@ proc draw_slice {cell replica} {
             set cx [expr {$pitch / 2.0}]
             rect m4 [expr {$cx - 0.10}] [snap $y1] [expr {$cx + 0.10}] [snap $y2]
             foreach y $ys {
-                rect m4 [lindex $tracks 0] [expr {$y - 0.15}] [expr {[lindex $tracks 5] + 0.10}] [expr {$y + 0.15}]
+                rect m4 [expr {[lindex $tracks 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $tracks 5] + 0.15}] [expr {$y + 0.15}]
             }
             continue
         }
@@ -499,12 +600,15 @@ proc draw_slice {cell replica} {
     rect m5 1.22 [expr {$height + 0.21}] 2.50 [expr {$height + 0.71}]
     set cx [expr {$pitch / 2.0}]
     rect via4 [expr {$cx - 0.10}] [expr {$height + 0.36}] [expr {$cx + 0.10}] [expr {$height + 0.56}]
+    # Both lines run on Metal4 to BL's plate, the far one, so that each passes under the other's
+    # plate as far: BLB stopping at its own plate left BL with 5 fF more wiring.
     set plate_l [expr {$bitline_l + 1.70}]
     set plates {}
+    set line_top [expr {$y0 + $plate_l + 0.30 + 0.60}]
     foreach net {BLB BL} {
         set tx [lindex $tracks [dict get $track_of $net]]
         rect m5 0.145 $y0 2.495 [expr {$y0 + $plate_l}]
-        rect m4 [expr {$tx - 0.10}] [expr {$height - 1.0}] [expr {$tx + 0.10}] [expr {$y0 + 0.60}]
+        rect m4 [expr {$tx - 0.10}] [expr {$height - 1.0}] [expr {$tx + 0.10}] $line_top
         rect via4 [expr {$tx - 0.10}] [expr {$y0 + 0.30}] [expr {$tx + 0.10}] [expr {$y0 + 0.50}]
         rect mimcap 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
         rect mimcc 0.745 [expr {$y0 + 1.10}] 1.895 [expr {$y0 + 1.10 + $bitline_l}]
@@ -550,6 +654,15 @@ proc draw_slice {cell replica} {
         port make $order
         incr order
     }
+
+    # row places for the layout plot
+    set rows [open $cell.rows w]
+    foreach entry $placed {
+        lassign $entry element bottom top
+        if {[lindex $element 0] eq "row"} {puts $rows "[lindex $element 1] $bottom $top"}
+    }
+    puts $rows "bitline_capacitors $height $outline"
+    close $rows
 
     foreach message $errors {puts "fp_colslice.tcl: $message"}
     puts "fp_colslice.tcl: $cell [format %.2f $pitch] x [format %.2f $outline] um (devices [format %.2f $height] um)"
