@@ -14,6 +14,9 @@ fatpulse pulsegen: fp_pulsegen with fp_rowdec's dummy wordline (DWL, its row loa
 
 * supply ramped from 0 (uic): no operating point of 20 flops and latches is solved (it fails at ss)
 Vdd vdd 0 PWL(0 0 2n {vdd})
+* the pulse generator on its own supply, and SAE_A's load behind a 0 V source, for the read energy
+Vpg vpg 0 PWL(0 0 2n {vdd})
+Vsae sae_ad sae_a 0
 Vck ckin 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 20n)
 Rck ckin ck0 500
 XCB1 ck1 ck0 vdd 0 sg13g2_buf_2
@@ -43,7 +46,7 @@ XFWR wr clk dwr hi vdd 0 sg13g2_dfrbpq_1
 XFARE are clk dare hi vdd 0 sg13g2_dfrbpq_1
 XFREN ren clk dren hi vdd 0 sg13g2_dfrbpq_1
 
-XDUT clk code0 code1 code2 rd wr are ren dwlf wlen wde_a wde_r sae_a sae_r pch_n vdd 0 fp_pulsegen
+XDUT clk code0 code1 code2 rd wr are ren dwlf wlen wde_a wde_r sae_ad sae_r pch_n vpg 0 fp_pulsegen
 XRD lo lo lo lo are wlen hi lo lo lo ren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 dwl dwlf vdd 0 fp_rowdec
@@ -71,7 +74,7 @@ XCPC pch_n 0 cparasitic c=8f
 
 .control
 set num_threads=1
-save clk wlen dwlf dwl wlf0 rwlf0 sae_a sae_r wde_a wde_r pch_n vdd
+save clk wlen dwlf dwl wlf0 rwlf0 sae_a sae_r wde_a wde_r pch_n vdd i(vpg) i(vsae)
 * TMAX 0.5 ns: the 50 ps print step no longer caps the step (233 -> 173 s at tt, two runs side by side);
 * every time moved by 1.2 ps or less at tt and 3.8 ps at ss
 tran 50p 355n 0 0.5n uic
@@ -262,6 +265,23 @@ meas tran zf4 max v(sae_a) from=260n to=338n > /dev/null
 if zf1 lt 0 or zf2 lt 0 or zf1 gt 345e-9 or zf2 gt 345e-9 or zf3 gt v10 or zf4 gt v10
   let fails = fails + 1
 end
+* read energy: mean of the reads at codes 1..7 (cycles 2-8); SAE_A's load charge on its rise
+let qpg = 0
+meas tran qpg integ i(vpg) from=40n to=180n > /dev/null
+let qsae = 0
+let c = 2
+while c le 8
+  let t0 = c*20e-9
+  let t1 = t0 + 9.5e-9
+  let qs = 0
+  meas tran qs integ i(vsae) from=$&t0 to=$&t1 > /dev/null
+  let qsae = qsae + qs
+  let c = c + 1
+end
+let x = -qpg*vd*1e15/7
+echo "e_read_fj = $&x"
+let x = qsae*vd*1e15/7
+echo "e_sae_a_load_fj = $&x"
 let x = tpw[0]
 echo "tpw0_ps = $&x"
 let x = tpw[1]

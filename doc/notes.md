@@ -482,6 +482,43 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    macro's input timing; not built. The kit cells (flops, clock gates, Q buffers) draw 1.1 uA at sizes
    the kit sets. The stretch row stays missed at about 2.65 uA (signoff/pending standby_leakage).
 
+5. **Pulse generator cut to the edges it must make (RV-6, RV-8).** The start of the line (a kit flop
+   reset every cycle, and4, a22oi, inverter and two buffers, a nand2b for the reset) is replaced by six
+   stacked minimum inverters on CLKI (fp_pg_sinv) and a gate DCK = CLKd . (RD + WR) (fp_pg_gate). The
+   line therefore starts only once RD or WR is high, so a read after an idle cycle keeps its pulse
+   however late RD rises (item 3.5), and an idle cycle moves no node of the line. The delay must still
+   outlast a stale RD falling in an idle cycle after a read: a scratch deck with the array gate's path
+   (kit flop, a22oi, inverter) put that RD 198-440 ps after CLK and DCK 363-788 ps after it at the five
+   corners, 165-348 ps later (the old start's DCK came 367-836 ps after CLK). WLEN still starts
+   behind the two kit buffers, which hold t_pw(0). ARM's late set keeps one dlygate4sd3 of the two
+   (RV-8). Its WARM latch and AND are now minimum gates (fp_pg_warm, ENDED = /WARMB . /WLEN), with
+   fp_pg_tap kept for the runt WLEN. DWLFH is a NAND2 with WR, so it stays high through a read, and
+   PCH_N is driven by an inv_2.
+   Pulsegen bench, schematic, no mismatch (`signoff sim signoff/fatpulse.toml pulsegen --corner C`):
+   t_pw per code within 1.5 % of runs/tpw.csv at all five corners, every code 0.2-1.5 % shorter
+   (tt 204.4-521.9 ps, ss 335.4-826.2, ff 133.5-373.4, fs 261.3-670.5, sf 246.9-646.0); step_min
+   34.4, 51.2, 27.9, 42.5 and 42.8 ps (tt, ss, ff, fs, sf); unarmed_margin 348, 419, 307, 462 and 375
+   ps (826 ps at tt with two delay cells); CLK to WLEN 0.820 ns at tt (0.825 before) and 1.331 ns at
+   ss (1.332); meas_fails 0 at every corner. The bench now gives the block's read energy on its own
+   supply (e_read_fj, codes 1-7, stand-in loads): 822 -> 578 fJ at tt.
+   Split bench at tt (`signoff sim signoff/fatpulse.toml split --corner tt`, extracted slices):
+   e_pulsegen 0.996 -> 0.737 pJ and e_read 4.415 -> 4.141 pJ (the slices' figure rose by 39 fJ and the
+   bitlines' fell by 35 fJ; their sum moved by 4 fJ). A copy of the split bench with each stage group
+   on its own supply gave, at the first step (start, one delay cell and inv_2 only), SAE_A drive
+   0.285 pJ and the rest 0.506 pJ: start 0.039, WLEN buffers 0.032, line 0.078, WLEN 0.110,
+   detector and ARM 0.075, WARM 0.051, delay cell 0.043, qualifiers 0.023, PCH_N 0.054. The rest
+   is over its 0.35 pJ budget; WLEN (0.089 pJ of it the decoder's enable gates) and PCH_N (the
+   slices' precharge gates) are mostly load.
+   Tried and not kept: the line's stages at half width with their starving devices at twice the
+   length (0.4-0.62 um) saved 28 fJ in the pulsegen bench, and t_pw stayed within 1.7 % at tt once
+   tuned, but moved -2.4 to -5.3 % at ss and +0.8 to +6.5 % at ff: long-channel starving devices track
+   the short-channel line differently over the corners. Halving their width at 0.2 um would keep the
+   tracking, but bit 0's starving device would then fall below the kit's minimum width at a quarter
+   (the planted fault pulsegen_starve_weight). A stacked-inverter pair in place of the two kit
+   buffers gave 0.8 or 1.2 times their delay, up to 17 ps of t_pw at sf, so the buffers stay.
+   Not run: the whole-macro read, recal and march benches on this start (the integrator's), mismatch
+   samples, and the planted faults through `signoff run`.
+
 ## 9. Crossings, skew and code sweep
 
 1. **Crossings (`make crossings`, runs/crossings_*).** Each block's shortest bench (cellread, cellstab,
