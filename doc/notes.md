@@ -499,16 +499,18 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    (tt 204.4-521.9 ps, ss 335.4-826.2, ff 133.5-373.4, fs 261.3-670.5, sf 246.9-646.0); step_min
    34.4, 51.2, 27.9, 42.5 and 42.8 ps (tt, ss, ff, fs, sf); unarmed_margin 348, 419, 307, 462 and 375
    ps (826 ps at tt with two delay cells); CLK to WLEN 0.820 ns at tt (0.825 before) and 1.331 ns at
-   ss (1.332); meas_fails 0 at every corner. The bench now gives the block's read energy on its own
+   ss (1.332 in the crossings record); meas_fails 0 at every corner. The rowdec bench at the five
+   corners: wrong_wl 0 and meas_fails 0, wl_rise 108.8 ps at ss (108.5 in the crossings record),
+   wlen_margin 939 ps at ss (989.8 there) and 432-751 ps at ff, fs and sf. The bench now gives the block's read energy on its own
    supply (e_read_fj, codes 1-7, stand-in loads): 822 -> 578 fJ at tt.
    Split bench at tt (`signoff sim signoff/fatpulse.toml split --corner tt`, extracted slices):
    e_pulsegen 0.996 -> 0.737 pJ and e_read 4.415 -> 4.141 pJ (the slices' figure rose by 39 fJ and the
    bitlines' fell by 35 fJ; their sum moved by 4 fJ). A copy of the split bench with each stage group
-   on its own supply gave, at the first step (start, one delay cell and inv_2 only), SAE_A drive
-   0.285 pJ and the rest 0.506 pJ: start 0.039, WLEN buffers 0.032, line 0.078, WLEN 0.110,
-   detector and ARM 0.075, WARM 0.051, delay cell 0.043, qualifiers 0.023, PCH_N 0.054. The rest
-   is over its 0.35 pJ budget; WLEN (0.089 pJ of it the decoder's enable gates) and PCH_N (the
-   slices' precharge gates) are mostly load.
+   of fp_pulsegen on its own supply gave SAE_A drive 0.285 pJ and the rest 0.453 pJ (0.71 before):
+   start 0.039, WLEN buffers 0.031, line 0.077, WLEN 0.109, detector and ARM 0.061, WARM 0.015 (0.051
+   with kit gates), delay cell 0.043, qualifiers 0.023, PCH_N 0.054. The rest stays over its 0.35 pJ
+   budget; WLEN (0.089 pJ of it the decoder's enable gates) and PCH_N (the slices' precharge gates) are
+   mostly load, and the line is the largest part left.
    Tried and not kept: the line's stages at half width with their starving devices at twice the
    length (0.4-0.62 um) saved 28 fJ in the pulsegen bench, and t_pw stayed within 1.7 % at tt once
    tuned, but moved -2.4 to -5.3 % at ss and +0.8 to +6.5 % at ff: long-channel starving devices track
@@ -516,8 +518,12 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    tracking, but bit 0's starving device would then fall below the kit's minimum width at a quarter
    (the planted fault pulsegen_starve_weight). A stacked-inverter pair in place of the two kit
    buffers gave 0.8 or 1.2 times their delay, up to 17 ps of t_pw at sf, so the buffers stay.
+   The planted faults, applied with patch -p1 to a copy and run at one corner: pulsegen_no_late_set at
+   ff gave no SAE in the unarmed read (unarmed_margin_ps -1e12, meas_fails 1), and
+   pulsegen_code_bits_swapped at ss gave step_min_ps -221.9 (row tpw_monotonic fails).
    Not run: the whole-macro read, recal and march benches on this start (the integrator's), mismatch
-   samples, and the planted faults through `signoff run`.
+   samples, the faults at the other corners and through `signoff run`, and pulsegen_starve_weight,
+   whose patch and line are unchanged.
 
 ## 9. Crossings, skew and code sweep
 
