@@ -152,11 +152,17 @@ def test_line_fit_known_answer():
 # Offset, flip, parameter file
 # ------------------------------------------------------------------------------------------------------
 def test_offset_from_a_run():
-    assert fp_agree.offset_mv((CASES / "repoffset_tt.txt").read_text()) == pytest.approx(92.2656)
+    assert fp_agree.offset_mv((CASES / "repoffset_tt.txt").read_text()) == pytest.approx(96.79685)
 
 
-@pytest.mark.parametrize("text", ["No. of Data Rows : 176\n", "d_mv = 90.0\nd_mv = 91.0\n", "d_mv = abc\n",
-                                  "d_mv = 0.078125\n", "d_mv = 159.922\n", "d_mv = nan\n"])
+@pytest.mark.parametrize("text", ["d_mv = 90.0\nd_mv = 94.0\n", "d_mv = 94.0\nd_mv = 90.0\n"])
+def test_offset_mean_of_both_states(text):
+    assert fp_agree.offset_mv(text) == pytest.approx(92.0)
+
+
+@pytest.mark.parametrize("text", ["No. of Data Rows : 176\n", "d_mv = 90.0\n", "d_mv = 90.0\nd_mv = 91.0\nd_mv = 92.0\n",
+                                  "d_mv = 90.0\nd_mv = abc\n", "d_mv = 90.0\nd_mv = 0.078125\n",
+                                  "d_mv = 159.922\nd_mv = 90.0\n", "d_mv = nan\nd_mv = 90.0\n"])
 def test_offset_missing_garbled_or_out_of_range_fails(text):
     with pytest.raises(fp_post.BadInput):
         fp_agree.offset_mv(text)

@@ -121,18 +121,21 @@ SEARCH_STEP_MV = SEARCH_MV / 2 ** 10
 
 
 def offset_mv(text):
-    """D from repoffset.sp's `d_mv = X` line; a result within one step of the search's ends is out of
-    range, and raises."""
+    """D from repoffset.sp's two `d_mv = X` lines, one from each previous latch state, as their mean; a
+    result within one step of the search's ends is out of range, and raises."""
     found = re.findall(r"^d_mv\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BadInput(f"repoffset: expected one 'd_mv = X' line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BadInput(f"repoffset: d_mv {found[0]!r} is not a number") from None
-    if not math.isfinite(value) or not SEARCH_STEP_MV < value < SEARCH_MV - SEARCH_STEP_MV:
-        raise BadInput(f"repoffset: d_mv {value} lies outside the search range (0, {SEARCH_MV}) mV")
-    return value
+    if len(found) != 2:
+        raise BadInput(f"repoffset: expected two 'd_mv = X' lines (previous Q = 1 and 0), found {len(found)}")
+    values = []
+    for item in found:
+        try:
+            value = float(item)
+        except ValueError:
+            raise BadInput(f"repoffset: d_mv {item!r} is not a number") from None
+        if not math.isfinite(value) or not SEARCH_STEP_MV < value < SEARCH_MV - SEARCH_STEP_MV:
+            raise BadInput(f"repoffset: d_mv {value} lies outside the search range (0, {SEARCH_MV}) mV")
+        values.append(value)
+    return sum(values) / 2
 
 
 def flip_ns(flip):
