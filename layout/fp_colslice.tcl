@@ -83,10 +83,10 @@ set floorplan {
     {row latn2 nmos 2.00 up   {{Y 0} {SN 0 0.25} {RN 1} {SN 0 0.25} {Y 0}}}
     {row tailn nmos 0.80 down {{TAIL 0} {SAE 0} {VSS R}}}
     {rail VSS}
-    {row dum1  nmos 1.00 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
-    {row pair1 nmos 1.00 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
-    {row pair2 nmos 1.00 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
-    {row dum2  nmos 1.00 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row dum1  nmos 1.75 down {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
+    {row pair1 nmos 1.75 down {{Y 1} {BLB 0} {TAIL 2} {BL 2} {X 0} {BL 2} {TAIL 2} {BLB 0} {Y 1}}}
+    {row pair2 nmos 1.75 up   {{X 1} {BL 0} {TAIL J} {BLB 2} {Y 0} {BLB 2} {TAIL J} {BL 0} {X 1}}}
+    {row dum2  nmos 1.75 up   {{VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0} {VSS R} {VSS 0}}}
     {rail VSS}
     {row wrn2  nmos 1.00 up   {{BLB 0} {WDE J} {- -} {D J} {VSS R} {DB 0} {- -} {WDE 1} {BL 2}}}
     {row wrn1  nmos 0.30 down {{WDEB 0} {WDE 1} {VSS R} {D 0} {DB 1}} left}

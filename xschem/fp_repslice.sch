@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {fp_colslice: precharge, WDE-gated cross-coupled write driver, StrongARM, isolated NAND SR latch, Q driver} -400 -1400 0 0 0.2 0.2 {}
-T {offset (kit 3.9 mV um nmos, 2.2 mV um pmos): pair 2x2u/0.13u a side = 0.52 um2, 5.4 mV each, 7.6 mV pair} -400 -1378 0 0 0.2 0.2 {}
-T {latch NMOS 1 um2: 3.9 mV each, referred x0.6-0.8; latch PMOS 0.4 um2, referred x0.1: < 1 mV} -400 -1356 0 0 0.2 0.2 {}
+T {offset (kit 3.9 mV um nmos, 2.2 mV um pmos): pair 2x3.5u/0.13u a side = 0.91 um2, 4.1 mV each, 5.8 mV pair} -400 -1378 0 0 0.2 0.2 {}
+T {latch NMOS 1 um2: 3.9 mV each, referred x1.9 at ff behind a 2x2u pair, the largest term; latch PMOS 0.4 um2, referred x0.1: < 1 mV} -400 -1356 0 0 0.2 0.2 {}
 T {measured at ff (10 samples, schematic): the latch NMOS at 2u and the reset PMOS at 0.3u each add about 2 mV to sigma} -400 -1334 0 0 0.2 0.2 {}
 T {fp_repslice: fp_colslice plus C1, the designed offset (the only change)} -400 -1312 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -99,37 +99,37 @@ C {lab_pin.sym} 1900 240 0 0 {name=l58 lab=SAE}
 C {lab_pin.sym} 1940 270 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1940 240 0 0 {name=l60 lab=VSS}
 T {M16 tail 0.8u: low pair Vov (pre-gain, latch offset referral), t_sa about 0.3 ns at ss} 1960 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=M17 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 210 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 2220 240 0 0 {name=l62 lab=BL}
 C {lab_pin.sym} 2260 270 0 0 {name=l63 lab=TAIL}
 C {lab_pin.sym} 2260 240 0 0 {name=l64 lab=VSS}
-T {M17 pair A1 (ABBA): 2 fingers 2u/0.13u a side, 0.52 um2, 5.4 mV a device} 2280 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M17 pair A1 (ABBA): 2 fingers 1.75u/0.13u; 2x3.5u a side for its lower Vov, which refers less latch offset (ff sigma 12 -> 9 mV)} 2280 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M18 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} -20 480 0 0 {name=l66 lab=BLB}
 C {lab_pin.sym} 20 510 0 0 {name=l67 lab=TAIL}
 C {lab_pin.sym} 20 480 0 0 {name=l68 lab=VSS}
 T {M18 pair B1} 40 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=M19 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 450 0 0 {name=l69 lab=Y}
 C {lab_pin.sym} 300 480 0 0 {name=l70 lab=BLB}
 C {lab_pin.sym} 340 510 0 0 {name=l71 lab=TAIL}
 C {lab_pin.sym} 340 480 0 0 {name=l72 lab=VSS}
 T {M19 pair B2} 360 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M20 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 450 0 0 {name=l73 lab=X}
 C {lab_pin.sym} 620 480 0 0 {name=l74 lab=BL}
 C {lab_pin.sym} 660 510 0 0 {name=l75 lab=TAIL}
 C {lab_pin.sym} 660 480 0 0 {name=l76 lab=VSS}
 T {M20 pair A2} 680 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=M21 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 940 480 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 980 510 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 980 480 0 0 {name=l80 lab=VSS}
-T {M21 dummy row at the pair's end, every terminal on VSS: no junction on TAIL} 1000 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M21 dummy row (4 fingers as the pair's) at the pair's end, every terminal on VSS: no junction on TAIL} 1000 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=M22 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1260 480 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1300 510 0 0 {name=l83 lab=VSS}

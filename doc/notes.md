@@ -268,6 +268,79 @@ come from the schematic unless a note says otherwise, and each names the run tha
    each gained to VSS. That leaves no room under 90 fJ to size up the output stage. Latch and Q take
    863 ps at ss against 0.7 ns (open, 39 ps slower than before). The output stage was not resized.
 
+   **Offset margin at ff: the pair widened to 2 x 3.5u/0.13u a side.** With the 2 x 2u pair the
+   sigma at ff was 11.95 mV, against the 12 mV row and the architecture's aim of about 10 mV. The
+   offset bench was run at ff on the schematic, 50 samples, with mismatch switched off (mm_ok=0 in a
+   scratch copy of the netlist) on all but one group of devices (`/work/h/runs/sa3/d_*_off_sch_ff`).
+   The results were as follows:
+
+   | devices with mismatch | sigma at ff (mV) |
+   |---|---|
+   | input pair M17-M20 | 7.53 |
+   | latch NMOS M23, M24 | 10.54 |
+   | latch PMOS M25, M26 | 1.73 |
+   | reset PMOS M27-M30 | 1.41 |
+   | all others (tail, precharge, write driver, output stage) | 1.26 |
+   | none (the bench's own devices only) | 0.28 (10 samples) |
+   | all (`base_off_sch_ff`) | 13.89 |
+
+   The latch NMOS are the largest term. Their 5.5 mV pair offset reaches the input about 1.9 times,
+   because the 2 x 2u pair runs at high overdrive at ff and has little gain before the latch NMOS
+   conduct. Note that the kit also draws an L and W deviation for each instance (2 nm and 4 nm) that
+   does not shrink with area, and the extracted netlist has one instance a drawn finger. The
+   candidates were therefore compared on scratch netlists that split the pair and the latch NMOS into
+   one instance a finger, at ff with the same 50 seeds, and energy was taken from the slice bench at
+   tt on the schematic (`/work/h/runs/sa3/s*`):
+
+   | candidate | sigma at ff (mV) | energy a firing (fJ) | t_sa at ss (ps) |
+   |---|---|---|---|
+   | s0: unchanged (pair 2 x 2u, tail 0.8u, latch NMOS 4u/0.25u) | 13.35 | 67.8 | 226 |
+   | s1: pair 2 x 3u | 11.91 | | |
+   | s2: latch NMOS L 0.35u | 13.02 | | |
+   | s3: latch NMOS 6u | 12.11 | | |
+   | s4: tail 0.6u | 12.64 | | |
+   | s5: pair 2 x 3u, tail 0.6u | 11.2 | 76.1 | 339 |
+   | s6: pair 2 x 2.5u, tail 0.6u | 11.9 | | |
+   | s7: pair 2 x 3u, tail 0.6u, latch NMOS 6u | 10.3 | 90.3 | 366 |
+   | s8: pair 2 x 4u | 10.7 | 85.7 | 303 |
+
+   A longer latch NMOS does not help, because it refers its offset more strongly. A longer pair is
+   worse still (2 x 2u/0.2u: 16.6 mV unsplit, and at 0.2u four fingers no longer fit the 2.64 um
+   column). The narrower tail slows t_sa at ss by 110-140 ps on the schematic, which would take the
+   extracted slice past the 0.4 ns of the SA budget. The pair width is the
+   cheapest lever, because it lowers the pair's offset and its overdrive together. Three widths were
+   drawn (pair and dummy rows at half the width a finger) and extracted. Each was run at ff with 50
+   samples and through the slice bench at tt (`/work/h/runs/sa3/e*_off_ext_ff`, `e*_slice_ext_tt`):
+
+   | pair a side | sigma at ff (mV) | mean at ff (mV) | energy a firing (fJ) | t_sa, t_q at tt (ps) |
+   |---|---|---|---|---|
+   | 2 x 2u (before) | 11.95 | -2.96 | 89.3 | 172, 647 |
+   | 2 x 3u | 10.73 | -2.72 | 97.3 | 189, 665 |
+   | 2 x 3.5u | 9.03 | -2.08 | 101.2 | 198, 675 |
+   | 2 x 4u | 10.03 | -2.92 | 105.0 | 207, 684 |
+
+   The 2 x 4u figure lying above the 2 x 3.5u one shows the spread of a 50-sample estimate (about
+   10 %). The drawn netlists differ in device order, so their seeds differ too. The same-seed schematic
+   trend puts 2 x 3.5u near 10 mV. The 2 x 3u pair misses the aim on both counts, so 2 x 3.5u/0.13u is
+   kept (0.91 um2 a side, 5.8 mV for the pair alone). It costs 11.9 fJ a firing at tt. The replica's
+   offset MIM stays at 4.5u. Both slices after the change, extracted (runs under
+   `/work/h/runs/sa3/final`):
+
+   | figure | tt | ss | ff | fs | sf | run |
+   |---|---|---|---|---|---|---|
+   | offset sigma, 50 samples (mV) | 7.91 | 7.10 | 9.03 | 7.99 | 7.24 | off50_5c |
+   | offset mean, 50 samples (mV) | -1.89 | -1.53 | -2.08 | -1.66 | -1.63 | off50_5c |
+   | D from previous Q 1 and 0 (mV) | 94.8, 95.1 | 89.8, 90.2 | 98.7, 98.8 | 83.7, 83.8 | 88.0, 88.4 | rep5c |
+   | errors | 0 | 0 | | | | slice |
+   | t_sa, t_q (ps) | 198, 675 | 341, 1201 | | | | slice |
+   | energy a firing (fJ) | 101.2 | 78.4 | | | | slice |
+   | precharge recovery (mV) | 2.7 | 2.2 | | | | slice |
+
+   The wider pair slows latch and Q at ss by another 43 ps (t_q 1201 ps). The 0.7 ns of latch and Q
+   stays open. Sixteen firings now take 1.62 pJ a read at tt (1.43 pJ before).
+   One batch of the schematic runs above was started before the one ahead of it had ended, so six
+   ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
+
 ## 3. Calibration path and macro
 
 1. **fp_cal stepped twice a clock edge (R1).** The adc bridges into d_cosim had two thresholds (0.45
@@ -389,6 +462,14 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    rows (WDEB, D and WDE: 0.41 fF more on BL), which were not traced further. X and Y each gained
    about 0.6 fF to VSS. DRC, LVS and the planted layout fault pass (`signoff run
    signoff/colslice.toml --only drc,lvs,faults`), and so does `make test-layout-rules`.
+   With the pair at 2 x 3.5u (pair and dummy rows 1.75 um tall, item 2.11) the slice is 122.67 um
+   tall (devices 64.61 um). BL carries 20.96 fF of wiring against 19.65 fF on BLB, still 1.32 fF apart.
+   BL to VDD is 2.60 against 1.53 fF. Three rail stubs get no twin on the far edge track, because the
+   neighbouring rail's stub already holds it (VSS at 34.4 and 55.5 um, VDD at 56.5 um). The VDD stub
+   at 56.5 um faces BL alone and the VSS stub at 55.5 um faces BLB alone, which evens the supplies in
+   sum. The rest of BL's excess was not traced, so the 1 fF asked is not met. DRC, LVS and the planted
+   layout fault pass (`signoff run signoff/colslice.toml --only drc,lvs,faults`, with the fault's
+   context moved to the new row heights), and so does `make test-layout-rules`.
 
 ## 5. Calibration logic through the OpenROAD flow
 
