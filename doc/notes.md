@@ -320,9 +320,19 @@ come from the schematic unless a note says otherwise, and each names the run tha
    | 2 x 4u | 10.03 | -2.92 | 105.0 | 207, 684 |
 
    The 2 x 4u figure lying above the 2 x 3.5u one shows the spread of a 50-sample estimate (about
-   10 %). The drawn netlists differ in device order, so their seeds differ too. The same-seed schematic
-   trend puts 2 x 3.5u near 10 mV. The 2 x 3u pair misses the aim on both counts, so 2 x 3.5u/0.13u is
-   kept (0.91 um2 a side, 5.8 mV for the pair alone). It costs 11.9 fJ a firing at tt. The replica's
+   10 %). The drawn netlists differ in device order, so their seeds differ too. A second draw of 50
+   samples at ff (`--seed 2`, `/work/h/runs/sa3/*_ff_seed2`) gave the following:
+
+   | pair a side | seed 1 (mV) | seed 2 (mV) | both, 100 samples (mV) |
+   |---|---|---|---|
+   | 2 x 2u (before) | 11.95 | 12.90 | 12.4 |
+   | 2 x 3u | 10.73 | 10.30 | 10.5 |
+   | 2 x 3.5u | 9.03 | 10.84 | 10.0 |
+   | 2 x 4u | 10.03 | 8.95 | 9.5 |
+
+   The 2 x 3u pair misses the aim on both draws. The 2 x 3.5u pair meets it at the border over 100
+   samples, and the locked row (seed 1) reads 9.03 mV. The 2 x 4u pair would gain 0.5 mV for 3.8 fJ
+   more a firing. So 2 x 3.5u/0.13u is kept (0.91 um2 a side, 5.8 mV for the pair alone). It costs 11.9 fJ a firing at tt. The replica's
    offset MIM stays at 4.5u. Both slices after the change, extracted (runs under
    `/work/h/runs/sa3/final`):
 
