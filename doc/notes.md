@@ -348,6 +348,8 @@ come from the schematic unless a note says otherwise, and each names the run tha
 
    The wider pair slows latch and Q at ss by another 43 ps (t_q 1201 ps). The 0.7 ns of latch and Q
    stays open. Sixteen firings now take 1.62 pJ a read at tt (1.43 pJ before).
+   The whole configuration passes (`signoff run signoff/colslice.toml -j 3`, SIGNOFF PASS,
+   `/work/h/runs/sa3/final/colslice_run`; its sigma row reads 7.22 mV at tt over 20 samples).
    One batch of the schematic runs above was started before the one ahead of it had ended, so six
    ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
 
