@@ -479,7 +479,9 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    BL to VDD is 2.60 against 1.53 fF. Three rail stubs get no twin on the far edge track, because the
    neighbouring rail's stub already holds it (VSS at 34.4 and 55.5 um, VDD at 56.5 um). The VDD stub
    at 56.5 um faces BL alone and the VSS stub at 55.5 um faces BLB alone, which evens the supplies in
-   sum. The rest of BL's excess was not traced, so the 1 fF asked is not met. DRC, LVS and the planted
+   sum. A scratch copy with the Metal5 straps cut back (not a valid slice, `/work/h/runs/sa3/bl_p1`)
+   put 0.51 fF of BL's excess on the n-well of the PMOS rows and 0.41 fF on the substrate. It was not
+   traced further, so the 1 fF asked is not met. DRC, LVS and the planted
    layout fault pass (`signoff run signoff/colslice.toml --only drc,lvs,faults`, with the fault's
    context moved to the new row heights), and so does `make test-layout-rules`.
 
