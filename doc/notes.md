@@ -348,6 +348,8 @@ come from the schematic unless a note says otherwise, and each names the run tha
 
    The wider pair slows latch and Q at ss by another 43 ps (t_q 1201 ps). The 0.7 ns of latch and Q
    stays open. Sixteen firings now take 1.62 pJ a read at tt (1.43 pJ before).
+   The whole configuration passes (`signoff run signoff/colslice.toml -j 3`, SIGNOFF PASS,
+   `/work/h/runs/sa3/final/colslice_run`; its sigma row reads 7.22 mV at tt over 20 samples).
    One batch of the schematic runs above was started before the one ahead of it had ended, so six
    ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
 
@@ -477,7 +479,9 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    BL to VDD is 2.60 against 1.53 fF. Three rail stubs get no twin on the far edge track, because the
    neighbouring rail's stub already holds it (VSS at 34.4 and 55.5 um, VDD at 56.5 um). The VDD stub
    at 56.5 um faces BL alone and the VSS stub at 55.5 um faces BLB alone, which evens the supplies in
-   sum. The rest of BL's excess was not traced, so the 1 fF asked is not met. DRC, LVS and the planted
+   sum. A scratch copy with the Metal5 straps cut back (not a valid slice, `/work/h/runs/sa3/bl_p1`)
+   put 0.51 fF of BL's excess on the n-well of the PMOS rows and 0.41 fF on the substrate. It was not
+   traced further, so the 1 fF asked is not met. DRC, LVS and the planted
    layout fault pass (`signoff run signoff/colslice.toml --only drc,lvs,faults`, with the fault's
    context moved to the new row heights), and so does `make test-layout-rules`.
 
