@@ -254,7 +254,79 @@ One reader checked the revised plan's budgets.
      - Flip budget t_flip(aged 3-sigma cell, fs) >= t_pw(shortest pass + 3).
      - Locked rows march_mismatch_errors and march_mismatch_flips (two samples at fs).
 
-5. Findings of the project's own benches
+5. Review of the landed corners, model and layout
+-------------------------------------------------
+
+A second review read the landed design's slice extraction, pulse generator, macro, datasheet and notes,
+and measured the split bench at tt and a charge tally by device group on a clean clone. RV-9, RV-12
+and RV-13 are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 4 26 32
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by, status
+   * - RV-6
+     - Trimming each group of the 4.42 pJ read to what its rows allow sums to 3.07-3.20 pJ, over the
+       3 pJ limit.
+     - A
+     - Built: the slices drive the Q pins (kit Q buffers removed), the input pair 2 x 3.5u a side in
+       place of 2 x 6u, the output stage and Q driver at minimum, and the pulse generator's start
+       rebuilt from stacked inverters and a gate on RD or WR. Split bench at tt 4.415 -> 3.651 pJ
+       (doc/notes.md 8.6, with a floor of about 3.3 pJ for this architecture, group by group).
+     - Locked row energy_per_read: missed, in signoff/pending with four attempts; split bench.
+   * - RV-7
+     - An SR latch straight on SN/RN would move D with the previous decision by its 19 mV of
+       hysteresis.
+     - A
+     - Two inverters a side at minimum stay between the StrongARM and the NAND SR latch; repoffset
+       measures D after a firing that leaves the latch at 1 and again at 0.
+     - Row replica_offset from both states at five corners: 83.7-98.8 mV, the two states within
+       0.4 mV (doc/notes.md 2.11).
+   * - RV-8
+     - Without the late-set delay cells an unarmed read at ff fires SAE_A while the runt wordline is
+       still falling.
+     - A
+     - One dlygate4sd3 kept. The new start runs the whole-macro read and recal benches at every
+       corner (doc/notes.md 8.5, 8.6).
+     - Row unarmed_read_senses, 307-462 ps at five corners; planted fault pulsegen_no_late_set;
+       read at ss (CI) and ff, recal at tt (CI), ss, ff, fs and sf.
+   * - RV-9
+     - If the dummy row's load match ran ahead of the array's, DWLF would fall first and the own rows
+       would pass with the bitlines still moving.
+     - A
+     - The load match is kept. The own row on the array wordline is not built yet.
+     - Own rows dr4_dwl_off_at_sae*; signoff/pending array_wl_at_sae.
+   * - RV-10
+     - The extracted slice carried 24.2 fF of wiring on BL against 19.0 fF on BLB and unequal
+       couplings inside the StrongARM: a mean offset of -12 to -21 mV.
+     - B
+     - True and complement tracks drawn over the same span, SAE and rail stubs twinned, VSS shields
+       beside X and Y. The systematic offset was traced coupling by coupling (doc/notes.md 2.11).
+     - Own row sa_offset_mean: -1.5 to -2.1 mV at five corners (50 samples, extracted). BL and BLB
+       are 20.96 and 19.65 fF, 1.32 fF apart against 1 fF: signoff/pending bl_blb_wiring.
+   * - RV-11
+     - Bitline capacitance is not cheap in energy: the restore is C x VDD x dV.
+     - B
+     - Weighed, not built: the bitline group's floor is about 0.12 pJ with the capacitors, so a weaker
+       cell saves at most about 0.09 pJ (doc/notes.md 8.6).
+     - Split bench's bitline group: 0.173 pJ at tt.
+   * - RV-12
+     - The model calibrates one code below the transistors at tt, ss and ff.
+     - A
+     - Not built yet.
+     - signoff/pending model_code.
+   * - RV-13
+     - The flip checks never act on transistors: no cell came near flipping.
+     - B
+     - No change to the design; the margins are to be measured as records. Not built yet.
+     - signoff/pending flip_margin_records.
+
+6. Findings of the project's own benches
 ----------------------------------------
 
 These faults were found by the whole-macro and block benches while the review's fixes were built.
@@ -272,7 +344,8 @@ These faults were found by the whole-macro and block benches while the review's 
      - A read after an idle cycle fired no wordline: the pulse generator's line started before RD had
        settled through the array gate.
      - A
-     - The line and WLEN start after the gates of the ARE to RD path and two buffers.
+     - The line starts from DCK = CLK delayed . (RD + WR), so it waits for RD itself (doc/notes.md
+       8.5); before, it started after gates matched to the ARE to RD path.
      - Bench recal (a read after three idle cycles); own rows dr3_*.
    * - B2
      - ARE rose up to 0.8 ns into a cycle when calibration or test mode ended; a read fired SAE_A on

@@ -724,6 +724,49 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    samples, the faults at the other corners and through `signoff run`, and pulsegen_starve_weight,
    whose patch and line are unchanged.
 
+6. **Energy per read after the redesign, and its floor (R9 attempt 4, RV-6, RV-11).** Built together:
+   the Q pins driven by the slices with the kit Q buffers removed from fp_macro, the StrongARM and
+   output stage of items 2.10 and 2.11 (pair 2 x 3.5u a side, output stage and Q driver at minimum),
+   and the pulse generator of item 5. The split bench at tt (`signoff sim signoff/fatpulse.toml split
+   --corner tt --at data=0,1`, slices extracted) after each step, pJ a read:
+
+   | block group | landed | Q pins on the slices | and the pulse generator, pair 2 x 3.5u | the same, half the Q bits moving |
+   |---|---|---|---|---|
+   | clock and control gates | 0.153 | 0.153 | 0.143 | 0.143 |
+   | input flops | 0.186 | 0.186 | 0.188 | 0.188 |
+   | retiming flops | 0.020 | 0.020 | 0.020 | 0.020 |
+   | decoder and WL drivers | 0.417 | 0.417 | 0.408 | 0.408 |
+   | pulse generator | 0.996 | 0.996 | 0.752 | 0.752 |
+   | bitlines | 0.209 | 0.209 | 0.173 | 0.173 |
+   | 16 slices (Q pins included once the buffers are gone) | 2.215 | 2.306 | 1.967 | 1.801 |
+   | kit Q buffers | 0.217 | | | |
+   | total | 4.415 | 4.289 | 3.651 | 3.485 |
+
+   Every read was right (errors 0) in each run. Two intermediate runs: the slices of item 2.10 with
+   the 2 x 2u pair and the old pulse generator gave 3.644 pJ, and the pulse generator alone on the
+   landed design 4.141 pJ. data = 1 writes words whose reads move half the Q bits, in place of every
+   bit. The row stays missed, so its floor was worked out by group, at tt, for this architecture:
+   - The StrongARMs, 16 x 101.2 fJ = 1.62 pJ (slice bench, extracted). The offset sets it: the latch
+     NMOS (4u/0.25u) alone gives 10.5 mV of sigma at ff through a small pair's high overdrive, and
+     cutting it or the reset PMOS adds about 2 mV each (item 2.10). The least pair that keeps the
+     sigma near 10 mV at ff over 100 samples is 2 x 3u (97.3 fJ a firing, 10.5 mV), so about 1.56 pJ.
+   - The rest of the slices, 0.35 pJ: eight rising Q pins of 11.42 fF each are 0.13 pJ of load, and
+     the output stages, SR latches and write-driver and precharge gates are at the kit's minimum.
+   - The pulse generator, 0.75 pJ: the SAE_A drive (0.285) is the StrongARMs' tail and reset gates
+     and their wire, WLEN (0.109) and PCH_N (0.054) are the decoder's and the slices' gates, and the
+     line (0.077) holds t_pw's tracking over the corners at its widths (item 5). About 0.2 pJ is left
+     in the start, detector, latches, delay cell and qualifiers, at minimum gates.
+   - The decoder, 0.41 pJ: the enable NAND2s drive every row's NOR3 (about 70 fF each), and the dummy
+     row's load match, which times SAE, is kept (RV-9).
+   - The bitlines, 0.17 pJ: a read swings each line by about the replica's D plus a step, so with the
+     47 fF capacitors its floor is about 0.12 pJ; a weaker cell in place of the capacitors (RV-11)
+     would save at most about 0.09 pJ and was not tried.
+   - Clock, control and flops, 0.35 pJ: kit cells at the kit's sizes.
+   These floors add up to about 3.3 pJ, above the 3 pJ limit. Reaching 3 pJ would take another
+   structure, for example sensing fewer columns a read, or a sense amplifier whose offset is trimmed
+   in place of sized, not a further trim of this one. The row stays in signoff/pending with the
+   march's figure.
+
 ## 9. Crossings, skew and code sweep
 
 1. **Crossings (`make crossings`, runs/crossings_*).** Each block's shortest bench (cellread, cellstab,
