@@ -20,16 +20,18 @@ The macro contains the following blocks:
 - a static NAND-NOR row decoder with wordline drivers, replica wordline drivers and a dummy wordline
   that carries a full row's load;
 - a pulse generator built as a current-starved inverter delay line, whose 3-bit code switches
-  binary-weighted starving devices, and which fires the sense amplifiers at the dummy wordline's
-  far-end fall, or, in a read whose pulse never lifts that far end past its detector, two delay cells
-  after the pulse, so that no read keeps the slices' previous decision;
+  binary-weighted starving devices, which starts only in a cycle whose RD or WR is high (an idle
+  cycle moves only PCH_N), and which fires the sense amplifiers at the dummy wordline's far-end fall,
+  or, in a read whose pulse never lifts that far end past its detector, one delay cell after the
+  pulse, so that no read keeps the slices' previous decision;
 - per column, PMOS precharge, a cross-coupled write driver, a StrongARM latch sense amplifier with a
-  common-centroid input pair, an output latch and a 47 fF MIM capacitor from each bitline to VSS, which
-  slows the read so that the code steps are 8 to 35 mV of bitline (fp_colslice, drawn in Magic);
+  common-centroid input pair, an output latch whose driver drives the Q pin, and a 47 fF MIM capacitor
+  from each bitline to VSS, which slows the read so that the code steps are 8 to 35 mV of bitline
+  (fp_colslice, drawn in Magic);
 - the replica slice fp_repslice, drawn by the same script, whose only change is a kit MIM capacitor
   from SAE to BL that sets D;
 - the calibration search fp_cal in SystemVerilog, whose outputs are retimed by kit flops;
-- kit input flops, the array gate and the output buffers.
+- kit input flops, the array gate and the buffers of the CAL_DONE, CAL_FAIL and CAL_CODE pins.
 
 The block diagram below shows the signal flow.
 
