@@ -1,7 +1,9 @@
 # fatpulse design notes
 
 Each design failure met while building fatpulse, with its cause and its fix, grouped by block. Figures
-come from the schematic unless a note says otherwise, and each names the run that gave it.
+come from the schematic unless a note says otherwise, and each names the run that gave it. Names in
+backquotes such as `off50_5c` are the folders of `signoff sim` runs made while designing, which are
+not kept.
 
 ## 1. Bit cell, array and replica
 
@@ -202,11 +204,11 @@ come from the schematic unless a note says otherwise, and each names the run tha
      PMOS row in the layout script; not drawn. The two-inverter NAND form is kept at minimum.
    - Cutting the latch NMOS to 2u/0.25u and the reset PMOS to 0.3u (the review probe) raised the
      offset sigma at ff from 11.1 to 15.3 mV (10 samples, schematic; the unchanged slice gives 8.4 mV
-     on the same seeds, `/work/h/runs/sa/var{A..H,O}_off_ff`): each cut adds about 2 mV, the reset
+     on the same seeds, `var{A..H,O}_off_ff`): each cut adds about 2 mV, the reset
      PMOS through their mismatch as SAE rises. Both stay at 4u/0.25u and 0.5u; the latch PMOS stays
      1u/0.4u. With only the pair cut the sigma is 10.9-11.1 mV on those seeds (1.3 times the
      unchanged slice).
-   Measured (signoff sim signoff/colslice.toml, runs under /work/h/runs/sa):
+   Measured (signoff sim signoff/colslice.toml, scratch run folders):
 
    | figure | before | after | bench, corner, netlist |
    |---|---|---|---|
@@ -229,15 +231,15 @@ come from the schematic unless a note says otherwise, and each names the run tha
    109.3 to 101.6 mV. It is 4.5u since item 11.
 11. **Systematic offset of the extracted slice (RV-10).** Without mismatch the offset bench gives
    -0.06 mV on the schematic and -19.8 mV on the extracted slice at tt, so the systematic part is all
-   layout (`/work/h/runs/sa2/nom_sch_tt`, `nom_ext_tt`). Each unequal coupling was proved on a scratch
+   layout (`nom_sch_tt`, `nom_ext_tt`). Each unequal coupling was proved on a scratch
    copy of the extracted netlist, with the smaller side raised to the larger and the offset deck run
-   again at tt (`/work/h/runs/sa2/probe`). All pairs equal gives -0.06 mV. One pair at a time:
+   again at tt (`probe`). All pairs equal gives -0.06 mV. One pair at a time:
    SN-X against RN-Y (2.54 and 1.96 fF) moved it by +11 mV, X against Y to ground (0.69 fF) by +8 mV,
    SAE-SN against SAE-RN (0.73 and 0.88 fF) by +12.6 mV for 0.15 fF, and RN to ground (0.67 fF less
    than SN) by -14.5 mV. The bitline pair moved it by 1 mV. A coupling from SAE is the strongest
    lever (about 85 mV/fF), because SAE's edge lands on SN and RN as they are released. The layout
    fixes are in item 4.8. After them, on the extracted slice (`signoff sim signoff/colslice.toml
-   offset --samples 50 -j 3`, `/work/h/runs/sa2/off50_5c`):
+   offset --samples 50 -j 3`, `off50_5c`):
 
    | corner | mean (mV) | sigma (mV) |
    |---|---|---|
@@ -251,8 +253,8 @@ come from the schematic unless a note says otherwise, and each names the run tha
    row, with only 0.05 mV to spare at ff. The 10 mV aim is missed at tt, ff and fs. That sigma comes from the
    pair cut of item 10, not from the wiring. Taking it back means a larger pair, which costs energy.
    Without mismatch the extracted slice gives -1.8 to -2.2 mV at the five corners
-   (`/work/h/runs/sa2/nom_final_5c`).
-   With the systematic part gone, the replica's D fell by 15-18 mV (fs 68.7 mV, `/work/h/runs/sa2/rep5c`),
+   (`nom_final_5c`).
+   With the systematic part gone, the replica's D fell by 15-18 mV (fs 68.7 mV, `rep5c`),
    because the old offset had added to it. The offset MIM is now 4.5u long (3.45u before). Both
    slices after the change, extracted:
 
@@ -271,7 +273,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    **Offset margin at ff: the pair widened to 2 x 3.5u/0.13u a side.** With the 2 x 2u pair the
    sigma at ff was 11.95 mV, against the 12 mV row and the architecture's aim of about 10 mV. The
    offset bench was run at ff on the schematic, 50 samples, with mismatch switched off (mm_ok=0 in a
-   scratch copy of the netlist) on all but one group of devices (`/work/h/runs/sa3/d_*_off_sch_ff`).
+   scratch copy of the netlist) on all but one group of devices (`d_*_off_sch_ff`).
    The results were as follows:
 
    | devices with mismatch | sigma at ff (mV) |
@@ -290,7 +292,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    does not shrink with area, and the extracted netlist has one instance a drawn finger. The
    candidates were therefore compared on scratch netlists that split the pair and the latch NMOS into
    one instance a finger, at ff with the same 50 seeds, and energy was taken from the slice bench at
-   tt on the schematic (`/work/h/runs/sa3/s*`):
+   tt on the schematic (`s*`):
 
    | candidate | sigma at ff (mV) | energy a firing (fJ) | t_sa at ss (ps) |
    |---|---|---|---|
@@ -310,7 +312,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    extracted slice past the 0.4 ns of the SA budget. The pair width is the
    cheapest lever, because it lowers the pair's offset and its overdrive together. Three widths were
    drawn (pair and dummy rows at half the width a finger) and extracted. Each was run at ff with 50
-   samples and through the slice bench at tt (`/work/h/runs/sa3/e*_off_ext_ff`, `e*_slice_ext_tt`):
+   samples and through the slice bench at tt (`e*_off_ext_ff`, `e*_slice_ext_tt`):
 
    | pair a side | sigma at ff (mV) | mean at ff (mV) | energy a firing (fJ) | t_sa, t_q at tt (ps) |
    |---|---|---|---|---|
@@ -321,7 +323,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
 
    The 2 x 4u figure lying above the 2 x 3.5u one shows the spread of a 50-sample estimate (about
    10 %). The drawn netlists differ in device order, so their seeds differ too. A second draw of 50
-   samples at ff (`--seed 2`, `/work/h/runs/sa3/*_ff_seed2`) gave the following:
+   samples at ff (`--seed 2`, `*_ff_seed2`) gave the following:
 
    | pair a side | seed 1 (mV) | seed 2 (mV) | both, 100 samples (mV) |
    |---|---|---|---|
@@ -334,7 +336,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    samples, and the locked row (seed 1) reads 9.03 mV. The 2 x 4u pair would gain 0.5 mV for 3.8 fJ
    more a firing. So 2 x 3.5u/0.13u is kept (0.91 um2 a side, 5.8 mV for the pair alone). It costs 11.9 fJ a firing at tt. The replica's
    offset MIM stays at 4.5u. Both slices after the change, extracted (runs under
-   `/work/h/runs/sa3/final`):
+   `final`):
 
    | figure | tt | ss | ff | fs | sf | run |
    |---|---|---|---|---|---|---|
@@ -349,7 +351,7 @@ come from the schematic unless a note says otherwise, and each names the run tha
    The wider pair slows latch and Q at ss by another 43 ps (t_q 1201 ps). The 0.7 ns of latch and Q
    stays open. Sixteen firings now take 1.62 pJ a read at tt (1.43 pJ before).
    The whole configuration passes (`signoff run signoff/colslice.toml -j 3`, SIGNOFF PASS,
-   `/work/h/runs/sa3/final/colslice_run`; its sigma row reads 7.22 mV at tt over 20 samples).
+   `final/colslice_run`; its sigma row reads 7.22 mV at tt over 20 samples).
    One batch of the schematic runs above was started before the one ahead of it had ended, so six
    ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
 
@@ -479,7 +481,7 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    BL to VDD is 2.60 against 1.53 fF. Three rail stubs get no twin on the far edge track, because the
    neighbouring rail's stub already holds it (VSS at 34.4 and 55.5 um, VDD at 56.5 um). The VDD stub
    at 56.5 um faces BL alone and the VSS stub at 55.5 um faces BLB alone, which evens the supplies in
-   sum. A scratch copy with the Metal5 straps cut back (not a valid slice, `/work/h/runs/sa3/bl_p1`)
+   sum. A scratch copy with the Metal5 straps cut back (not a valid slice, `bl_p1`)
    put 0.51 fF of BL's excess on the n-well of the PMOS rows and 0.41 fF on the substrate. It was not
    traced further, so the 1 fF asked is not met. DRC, LVS and the planted
    layout fault pass (`signoff run signoff/colslice.toml --only drc,lvs,faults`, with the fault's
