@@ -13,7 +13,7 @@ fatpulse readpath: the array read path of the macro at each of the eight codes, 
 * march's driver does. Rise 0 idle, then read K = 1..8 at rise K with CODE = K - 1 and row (K - 1) % 2.
 * CODE comes from kit buffers (static in the march: fp_cal's clock is gated once CAL_DONE holds).
 * Loads: SAE_A carries 15 more slices' SAE gates (four 0.5u PMOS and a 0.8u tail NMOS each, read from
-* the extracted fp_colslice) and their 5.57 fF of extracted SAE wire each; PCH_N the 16 other slices'
+* the extracted fp_colslice) and their 6.20 fF of extracted SAE wire each; PCH_N the 16 other slices'
 * precharge gates (as in repsweep.sp); Q a kit flop's D pin and 10 fF of wire (as in macro_tb.spice).
 * reltol as in the whole-macro decks (macro_tb.spice), whose access times the model is held to
 .option reltol=1e-3
@@ -73,7 +73,7 @@ xqc0 Q0 0 cparasitic c=11.42f
 * Loads of the other slices
 xsap VDD SAE_A VDD VDD sg13_lv_pmos w=30u l=0.13u ng=60
 xsan 0 SAE_A 0 0 sg13_lv_nmos w=12u l=0.13u ng=15
-xsac SAE_A 0 cparasitic c=83.5f
+xsac SAE_A 0 cparasitic c=93.0f
 xpchl VDD PCH_N VDD VDD sg13_lv_pmos w=40u l=0.13u ng=16
 
 * Stored data and the output latch holding Q = 0
