@@ -6,7 +6,9 @@ fatpulse read: access time with the calibrated code, reads of opposite data
 .model drv d_state state_file="$ROOT/build/rtl/drv1.st" clk_delay=1p reset_delay=1p reset_state=0
 .include macro_tb.spice
 .include ../spice/fp_macro.spice
-.tran 2n 2.4u 0 0.5n
+* TMAX 0.25 ns: at ss and 85 C the time step collapsed 1.9 ns after the first CLK rise with 0.5 ns,
+* with and without node shunts; 0.25 ns, reltol 1e-4 or trtol 1 each ran past it
+.tran 2n 2.4u 0 0.25n
 .control
 set num_threads=1
 set xtrtol=7
