@@ -369,7 +369,7 @@ above zero. Otherwise the model stops with $fatal. The table below lists them.
 | t_pw_ns_0 ... t_pw_ns_7 | ns | read pulse width for each code |
 | t_wl_lag_ns | ns | part of the pulse before the cell starts to discharge the bitline |
 | slew_mv_ps | mV/ps | bitline differential rate of a read |
-| d_mv | mV | replica designed offset D |
+| d_mv | mV | replica designed offset D, the mean of the two previous latch states |
 | t_flip_ns | ns | time after which an aged replica cell flips under a held wordline |
 | t_decode_ns | ns | CLK to the wordline pulse |
 | t_dwl_ns | ns | end of the pulse to SAE, through the dummy wordline |
@@ -381,7 +381,8 @@ above zero. Otherwise the model stops with $fatal. The table below lists them.
 The march bench gives the model its parameters at its own corner. Three short block runs simulate the
 read path from CLK to one Q pin at each of the eight codes (benches/readpath.sp, which gives t_pw per
 code, the fixed delays, the bitline slew and the wordline lag), the replica slice's offset
-(repoffset.sp, D) and a held replica read (repflip.sp, the flip time). The bench writes
+(repoffset.sp, D after a firing that left the output latch at 1 and after one that left it at 0,
+of which the model takes the mean) and a held replica read (repflip.sp, the flip time). The bench writes
 fp_model.params into its run folder, runs the model in Icarus on the march's own stimulus, and
 compares the access time of the 30 reads in which all 16 Q bits change, read by read. The table below
 gives the worst read-by-read error against the locked limit of 15 %.
@@ -425,32 +426,38 @@ code 2 in 497 and code 3 in 3, at ff code 2 in 368 and code 3 in 132, in 24, 26 
 ## 7. Layout
 
 The column slice and the replica slice are drawn by one Magic Tcl script (layout/fp_colslice.tcl) at a
-pitch of 2.64 um, matched to the cell. The StrongARM input pair is an ABBA common-centroid pair with
-dummy rows. SAE runs on Metal4 down the column centre with the rows mirrored about it. In the replica
-slice it climbs to TopMetal1 above the Metal5 supplies to reach the offset capacitor. Above the
-devices each slice carries its two bitline capacitors, 1.15 x 26 um MIMs (the widest that the column
-takes inside Metal5's enclosure) with their bottom plates on the lines and their top plates on a VSS
-plane of TopMetal1 drawn edge to edge, so that abutting slices share it (no array is drawn); VSS rises
-to the plane on Metal4 down the column centre, 0.44 um from either line. The figures of the drawn
-slices are given below, from the CI run of signoff/colslice.toml (kind analog).
+pitch of 2.64 um, matched to the cell. The StrongARM input pair, 2 x 3.5u/0.13u a side, is drawn as two
+common-centroid rows (ABBA above BAAB) between two dummy rows on VSS. True and complement nets (BL and
+BLB, X and Y, SN and RN and the output stage's nodes) run over the same spans on mirrored tracks, and
+SAE's taps and the rail stubs have twins on the opposite edge track, so that the extracted slice has a
+systematic offset of about -2 mV. SAE runs on Metal4 down the column centre with the rows mirrored
+about it. In the replica slice it climbs to TopMetal1 above the Metal5 supplies to reach the offset
+capacitor. Above the devices each slice carries its two bitline capacitors, 1.15 x 26 um MIMs (the
+widest that the column takes inside Metal5's enclosure) with their bottom plates on the lines and their
+top plates on a VSS plane of TopMetal1 drawn edge to edge, so that abutting slices share it (no array is
+drawn). The figures of the drawn slices are given below, from the CI run of signoff/colslice.toml
+(kind analog).
 
 | figure | fp_colslice | fp_repslice |
 |---|---|---|
-| area | 394.8 um2 (2.98 x 132.5 um) | 425.3 um2 (2.98 x 142.7 um) |
+| area | 366.5 um2 (2.98 x 123.0 um) | 398.9 um2 (2.98 x 133.9 um) |
 | DRC | no violation | no violation |
 | LVS | 49 devices and 9 ports match | 50 devices and 9 ports match |
-| extracted wiring capacitance | 116.4 fF | 132.0 fF |
+| extracted wiring capacitance | 110.2 fF | 124.8 fF |
+| extracted wiring of BL and BLB | 20.96 and 19.65 fF | |
 | slice function, extracted, stand-in cell | 0 errors | |
-| offset sigma at tt, 20 samples | 7.88 mV | |
-| designed offset D, five corners | | 85.1 to 102.0 mV |
+| offset sigma at tt, 20 samples | 7.22 mV | |
+| designed offset D, five corners, both previous states | | 83.7 to 98.8 mV |
 
-The outlines include the n-well's overhang of 0.17 um on each side. Both slices are extracted with
-capacitance only, and the extracted netlists replace all sixteen array slices and the replica slice in
-every bench of the macro. The project's own rule script (layout/check_rules.py) measures the latch-up
-tie distance and the wide-line spacing on both slices in `make test`. The rest of the macro (array,
-decoder, pulse generator) is not drawn.
+The BL and BLB wiring differs by 1.32 fF, over the 1 fF that the design review asks (signoff/pending
+bl_blb_wiring); it comes from the n-well of the PMOS rows and the substrate, and moves the offset by
+about 1 mV (doc/notes.md 2.11, 4.7). The outlines include the n-well's overhang of 0.17 um on each
+side. Both slices are extracted with capacitance only, and the extracted netlists replace all sixteen
+array slices and the replica slice in every bench of the macro. The project's own rule script
+(layout/check_rules.py) measures the latch-up tie distance and the wide-line spacing on both slices in
+`make test`. The rest of the macro (array, decoder, pulse generator) is not drawn.
 
-![Layout of fp_colslice (top) and fp_repslice (bottom), Metal5 hidden](fp_colslice_layout.png)
+![Layout of fp_colslice and fp_repslice side by side, with the StrongARM of fp_colslice enlarged four times](fp_colslice_layout.png)
 
 ## 8. Reproducing the figures
 
