@@ -50,8 +50,8 @@ The block diagram below shows the signal flow.
 ```
 
 Aging is modelled as a 50 mV rise in |Vth| of each pull-up that holds a zero under the checkerboard
-pattern, replica cells included. The aging bench shows the model's shift as 50.0 mV at tt (signoff run
-of commit 5cf933c, schematic).
+pattern, replica cells included. The aging bench shows the model's shift as 50.0 mV at tt (CI run of
+commit b37f810, schematic).
 
 ## 2. Ports
 
@@ -90,7 +90,7 @@ the clock through a kit and2 and buf_4 with 100 ps source edges. Shorter setup a
 simulated, so the macro's least setup and hold times are not characterised. TM_EN and TM_CODE must
 settle within 2 ns of the CLK rise, since fp_cal samples them again at the following CLK fall. The
 OpenROAD flow of fp_cal is constrained with that bound, and its worst setup slack at the slow corner
-is 3.56 ns (CI run of commit 5cf933c, routed layout, 5 % derate).
+is 3.56 ns (CI run of commit b37f810, routed layout, 5 % derate).
 
 ### 3.2 Access time
 
@@ -101,11 +101,16 @@ are given in the table below.
 
 | condition | access time | limit | view | run |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 4.36 ns | 5 ns, met | transistors, slices extracted | CI, read |
-| ss, 1.08 V, 85 C | 4.34 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, -40 C | 4.39 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, 85 C | 4.41 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ff, 1.08 V, -40 C | 2.55 ns | | transistors, slices extracted | read bench at ff, outside CI |
+| ff, 1.08 V, 85 C | 2.60 ns | | transistors, slices extracted | read bench at ff, outside CI |
 
-"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 5cf933c, whose circuits equal the
-ones described here. No read bench runs at tt, ff, fs or sf. The whole-macro decks run at reltol 1e-3;
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit b37f810, whose circuits equal the
+ones described here. The Q pins are driven by the slices' own output drivers, with no kit buffer
+behind them. The read bench ran at ff once, outside CI, on the pulse generator's new start with the
+slices of the first mirrored layout (pair 2 x 2u a side, doc/notes.md 2.11), and found 0 wrong bits.
+No read bench runs at tt, fs or sf. The whole-macro decks run at reltol 1e-3;
 the read deck at ss and -40 C of an earlier design gave 3.99 ns at reltol 1e-4 against 4.21 ns at
 1e-3, so the table's figures are on the long side by about 0.2 ns (doc/notes.md 7.6).
 
@@ -117,25 +122,25 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 | code | tt (ps) | ss (ps) | ff (ps) | fs (ps) | sf (ps) |
 |---|---|---|---|---|---|
-| 0 | 207.1 | 340.3 | 135.3 | 265.3 | 250.7 |
-| 1 | 263.5 | 427.5 | 176.3 | 339.0 | 320.5 |
-| 2 | 306.8 | 495.0 | 210.9 | 393.1 | 378.5 |
-| 3 | 350.2 | 561.8 | 243.7 | 448.4 | 432.3 |
-| 4 | 405.7 | 643.6 | 287.3 | 519.3 | 501.5 |
-| 5 | 450.2 | 715.0 | 317.4 | 576.8 | 555.8 |
-| 6 | 482.6 | 766.4 | 345.0 | 618.8 | 597.8 |
-| 7 | 524.3 | 830.0 | 374.7 | 672.9 | 648.7 |
-| far-end WL width, code 0 | 174.2 | 285.1 | 107.2 | 223.6 | 206.7 |
-| far-end WL width, code 7 | 493.7 | 776.2 | 354.4 | 632.9 | 609.4 |
+| 0 | 204.4 | 335.4 | 133.5 | 261.3 | 246.9 |
+| 1 | 261.1 | 423.8 | 174.2 | 335.6 | 318.2 |
+| 2 | 304.2 | 491.7 | 208.8 | 389.4 | 375.5 |
+| 3 | 347.9 | 557.6 | 241.8 | 446.5 | 429.7 |
+| 4 | 402.1 | 640.6 | 284.0 | 515.7 | 497.9 |
+| 5 | 447.2 | 712.5 | 316.0 | 574.6 | 554.1 |
+| 6 | 481.6 | 763.7 | 343.9 | 617.1 | 596.9 |
+| 7 | 521.9 | 826.2 | 373.4 | 670.5 | 646.0 |
+| far-end WL width, code 0 | 171.7 | 281.3 | 103.9 | 219.8 | 202.8 |
+| far-end WL width, code 7 | 491.3 | 772.2 | 352.6 | 631.0 | 607.2 |
 
 ![Read pulse width against code at the five corners](fp_tpw.png)
 
 The pulse width rises with the code at every corner. The steps between successive codes run from
-27.6 ps (ff) to 87.2 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
-least 1 ps). In the same runs WLEN rises 0.59 ns (ff) to 1.34 ns (ss) after CLK. These runs of `make
-tpw` (18 minutes for the five corners, beside the CI run of bb8ade9) were made on commit bb8ade9,
-whose pulsegen bench takes a TMAX of 0.5 ns, and repeat the pulsegen figures of the CI run of commit
-5cf933c. The pulse generator does not see the bitline capacitors.
+27.9 ps (ff) to 88.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
+least 1 ps). In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
+tpw` (10 minutes for the five corners, beside the last ten minutes of the CI run of b37f810) were made on the
+circuits of commit b37f810 and repeat the pulsegen figures of that CI run. The pulse generator does not
+see the bitline capacitors.
 
 ## 4. Electrical characteristics
 
@@ -159,37 +164,47 @@ extracted slices. Block figures name their own view. The corners are those of th
 
 The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
 inverse over all 256 aged bits. The table below gives its figures at tt, ss and ff and in two
-fixed-seed mismatch samples at fs, all from the CI run of commit 5cf933c.
+fixed-seed mismatch samples at fs, all from the CI run of commit b37f810.
 
 | figure | limit | tt | ss | ff | fs, sample 1 | fs, sample 2 | status |
 |---|---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | read flips | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| least bitline differential at SAE (mV) | >= 80 | 141.4 | 115.4 | 151.8 | 106.3 | 100.2 | met |
-| calibrated code |  | 3 | 3 | 3 | 2 | 2 |  |
-| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | 0 | 0 | met at tt, ss, ff (fs not judged) |
-| calibration cycles from reset release | <= 64 | 28 | 28 | 28 | 26 | 26 | met |
-| energy per read (pJ) | <= 3 at tt | 4.48 | 3.50 | 5.87 | 3.65 | 3.66 | missed at tt |
-| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.094 | 0.034 | 2.71 | 0.44 | 0.44 | missed at ff |
-| shortest passing code (own row) | 1 to 5 | 2 | 2 | 2 | 1 | 1 | met at tt, ss, ff |
-| model against transistors, worst read (%) | <= 15 | 0.46 | 1.80 | 1.74 | 2.67 | 1.84 | met (section 6.3) |
+| least bitline differential at SAE (mV) | >= 80 | 151.1 | 128.6 | 162.9 | 141.8 | 99.9 | met |
+| calibrated code |  | 3 | 3 | 3 | 3 | 2 |  |
+| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | -1 | 0 | met at tt, ss, ff (fs not judged) |
+| calibration cycles from reset release | <= 64 | 28 | 28 | 28 | 28 | 26 | met |
+| energy per read (pJ) | <= 3 at tt | 3.78 | 2.97 | 4.90 | 3.12 | 3.05 | missed at tt |
+| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.082 | 0.029 | 2.41 | 0.40 | 0.40 | missed at ff |
+| shortest passing code (own row) | 1 to 5 | 2 | 2 | 2 | 3 | 1 | met at tt, ss, ff |
+| model against transistors, worst read (%) | <= 15 | 1.77 | 1.59 | 1.72 | 5.45 | 20.39 | met at tt, ss, ff (fs not judged) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
-printed by the same runs and judged by nothing. Both fs samples calibrated to their own replica
-sweep's shortest pass + 1; on the design before the bitline capacitors sample 1 had calibrated one
-code above it (doc/notes.md 3.8).
+printed by the same runs and judged by nothing. With data whose reads move half the Q bits in place
+of every bit, a read at tt takes 3.49 pJ against 3.65 pJ in the split bench (`signoff sim
+signoff/fatpulse.toml split --corner tt --at data=0,1`, the same circuits), about 0.17 pJ less than
+the march's 3.78 pJ. The split of that energy by block and its floor are in doc/notes.md 8.6.
+
+Two results of the fs samples are judged by no row and are not analysed. Sample 1 calibrated to code
+3, one code below its own replica sweep's shortest pass + 1: the search passed code 2 on the whole
+macro, where the sweep's block run of the replica path failed it. Its reads kept 141.8 mV at SAE.
+In sample 2 the model calibrated to code 4 against the transistors' code 2, so its access time came
+out 20.4 % long (3.98 against 3.35 ns). The model's calibration is the subject of design review
+RV-12 (signoff/pending model_code).
 
 The same march runs carry the project's own timing rows, given below.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 2.61 | 2.16 | 3.01 |
-| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.436 | 0.738 | 0.322 |
-| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.023 | 0.010 | 0.021 |
-| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.045 | 0.034 | 0.007 |
+| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 2.68 | 2.20 | 3.12 |
+| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.436 | 0.690 | 0.336 |
+| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.019 | 0.011 | 0.009 |
+| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.024 | -0.030 | 0.016 |
 
-The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), on commit a400fd5
-(the design of 5cf933c) with both slices extracted. Its results are listed below.
+The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt). It was last run on
+commit a400fd5, the design before the energy redesign (kit Q buffers, the 2 x 6u input pair and the old
+start of the pulse generator), with both slices extracted, and was not run again. Its results are
+listed below.
 
 | figure | fs | sf |
 |---|---|---|
@@ -210,38 +225,43 @@ at SAE); no row judges sf, and the case is not analysed further.
 The recal bench at tt (CI) reads data back after idle cycles, a reset in the middle of a read, a
 recalibration and writes tried in test mode. It found 0 wrong bits, 0 Q bits that moved and 0 array
 sense-amplifier firings beyond the reads asked for. The read bench at ss found 0 wrong bits at both
-temperatures.
+temperatures. Because the pulse generator's start is new, recal also ran outside CI at ss, ff, fs and
+sf and read at ff (both temperature ends), each with the same result: 0 wrong bits, 0 Q moves and 0
+extra firings. The runs at fs and sf used the circuits of b37f810; those at ss and ff used the slices
+of the first mirrored layout, whose input pair was 2 x 2u a side (doc/notes.md 2.11).
 
 ### 4.3 Blocks
 
-The block benches run at all five corners. Their figures in the CI run are given below.
+The block benches run at all five corners. Their figures in the CI run of b37f810 are given below.
 
 | figure | limit | tt | ss | ff | fs | sf | view |
 |---|---|---|---|---|---|---|---|
-| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 6.43 | 5.58 | 7.74 | 6.67 | 5.71 | slice extracted |
-| array SA offset mean, same samples (mV) | | -16.20 | -12.09 | -20.62 | -14.86 | -12.64 | slice extracted |
-| replica designed offset D (mV) | 75 to 110 | 95.7 | 88.0 | 102.1 | 85.1 | 86.3 | replica slice extracted |
-| least t_pw step between codes (ps) | >= 1 | 32.4 | 51.4 | 27.6 | 42.0 | 42.0 | schematic |
-| bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 2.65 | 2.16 | 3.15 | 2.30 | 2.41 | slice extracted |
+| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 8.44 | 7.24 | 10.04 | 8.52 | 7.42 | slice extracted |
+| array SA offset mean, same samples (mV) | -5 to 5 (own row) | -0.83 | -0.70 | -0.87 | -0.61 | -0.73 | slice extracted |
+| replica designed offset D, previous Q 1 and 0 (mV) | 75 to 110 | 94.9, 95.2 | 90.4, 89.8 | 98.7, 98.8 | 84.0, 83.8 | 88.0, 88.5 | replica slice extracted |
+| least t_pw step between codes (ps) | >= 1 | 34.4 | 51.2 | 27.9 | 42.5 | 42.8 | schematic |
+| bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 2.72 | 2.21 | 3.24 | 2.36 | 2.47 | slice extracted |
 | wrong wordlines | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | 79.1 | 108.6 | 61.1 | 106.3 | 82.4 | schematic |
-| unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 826 | 1093 | 706 | 1088 | 926 | schematic |
+| wordline far-end rise, 10-90 % (ps) | <= 150 at ss | | 108.8 | | | | schematic |
+| unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 348 | 419 | 307 | 462 | 375 | schematic |
 
-The offset means were computed by benches/post/offset_csv.py from the logs of the same CI runs. The
-mean offset is a systematic offset of the extracted slice. Before the bitline capacitors it was -2.7
-to -10.1 mV, from unequal coupling of the StrongARM's internal nodes to SAE and TAIL. With the bitline
-capacitors it moved by about 10.7 mV at tt; the drawn capacitors add 5.2 fF more wiring to BL than to
-BLB, which a study puts at about 2.3 mV of it, and the rest is not analysed (doc/notes.md 2.9). It
-does not count in the sigma row but takes bitline margin. The march, which reads with at least 100.2
-mV at SAE, shows no error at any corner that it ran.
+The offset sigma meets its row at every corner, with 10.04 mV at ff, and misses the 8 mV stretch at
+tt, ff and fs: the input pair was sized for about 10 mV at ff to save energy (doc/notes.md 2.11). The
+mean offset, about -0.8 mV, is what is left of the systematic offset of the first drawn slice (-12 to
+-21 mV), which came from unequal couplings inside the StrongARM and was removed by drawing true and
+complement nets alike (doc/notes.md 2.11, 4.8). The unarmed-read margin fell from 706-1093 ps to
+307-462 ps because one of the two late-set delay cells was removed for energy. The offset bench of
+signoff/colslice.toml, whose seeds differ, gave a mean of -1.5 to -2.1 mV and a sigma of 7.10 to
+9.03 mV on the same slice at the five corners (`signoff sim`, 50 samples, outside CI).
 
 The histogram below shows the 50 offset samples at tt from `make offset` (runs/offset.csv), which
-repeats the CI run's seeds 1 to 50.
+repeats the CI run's seeds 1 to 50 on the circuits of b37f810.
 
 ![Offset histogram of the array sense amplifier at tt](fp_offset.png)
 
-The 50 samples have a mean of -16.20 mV and a sigma of 6.43 mV, and span -30.4 to -1.9 mV. They equal
-the CI run's samples of commit 5cf933c one for one. The run took about 5 minutes of one core.
+The 50 samples have a mean of -0.83 mV and a sigma of 8.44 mV and span -21.2 to 16.4 mV, equal to the
+CI run's samples at tt.
+The run took 3.6 minutes of one core.
 
 The corner crossings (`make crossings`, runs/crossings_rows.txt) ran each block's shortest bench at
 slow and cold, at fast and hot with 1.08 V, and with ss and ff MOS against the opposite passives, on
@@ -256,7 +276,9 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on the design of commit 5cf933c, with the bitline capacitors. Code 0 fails at every
+The sweep ran on the design of commit 5cf933c, with the bitline capacitors, before the energy
+redesign, and was not run again; on the circuits of b37f810 the march's own sweeps of the replica path
+pass first at code 2 at tt, ss and ff, and at codes 3 and 1 in the two fs samples (CI). Code 0 fails at every
 corner: its least differential is 25 mV at tt, 14 at ss, 12 at ss and 85 C, 30 at fs, -1 at sf and -42
 at ff, where the offset capacitor's lift outweighs the short pulse; every read fired SAE_R. The
 shortest pass is 2 at tt, ss, ff, sf and ss at 85 C and 1 at fs, so the calibration lands in the
@@ -272,8 +294,9 @@ The following figures miss their limits, and each stays open in signoff/pending.
 
 | figure | result | limit | reason |
 |---|---|---|---|
-| energy per read, tt | 4.48 pJ | 3 pJ | The split bench (its own read of 4.48 pJ at tt) puts 2.43 pJ in the 17 slices and 0.85 pJ in the pulse generator, on the design before ARM's late set (about 0.15 pJ, doc/notes.md 3.8) and the bitline capacitors (doc/notes.md, section 8). The capacitors made a firing dearer (125.7 against 108.3 fJ in the slice bench at tt): the smaller differential regenerates more slowly. A lighter input pair and a leaner start of the pulse generator are not built. |
-| standby current, ff and 85 C (stretch) | 2.71 uA | 0.3 uA | Per device (split bench at ff on commit 5f95290, schematic periphery, slices extracted): the kit flops, clock gates and Q buffers 1.1 uA, the 21 wordline drivers' output PMOS 0.29 uA, the slices 0.53 uA, the 272 cells 0.34 uA. The load-matching NOR3s' tie-off took 2.685 to 2.651 uA in the split bench; the cuts weighed are in doc/notes.md 8.4. |
+| energy per read, tt | 3.78 pJ | 3 pJ | The redesign (the slices drive the Q pins, the input pair 2 x 3.5u a side, the output stage at minimum and the pulse generator's new start) took the march's figure from 4.48 to 3.78 pJ. The split bench gives 3.65 pJ: 16 slices 1.97 (StrongARMs 1.62), pulse generator 0.75, decoder 0.41, bitlines 0.17, clock, control and flops 0.35. Worked out group by group, the floor of this architecture is about 3.3 pJ, the StrongARMs' share set by the offset row (doc/notes.md 8.6). |
+| standby current, ff and 85 C (stretch) | 2.41 uA | 0.3 uA | The kit flops and clock gates, the 21 wordline drivers' output PMOS, the slices and the 272 cells (1.28 nA each at ff and 85 C) all leak; the tally per device was made on an earlier design (doc/notes.md 8.4). The kit Q buffers are gone since. |
+| offset sigma, stretch | 10.04 mV at ff | 8 mV | The input pair sized for about 10 mV at ff to save energy (doc/notes.md 2.11). |
 
 ## 5. Calibration and test mode
 
@@ -296,9 +319,9 @@ the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends 
 code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
 within the 64 allowed.
 
-In the CI run of commit 5cf933c the marches at tt, ss and ff failed code 0 and code 1, passed at code
-2 and held code 3, with CAL_DONE 28 cycles after the reset release; both fs samples passed at code 1
-and held code 2 after 26 cycles. Two cycles after the search ends, fp_cal gates its own clock and that
+In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code
+2 and held code 3, with CAL_DONE 28 cycles after the reset release. Of the fs samples, sample 1 passed
+at code 2 and held code 3 after 28 cycles, and sample 2 passed at code 1 and held code 2 after 26. Two cycles after the search ends, fp_cal gates its own clock and that
 of its retiming flops. The code then holds until the next reset.
 
 ### 5.2 CAL_DONE and CAL_FAIL
@@ -389,14 +412,16 @@ gives the worst read-by-read error against the locked limit of 15 %.
 
 | corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
 |---|---|---|---|---|---|
-| tt | 2.61 | 2.60 | 0.46 | 2 / 3 | CI run of commit 5cf933c, march |
-| ss | 4.38 | 4.30 | 1.80 | 2 / 3 | CI run of commit 5cf933c, march |
-| ff | 1.84 | 1.81 | 1.74 | 2 / 3 | CI run of commit 5cf933c, march |
+| tt | 2.65 | 2.60 | 1.77 | 2 / 3 | CI run of commit b37f810, march |
+| ss | 4.40 | 4.33 | 1.59 | 2 / 3 | CI run of commit b37f810, march |
+| ff | 1.86 | 1.83 | 1.72 | 2 / 3 | CI run of commit b37f810, march |
+| fs, sample 1 | 3.45 | 3.26 | 5.45 | 1 / 3 | CI run of commit b37f810, march (not judged) |
+| fs, sample 2 | 3.35 | 3.98 | 20.39 | 4 / 2 | CI run of commit b37f810, march (not judged) |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The
 held replica cell does not flip within the block run's window, so t_flip is that window, a lower
-bound. With the bitline capacitors the model calibrates one code below the transistors at all three
-corners, which no row judges. The cause is not analysed; on an earlier design the replica path's
+bound. With the bitline capacitors the model calibrates one code below the transistors at tt, ss and
+ff, which no row judges yet (design review RV-12). The cause is not analysed; on an earlier design the replica path's
 frozen threshold at tt lay 5 to 13 mV above D (doc/notes.md 1.10), while the model passes a code at D,
 and the steps between codes are now 7 to 43 mV. Each keeps its own code through the march, so the
 agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to
@@ -406,15 +431,17 @@ agreement compares the model's reads at code 2 with the transistors' at code 3, 
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
 parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
-commit 5e4c964, with the bitline capacitors): 4.30 ns at -40 C, 4.33 ns at 0 C and 4.25 ns at 85 C,
-each with the model's own calibrated code 2. The read bench on the transistors gives 4.36 ns at -40 C
-and 4.34 ns at 85 C with code 3 (section 3.2).
+commit 5e4c964, with the bitline capacitors, before the energy redesign, not run again): 4.30 ns at
+-40 C, 4.33 ns at 0 C and 4.25 ns at 85 C, each with the model's own calibrated code 2. The read bench
+on the transistors of that design gave 4.36 ns at -40 C and 4.34 ns at 85 C with code 3 (CI run of
+5cf933c); on the circuits of b37f810 it gives 4.39 and 4.41 ns (section 3.2).
 
 ![Model access time against temperature](fp_access_temp.png)
 
 ### 6.5 Calibration record
 
-`make model-cal` (runs/model_cal.csv, written on commit 5e4c964, with the bitline capacitors)
+`make model-cal` (runs/model_cal.csv, written on commit 5e4c964, with the bitline capacitors, before
+the energy redesign, not run again)
 calibrates the model 500 times at each of tt, ss and ff, each time with a replica offset drawn from a
 normal distribution of 6.26 mV sigma, the largest sigma of the array sense amplifier in the CI run of
 commit 7fa2bf0 (the CI run of 5cf933c gives 7.74 mV at ff; the record was not run with it). The

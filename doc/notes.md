@@ -617,6 +617,16 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    decks is therefore about 0.22 ns long at their reltol of 1e-3, on the safe side of the 5 ns row;
    the datasheet gives the CI figure.
 
+7. **'Timestep too small' in the read deck at ss and 85 C on the new pulse generator.** The clean-clone
+   CI run of commit 6e39ffc lost the read bench at ss, 1.08 V, 85 C: the time step collapsed at 6.9-7.1
+   ns, about 1.9 ns after the first CLK rise ("trouble with node xckg.net4", the bench's clock gate,
+   or "cause unrecorded"), in the first run and again in the rerun with 1e-17 F node shunts, so the
+   access time row had one run without a value. The same deck cut at 40 ns (copies of the run folder,
+   one core each) ran past that instant with TMAX 0.25 ns, with reltol 1e-4 or with xtrtol 1, and
+   stopped at 6.88 ns as it was. The read deck now gives TMAX 0.25 ns, the cheapest of the three (284
+   time points to 40 ns against 431 at reltol 1e-4). The march and recal decks, which ran through at
+   every corner, keep 0.5 ns. The cause is open, as in items 3 and 4.
+
 ## 8. Energy and standby current per block
 
 The split bench (benches/split.sp: the read path of fp_macro with one supply source a block group,
