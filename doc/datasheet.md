@@ -500,3 +500,4 @@ Every figure above comes from one of the commands below, run from the project's 
 | `make crossings` | section 4.3, crossings | runs/crossings_*.* |
 | `make plots` | fp_tpw.png, fp_offset.png, fp_sweep_dv.png | doc/ |
 | `make layout-png` | fp_colslice_layout.png | doc/ |
+| `signoff sim signoff/fatpulse.toml split --corner tt --at data=0,1` | section 4.2, energy with half the Q bits moving | the run folder only |
