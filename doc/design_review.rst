@@ -278,23 +278,24 @@ and RV-13 are not built yet and stand in signoff/pending.
        place of 2 x 6u, the output stage and Q driver at minimum, and the pulse generator's start
        rebuilt from stacked inverters and a gate on RD or WR. Split bench at tt 4.415 -> 3.651 pJ
        (doc/notes.md 8.6, with a floor of about 3.3 pJ for this architecture, group by group).
-     - Locked row energy_per_read: missed, in signoff/pending with four attempts; split bench.
+     - Locked row energy_per_read: 3.78 pJ in the march at tt (CI run of b37f810; 4.48 pJ before),
+       missed, in signoff/pending with four attempts; split bench.
    * - RV-7
      - An SR latch straight on SN/RN would move D with the previous decision by its 19 mV of
        hysteresis.
      - A
      - Two inverters a side at minimum stay between the StrongARM and the NAND SR latch; repoffset
        measures D after a firing that leaves the latch at 1 and again at 0.
-     - Row replica_offset from both states at five corners: 83.7-98.8 mV, the two states within
-       0.4 mV (doc/notes.md 2.11).
+     - Row replica_offset from both states at five corners: 83.8-98.8 mV, the two states within
+       0.7 mV (CI run of b37f810).
    * - RV-8
      - Without the late-set delay cells an unarmed read at ff fires SAE_A while the runt wordline is
        still falling.
      - A
      - One dlygate4sd3 kept. The new start runs the whole-macro read and recal benches at every
        corner (doc/notes.md 8.5, 8.6).
-     - Row unarmed_read_senses, 307-462 ps at five corners; planted fault pulsegen_no_late_set;
-       read at ss (CI) and ff, recal at tt (CI), ss, ff, fs and sf.
+     - Row unarmed_read_senses, 307-462 ps at five corners (CI run of b37f810); planted fault
+       pulsegen_no_late_set; read at ss (CI) and ff, recal at tt (CI), ss, ff, fs and sf: 0 errors.
    * - RV-9
      - If the dummy row's load match ran ahead of the array's, DWLF would fall first and the own rows
        would pass with the bitlines still moving.
@@ -307,8 +308,9 @@ and RV-13 are not built yet and stand in signoff/pending.
      - B
      - True and complement tracks drawn over the same span, SAE and rail stubs twinned, VSS shields
        beside X and Y. The systematic offset was traced coupling by coupling (doc/notes.md 2.11).
-     - Own row sa_offset_mean: -1.5 to -2.1 mV at five corners (50 samples, extracted). BL and BLB
-       are 20.96 and 19.65 fF, 1.32 fF apart against 1 fF: signoff/pending bl_blb_wiring.
+     - Own row sa_offset_mean: -0.61 to -0.87 mV at five corners (50 samples, extracted, CI run of
+       b37f810). BL and BLB are 20.96 and 19.65 fF, 1.32 fF apart against 1 fF: signoff/pending
+       bl_blb_wiring.
    * - RV-11
      - Bitline capacitance is not cheap in energy: the restore is C x VDD x dV.
      - B

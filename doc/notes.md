@@ -776,8 +776,8 @@ extracted slices with the dummy rows still on TAIL, before item 2.7's attempt 2)
    - Clock, control and flops, 0.35 pJ: kit cells at the kit's sizes.
    These floors add up to about 3.3 pJ, above the 3 pJ limit. Reaching 3 pJ would take another
    structure, for example sensing fewer columns a read, or a sense amplifier whose offset is trimmed
-   in place of sized, not a further trim of this one. The row stays in signoff/pending with the
-   march's figure.
+   in place of sized, not a further trim of this one. The march at tt gives 3.78 pJ in the clean-clone
+   CI run of commit b37f810 (4.48 pJ in that of 5cf933c), and the row stays in signoff/pending with it.
 
 ## 9. Crossings, skew and code sweep
 
