@@ -135,12 +135,12 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 ![Read pulse width against code at the five corners](fp_tpw.png)
 
-The pulse width rises with the code at every corner. The steps between successive codes run from
-27.9 ps (ff) to 88.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at
-least 1 ps). In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make
-tpw` (10 minutes for the five corners, beside the last ten minutes of the CI run of b37f810) were made on the
-circuits of commit b37f810 and repeat the pulsegen figures of that CI run. The pulse generator does not
-see the bitline capacitors.
+The pulse width rises with the code at every corner. The steps between successive codes run from 27.9 ps
+(ff) to 88.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at least 1 ps).
+In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make tpw` (10 minutes
+for the five corners, beside the last ten minutes of the CI run of b37f810) were made on the circuits of
+commit b37f810 and repeat the pulsegen figures of that CI run. The pulse generator does not see the
+bitline capacitors.
 
 ## 4. Electrical characteristics
 
@@ -276,17 +276,16 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on the design of commit 5cf933c, with the bitline capacitors, before the energy
-redesign, and was not run again; on the circuits of b37f810 the march's own sweeps of the replica path
-pass first at code 2 at tt, ss and ff, and at codes 3 and 1 in the two fs samples (CI). Code 0 fails at every
+The sweep ran on the design of commit 5cf933c, with the bitline capacitors, before the energy redesign,
+and was not run again; on the circuits of b37f810 the march's own sweeps of the replica path pass first
+at code 2 at tt, ss and ff, and at codes 3 and 1 in the two fs samples (CI). Code 0 fails at every
 corner: its least differential is 25 mV at tt, 14 at ss, 12 at ss and 85 C, 30 at fs, -1 at sf and -42
-at ff, where the offset capacitor's lift outweighs the short pulse; every read fired SAE_R. The
-shortest pass is 2 at tt, ss, ff, sf and ss at 85 C and 1 at fs, so the calibration lands in the
-middle of the code range. Differentials are taken at SAE_R's 50 % point, after the offset capacitor
-has lifted RBL by about a third of D (doc/notes.md 1.10). The steps between codes run from 7 to 43 mV
-(ff's 101 mV from code 0 to 1 left out), against the 20 to 40 mV that the architecture budgets; the
-steps under 20 mV are listed as misses in the file. No replica cell flipped within about 99 ns of a
-held wordline.
+at ff, where the offset capacitor's lift outweighs the short pulse; every read fired SAE_R. The shortest
+pass is 2 at tt, ss, ff, sf and ss at 85 C and 1 at fs, so the calibration lands in the middle of the
+code range. Differentials are taken at SAE_R's 50 % point, after the offset capacitor has lifted RBL by
+about a third of D (doc/notes.md 1.10). The steps between codes run from 7 to 43 mV (ff's 101 mV from
+code 0 to 1 left out), against the 20 to 40 mV that the architecture budgets; the steps under 20 mV are
+listed as misses in the file. No replica cell flipped within about 99 ns of a held wordline.
 
 ### 4.5 Limits not met
 
@@ -319,10 +318,11 @@ the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends 
 code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
 within the 64 allowed.
 
-In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code
-2 and held code 3, with CAL_DONE 28 cycles after the reset release. Of the fs samples, sample 1 passed
-at code 2 and held code 3 after 28 cycles, and sample 2 passed at code 1 and held code 2 after 26. Two cycles after the search ends, fp_cal gates its own clock and that
-of its retiming flops. The code then holds until the next reset.
+In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code 2
+and held code 3, with CAL_DONE 28 cycles after the reset release. Of the fs samples, sample 1 passed at
+code 2 and held code 3 after 28 cycles, and sample 2 passed at code 1 and held code 2 after 26. Two
+cycles after the search ends, fp_cal gates its own clock and that of its retiming flops. The code then
+holds until the next reset.
 
 ### 5.2 CAL_DONE and CAL_FAIL
 
@@ -418,14 +418,14 @@ gives the worst read-by-read error against the locked limit of 15 %.
 | fs, sample 1 | 3.45 | 3.26 | 5.45 | 1 / 3 | CI run of commit b37f810, march (not judged) |
 | fs, sample 2 | 3.35 | 3.98 | 20.39 | 4 / 2 | CI run of commit b37f810, march (not judged) |
 
-The model's parameters come from the schematic with the slices extracted, as the march does. The
-held replica cell does not flip within the block run's window, so t_flip is that window, a lower
-bound. With the bitline capacitors the model calibrates one code below the transistors at tt, ss and
-ff, which no row judges yet (design review RV-12). The cause is not analysed; on an earlier design the replica path's
+The model's parameters come from the schematic with the slices extracted, as the march does. The held
+replica cell does not flip within the block run's window, so t_flip is that window, a lower bound. With
+the bitline capacitors the model calibrates one code below the transistors at tt, ss and ff, which no
+row judges yet (design review RV-12). The cause is not analysed; on an earlier design the replica path's
 frozen threshold at tt lay 5 to 13 mV above D (doc/notes.md 1.10), while the model passes a code at D,
 and the steps between codes are now 7 to 43 mV. Each keeps its own code through the march, so the
-agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to
-65 ps) apart.
+agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to 65
+ps) apart.
 
 ### 6.4 Access time over temperature
 
