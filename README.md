@@ -117,6 +117,7 @@ below were measured on this machine's 8 cores with the other runs of the same co
 | CI, .ci/run on a clean clone of commit 5cf933c (bitline capacitors; `make sweep` and one read deck beside it for its first hour) | 96 min | 517 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit bb8ade9 (the same circuits; `make skew` and `make tpw` beside it) | 100 min | 511 CPU-minutes (user and system time) |
 | CI, .ci/run on a clean clone of commit b37f810 (the energy redesign; whole-macro benches first; `make tpw` and `make offset` beside its last ten minutes) | 51 min | 356 CPU-minutes (user and system time) |
+| CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
 | march (one run, five side by side in CI) | 42-45 min in the CI run of b37f810 (63-69 min in that of 5cf933c) | 42-45 CPU-minutes |
 | march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
 | read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 16 min each in the CI run of b37f810 (25-26 min in that of 5cf933c) | 32 CPU-minutes in all |
