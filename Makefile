@@ -108,7 +108,8 @@ build/offset/done: benches/offset.sp signoff/parts/slice.toml build/layout/fp_co
 	touch $@
 
 # Access time of the model over temperature at ss, 1.08 V, outside CI: the march's block runs at each
-# temperature give fp_model its parameters (about 2 minutes of one core a temperature).
+# temperature give fp_model its parameters (the replica sweep, the read path, repoffset and repflip:
+# about 6 minutes of one core a temperature).
 MODEL_TEMPS := -40,0,27,85
 model-access: runs/model_access.csv
 
@@ -116,30 +117,31 @@ runs/model_access.csv: benches/post/model_access_csv.py build/model_access/done
 	@mkdir -p runs
 	python3 benches/post/model_access_csv.py $@ build/model_access
 
-build/model_access/done: benches/march.py benches/readpath.sp benches/repoffset.sp benches/repflip.sp \
+build/model_access/done: benches/march.py benches/readpath.sp benches/repsweep.sp benches/repoffset.sp benches/repflip.sp \
 	benches/post/fp_agree.py benches/drv/fp_model_march.sv rtl/fp_model.sv rtl/fp_cal.sv | all
 	@rm -rf build/model_access && mkdir -p build
 	signoff sim signoff/fatpulse.toml model --corner ss --samples 0 --at temp=$(MODEL_TEMPS) -j 1 \
 	  --out build/model_access >build/model_access.log 2>&1 || { cat build/model_access.log; exit 1; }
 	touch $@
 
-# The model's calibration against its own sweep over many seeds at tt, ss and ff, outside CI: the model
-# bench gives the parameters at each corner, then fp_model_cal.sv draws a replica offset a seed with
-# the array sense amplifier's worst sigma of the CI run of commit 7fa2bf0 (6.26 mV at ff).
+# The model's calibration against its own sweep and against the transistors' replica sweep over many
+# seeds at tt, ss and ff, outside CI: the model bench gives the parameters and the transistors' shortest
+# pass at each corner, then fp_model_cal.sv draws a replica offset a seed with the array sense
+# amplifier's worst sigma of the clean-clone CI run of commit b37f810 (10.04 mV at ff).
 MODEL_CAL_CORNERS := tt ss ff
 MODEL_CAL_SEEDS := 500
-MODEL_CAL_SIGMA := 6.26
+MODEL_CAL_SIGMA := 10.04
 model-cal: runs/model_cal.csv
 
 runs/model_cal.csv: benches/post/model_cal_csv.py $(foreach c,$(MODEL_CAL_CORNERS),build/model_cal/$(c).log)
 	@mkdir -p runs
-	python3 benches/post/model_cal_csv.py $@ $(MODEL_CAL_SIGMA) $(foreach c,$(MODEL_CAL_CORNERS),$(c)=build/model_cal/$(c).log)
+	python3 benches/post/model_cal_csv.py $@ $(MODEL_CAL_SIGMA) $(foreach c,$(MODEL_CAL_CORNERS),$(c)=build/model_cal/$(c).log=build/model_cal/$(c)/spec/model/$(c)/command.log)
 
 build/model_cal/fp_model_cal.vvp: rtl/fp_cal.sv rtl/fp_model.sv benches/drv/fp_model_cal.sv
 	@mkdir -p build/model_cal
 	iverilog -g2012 -Wall -s fp_model_cal -o $@ $^
 
-build/model_cal/%.log: build/model_cal/fp_model_cal.vvp benches/march.py benches/readpath.sp benches/repoffset.sp \
+build/model_cal/%.log: build/model_cal/fp_model_cal.vvp benches/march.py benches/readpath.sp benches/repsweep.sp benches/repoffset.sp \
 	benches/repflip.sp benches/post/fp_agree.py | all
 	@rm -rf build/model_cal/$* && mkdir -p build/model_cal
 	signoff sim signoff/fatpulse.toml model --corner $* --samples 0 --out build/model_cal/$* \

@@ -130,27 +130,41 @@ def macro_bench(name):
         print(f"{figure} = {value}", flush=True)
 
 
-def model_blocks(run_dir):
+def replica_sweep(run_dir):
+    """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
+    right without a flip among them."""
+    vectors = os.path.join(run_dir, "sweep.vec")
+    sweep_vectors(vectors)
+    sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
+    return fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
+
+
+def model_blocks(run_dir, shortest_pass):
     """Block runs at this corner that give fp_model its parameters, written to fp_model.params in the
-    run folder: the read path at each code (readpath.sp), the replica slice's D (repoffset.sp) and the
-    held replica cell's flip (repflip.sp). Returns the file's path, the parameters and the count of
-    read-path reads that did not fire sense enable."""
+    run folder: the read path at each code (readpath.sp), the held replica cell's flip (repflip.sp) and
+    the replica path's decision threshold d_mv on the model's line, from the replica sweep's shortest
+    pass at this corner (fp_agree.replica_threshold_mv). The replica slice's D (repoffset.sp) is run
+    and returned beside them for the record; the model does not use it. Returns the file's path, the
+    parameters, D and the count of read-path reads that did not fire sense enable."""
     path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
     path_samples = fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log")))
     path = fp_agree.path_params(path_samples)
     unarmed = sum(not read["armed"] for read in fp_agree.path_reads(path_samples))
     offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
-    d_mv = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
+    d_offset = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
     flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
     flip = fp_post.flip(fp_post.parse(simulate(flip_deck, os.path.join(run_dir, "repflip.log"))))
+    d_mv = fp_agree.replica_threshold_mv(path, shortest_pass)
     params = fp_agree.parameters(path, d_mv, fp_agree.flip_ns(flip))
     notes = ["fp_model parameters from the block runs of benches/march.py in this folder",
+             f"d_mv: the replica path's decision on the model's line, between codes {shortest_pass - 1} "
+             f"and {shortest_pass} of the replica sweep (repoffset's D is {d_offset:.4g} mV)",
              "t_flip_ns: " + ("the held cell's flip" if flip["flipped"] else
                               "the held cell did not flip: the held window, a lower bound")]
     params_path = os.path.join(run_dir, "fp_model.params")
     with open(params_path, "w") as handle:
         handle.write(fp_agree.params_text(params, notes))
-    return params_path, params, unarmed
+    return params_path, params, d_offset, unarmed
 
 
 def model_march(run_dir, params_path):
@@ -175,13 +189,16 @@ def model_march(run_dir, params_path):
 
 def model_only():
     run_dir = os.environ["SIGNOFF_DIR"]
-    params_path, params, unarmed = model_blocks(run_dir)
+    sweep = replica_sweep(run_dir)
+    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
     samples = model_march(run_dir, params_path)
     access = fp_agree.access_by_read(samples)
     if not access:
         raise fp_post.BadInput("the model's march has no read of opposite data")
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
+    print(f"d_offset_mv = {d_offset:.6g}")
+    print(f"shortest_pass = {sweep['shortest_pass']}")
     print(f"path_unarmed = {unarmed}")
     print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
@@ -191,13 +208,10 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
 
     # Replica sweep: the shortest code that reads right without a flip
-    vectors = os.path.join(run_dir, "sweep.vec")
-    sweep_vectors(vectors)
-    sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
-    sweep = fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
+    sweep = replica_sweep(run_dir)
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little
-    params_path, _, unarmed = model_blocks(run_dir)
+    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
 
     # Whole macro
     text, reruns = whole_macro(run_dir)
@@ -208,14 +222,18 @@ def main():
 
     figures.update(sweep)
     figures["code_error"] = fp_post.code_error(figures["cal_code"], sweep["shortest_pass"])
+    figures["d_offset_mv"] = round(d_offset, 4)
+    figures["d_model_mv"] = round(params["d_mv"], 4)
 
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
+    cal_code = figures["cal_code"]
 
     # The model on the same stimulus, against the transistors' reads of opposite data (printed after the
     # march's own figures, which a failure here leaves standing)
     model = model_march(run_dir, params_path)
     figures = {"cal_code_model": fp_post.only(model, "calcode")}
+    figures["model_code_error"] = figures["cal_code_model"] - cal_code
     figures.update(fp_agree.agreement(samples, model))
     for name, value in figures.items():
         print(f"{name} = {value}")

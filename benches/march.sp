@@ -20,6 +20,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xm.xarr.xr{$r}c{$c}.q)
   end
 end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xm.xarr.wl{$r}_15)
+end
 stop when v(FIN) > 0.95
 run
 source $ROOT/benches/post/samples.ctl
@@ -48,6 +51,37 @@ foreach k 1 17
     meas tran vb find v(xm.bl{$c}) at=$&twl
     meas tran vbb find v(xm.blb{$c}) at=$&twl
     echo "SAMPLE pre $k $c $&vb $&vbb"
+  end
+end
+
+* Array wordline far end at each array SAE rise (RV-9): read K selects row (K-1) % 16, whose cell in
+* column 15 sits at the far end from the row decoder. Its peak from the CLK rise to SAE_A shows that it
+* rose, its value at SAE_A's 50 % rise that it was off, and its fall through 10 % of VDD, beside the
+* dummy wordline's (DWLF), how long before SAE_A it got there and how far the dummy row lagged it
+* (differences taken here: echo prints six digits, 10 ps at 1 us).
+foreach p 0 1
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let k = 16 * $p + $r + 1
+    meas tran tsk when v(xm.sae_a)=$&vh rise=$&k
+    let tfrom = tsk - 10.5e-9
+    meas tran tck0 when v(CLK)=$&vh rise=1 from=$&tfrom
+    meas tran wpk max v(xm.xarr.wl{$r}_15) from=$&tck0 to=$&tsk
+    meas tran wsae find v(xm.xarr.wl{$r}_15) at=$&tsk
+    let twf = -1
+    let tdf = -1
+    meas tran twf when v(xm.xarr.wl{$r}_15)=$&vlo fall=1 from=$&tck0
+    meas tran tdf when v(xm.dwlf)=$&vlo fall=1 from=$&tck0
+    set toff = "NONE"
+    set tlag = "NONE"
+    if twf > 0
+      let dtoff = tsk - twf
+      set toff = "$&dtoff"
+      if tdf > 0
+        let dtlag = tdf - twf
+        set tlag = "$&dtlag"
+      end
+    end
+    echo "SAMPLE wlf $&k $r $&wpk $&wsae $toff $tlag"
   end
 end
 

@@ -7,7 +7,7 @@ fatpulse pulsegen: fp_pulsegen with fp_rowdec's dummy wordline (DWL, its row loa
 *   9    array write      10 idle (no RD, no WR)      11 replica read (RSEL0)      12 replica write
 *   13-16 idle      17   array and replica read, CODE = 0, DWLF held low by a switch: ARM's late set
 *        must fire SAE (a read whose dummy wordline never arms)
-* Loads: WL0 and RWL0 (the rows that move) a full row each (fp_rd_rowload, stand-in for fp_rowload);
+* Loads: WL0 and RWL0 (the rows that move) a full row each (fp_rd_rowload, the dummy row's upper bound of a row);
 * SAE_A 16 StrongARM tails, WDE_A 16 write drivers, PCH_N 17 precharge gates, kit devices, plus wire.
 .include ../spice/fp_rowdec.spice
 .include ../spice/fp_pulsegen.spice

@@ -226,7 +226,10 @@ module fp_model (
     end
   end
 
-  // replica sense amplifier
+  // replica sense amplifier: reads 0 when the frozen differential of the model's line passes d_mv, the
+  // replica path's decision threshold on that line (taken from the transistors' replica sweep at the
+  // same corner: the line's value midway between the pulses of the last failing and the first passing
+  // code; benches/post/fp_agree.py, replica_threshold_mv)
   always @(rep_fire) rep_q <= #(t_sense_ns) !(rep_dv_mv + replica_noise_mv > d_mv);
 
   always @(negedge CLK)

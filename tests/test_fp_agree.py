@@ -191,6 +191,51 @@ def test_parameters_missing_or_negative_fails(drop, d_mv):
 
 
 # ------------------------------------------------------------------------------------------------------
+# The replica path's decision threshold on the model's line (RV-12)
+# ------------------------------------------------------------------------------------------------------
+def line_path(pulses=None, slew=0.5, lag_ns=0.05):
+    """A read path's parameters: t_pw 0.2 + 0.05 C ns (or `pulses`), the line slew (t_pw - lag)."""
+    path = {f"t_pw_ns_{c}": (0.2 + 0.05 * c) if pulses is None else pulses[c] for c in range(8)}
+    path.update({"slew_mv_ps": slew, "t_wl_lag_ns": lag_ns})
+    return path
+
+
+@pytest.mark.parametrize("shortest, want", [(2, 112.5), (1, 87.5), (0, 62.5), (7, 237.5), (8, 262.5)])
+def test_replica_threshold_known_answer(shortest, want):
+    # between codes 1 and 2: 0.5 mV/ps x (275 - 50) ps = 112.5 mV; half a step past either end
+    assert fp_agree.replica_threshold_mv(line_path(), shortest) == pytest.approx(want, abs=1e-9)
+
+
+@pytest.mark.parametrize("shortest", [0, 1, 2, 3, 4, 5, 6, 7, 8])
+def test_replica_threshold_passes_the_transistors_codes(shortest):
+    # the model's replica equation then fails every code below the shortest pass and passes the rest
+    path = line_path(pulses=[0.21, 0.27, 0.28, 0.35, 0.41, 0.46, 0.50, 0.55], slew=0.58, lag_ns=0.055)
+    d_mv = fp_agree.replica_threshold_mv(path, shortest)
+    passing = [c for c in range(8) if 0.58 * 1000 * (path[f"t_pw_ns_{c}"] - 0.055) > d_mv]
+    assert passing == list(range(shortest, 8))
+
+
+@pytest.mark.parametrize("shortest", [-1, 9, "2", None, 2.0])
+def test_replica_threshold_no_code_fails(shortest):
+    with pytest.raises(fp_post.BadInput):
+        fp_agree.replica_threshold_mv(line_path(), shortest)
+
+
+@pytest.mark.parametrize("pulses", [[0.2, 0.3, 0.25, 0.35, 0.4, 0.45, 0.5, 0.55],
+                                    [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55, 0.5],
+                                    [0.2, 0.25, 0.25, 0.35, 0.4, 0.45, 0.5, 0.55]])
+def test_replica_threshold_swapped_pulses_fail(pulses):
+    with pytest.raises(fp_post.BadInput):
+        fp_agree.replica_threshold_mv(line_path(pulses=pulses), 3)
+
+
+def test_replica_threshold_before_the_lag_fails():
+    # shortest pass 0: the boundary pulse 0.175 ns lies before a lag of 0.2 ns
+    with pytest.raises(fp_post.BadInput):
+        fp_agree.replica_threshold_mv(line_path(lag_ns=0.2), 0)
+
+
+# ------------------------------------------------------------------------------------------------------
 # Access time and agreement
 # ------------------------------------------------------------------------------------------------------
 def access_log(reads, held=(), skip=None, early=None):

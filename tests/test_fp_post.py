@@ -19,10 +19,19 @@ def bit(row, col, inverse):
     return ((row + col) % 2 == 0) != bool(inverse)
 
 
+def wlf_line(k, row=None, peak=VDD, value=0.006, t_wl=0.40, t_dwl=0.43, t_sae=0.55):
+    """Read K's array wordline sample from its far end's and DWLF's falls and SAE_A, ns after the CLK
+    rise (None: not found)."""
+    off = "NONE" if t_wl is None else (t_sae - t_wl) * 1e-9
+    lag = "NONE" if t_wl is None or t_dwl is None else (t_dwl - t_wl) * 1e-9
+    row = (k - 1) % 16 if row is None else row
+    return f"SAMPLE wlf {k} {row} {peak} {value} {off} {lag}"
+
+
 def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False, pre=None, charge=-2e-12,
-              ileak=-1e-7, margins=(1.5e-9, 0.9e-9)):
+              ileak=-1e-7, margins=(1.5e-9, 0.9e-9), wlf=None):
     """A march of 32 reads with BL-BLB of `dv` V in the expected direction everywhere, calibrated in 20
-    cycles to code 4."""
+    cycles to code 4. `wlf` gives reads their own array wordline sample (a line, or None to drop it)."""
     lines = [f"SAMPLE vdd {VDD}", "SAMPLE nread 32", ORDER, "SAMPLE rstrise 100e-9", "SAMPLE calcode 4"]
     lines += [f"SAMPLE rise {(85 + 20 * j) * 1e-9}" for j in range(33)]
     lines += [f"SAMPLE margin {k} {m}" for k, m in enumerate(margins, 1)]
@@ -38,6 +47,9 @@ def march_log(dv=0.1, wrong_q=(), flipped=(), dv_override=None, drop_read=False,
             q = (not b) if (k, c) in wrong_q else b
             lines.append(f"SAMPLE read {k} {c} {diff} {VDD if q else 0.0}")
         lines.append(f"SAMPLE dwl {k} 0.01")
+        line = (wlf or {}).get(k, wlf_line(k))
+        if line is not None:
+            lines.append(line)
         lines.append(f"SAMPLE charge {k} {charge if k != 7 else 2 * charge}")
     for p in (0, 1):
         for r in range(16):
@@ -71,6 +83,38 @@ def test_march_known_answer():
     # CLK rises at 105..485 ns lie between the reset release and CAL_DONE
     assert got["cal_cycles"] == 20 and got["cal_code"] == 4
     assert got["code_margin_ns"] == pytest.approx(0.9)
+
+
+def test_march_array_wordline_known_answer():
+    got = figures("march", march_log())
+    # 6 mV of 1.2 V at SAE_A; the far end falls 150 ps before SAE_A and 30 ps before DWLF
+    assert got["wl_at_sae_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert got["wl_off_to_sae_ps"] == pytest.approx(150.0, abs=0.01)
+    assert got["dwl_lag_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("k1, k2", [(3, 20), (20, 3)])
+def test_march_array_wordline_worst_in_both_orders(k1, k2):
+    got = figures("march", march_log(wlf={k1: wlf_line(k1, value=0.18, t_wl=0.50, t_dwl=0.55),
+                                          k2: wlf_line(k2, value=0.06, t_dwl=0.38)}))
+    assert got["wl_at_sae_pct"] == pytest.approx(15.0, abs=1e-3)
+    assert got["wl_off_to_sae_ps"] == pytest.approx(50.0, abs=0.01)
+    # the dummy row fell 20 ps before the array's far end: a negative lag
+    assert got["dwl_lag_ps"] == pytest.approx(-20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("wlf", [{5: None}, {5: wlf_line(5, row=6)}, {5: wlf_line(5, peak=0.5)},
+                                 {5: wlf_line(5, t_wl=None)}, {5: wlf_line(5, t_dwl=None)},
+                                 {5: wlf_line(5).replace(" 0.006 ", " x ")}])
+def test_march_array_wordline_missing_wrong_row_or_dead_fails(wlf):
+    with pytest.raises(fp_post.BadInput):
+        figures("march", march_log(wlf=wlf))
+
+
+def test_march_array_wordline_repeated_fails():
+    text = march_log() + "\n" + wlf_line(9)
+    with pytest.raises(fp_post.BadInput):
+        figures("march", text)
 
 
 def test_march_counts_errors_and_flips():

@@ -40,6 +40,15 @@ def waveforms(drop=()):
     starts = [705e-9 + (16 + k if k < 16 else 32 + k) * T for k in range(32)]
     pulses = " ".join(f"{t + 2e-9:.4e} 0 {t + 2.1e-9:.4e} 1.2 {t + 10e-9:.4e} 1.2 {t + 10.1e-9:.4e} 0" for t in starts)
     lines.append(f"vsae xm.sae_a 0 pwl(0 0 {pulses})")
+    # DWLF at 0.06 V, high from 1.0 to 1.5 ns of each array read; the read row's far end at 0.024 V,
+    # high from 0.9 to 1.4 ns; 50 ps edges
+    def high(ts, on, off, low):
+        return " ".join(f"{t + on * 1e-9:.5e} {low} {t + (on + 0.05) * 1e-9:.5e} 1.2 {t + off * 1e-9:.5e} 1.2 "
+                        f"{t + (off + 0.05) * 1e-9:.5e} {low}" for t in ts)
+    lines = [line for line in lines if not line.startswith("vdwl ")]
+    lines.append(f"vdwl xm.dwlf 0 pwl(0 0.06 {high(starts, 1.0, 1.5, 0.06)})")
+    for r in range(16):
+        lines.append(f"vwlf{r} xm.xarr.wl{r}_15 0 pwl(0 0.024 {high([starts[r], starts[r + 16]], 0.9, 1.4, 0.024)})")
     for c in range(16):
         lines += [f"vbl{c} xm.bl{c} 0 1.15", f"vblb{c} xm.blb{c} 0 1.05", f"vq{c} Q{c} 0 0"]
         lines += [f"vc{r}_{c} xm.xarr.xr{r}c{c}.q 0 {1.2 if (r + c) % 2 == 0 else 0}" for r in range(16)]
@@ -74,9 +83,14 @@ def test_march_sampling_known_answer(tmp_path):
     # CLK rises at 85..485 ns lie between the reset release and CAL_DONE
     assert got["cal_cycles"] == 21 and got["cal_code"] == 5
     assert got["code_margin_ns"] == pytest.approx(0.7, abs=0.01)
+    # RV-9: the far end at 2 % of VDD at SAE_A; its fall through 0.12 V comes 45.9 ps into its 50 ps
+    # edge (1.4459 ns), SAE_A's 50 % at 2.05 ns, and DWLF's (47.4 ps into its edge) at 1.5474 ns
+    assert got["wl_at_sae_pct"] == pytest.approx(2.0, abs=0.01)
+    assert got["wl_off_to_sae_ps"] == pytest.approx(604.1, abs=1.0)
+    assert got["dwl_lag_ps"] == pytest.approx(101.5, abs=1.0)
 
 
-@pytest.mark.parametrize("signal", ["xm.sae_a", "xm.sae_r", "FIN", "RST_N"])
+@pytest.mark.parametrize("signal", ["xm.sae_a", "xm.sae_r", "FIN", "RST_N", "xm.xarr.wl7_15", "xm.dwlf"])
 def test_march_sampling_missing_signal_fails(tmp_path, signal):
     # A signal held at 0 leaves its samples out: the figures must not come out.
     with pytest.raises(fp_post.BadInput):

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {fp_rd_rowload: stand-in for fp_rowload (same ports) until the array's leaf exists: one row, 16 cells} 0 -400 0 0 0.2 0.2 {}
-T {gates: 32 access NMOS 0.42u/0.13u, S/D at VSS (full inversion: upper bound), 8 per quarter row} 0 -370 0 0 0.2 0.2 {}
+T {fp_rd_rowload: the dummy wordline's load, an upper bound of an array row (RV-9): DWLF must never fall before an array row's far end} 0 -400 0 0 0.2 0.2 {}
+T {gates: 32 x 0.42u/0.13u NMOS, S/D at VSS (all in inversion: 13.4 um against a row's 4.8 um, half of it overlap only), 8 a quarter row} 0 -370 0 0 0.2 0.2 {}
 T {wire: Metal2 0.2 um x 48 um (16 pitches of ~3 um): 0.103 ohm/sq -> 25 ohm, ~0.17 fF/um -> 8 fF (kit extract tech)} 0 -340 0 0 0.2 0.2 {}
 C {res.sym} 0 -200 0 0 {name=R1 value=6.25 footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=WLN}

@@ -147,6 +147,34 @@ def flip_ns(flip):
 
 
 # ------------------------------------------------------------------------------------------------------
+# The replica path's decision threshold (RV-12)
+# ------------------------------------------------------------------------------------------------------
+def replica_threshold_mv(path, shortest_pass):
+    """fp_model's d_mv: the frozen differential of the model's line, slew (t_pw - lag), at which the
+    transistors' replica path decides, taken from the replica sweep at the same corner. The sweep failed
+    code shortest_pass - 1 and passed shortest_pass, so the decision lies between their pulses; d_mv is
+    the line's value midway between them. With no failing code (shortest_pass 0) the midpoint is half a
+    step below code 0, with no passing code (8) half a step above code 7. repoffset's D is not used: the
+    transistors decide above it, the offset capacitor lifting RBL before the decision (notes 1.10)."""
+    if not isinstance(shortest_pass, int) or not 0 <= shortest_pass <= CODES:
+        raise BadInput(f"replica threshold: shortest pass {shortest_pass!r} is not a code 0..{CODES}")
+    t_pw = [path[f"t_pw_ns_{c}"] for c in range(CODES)]
+    if any(not a < b for a, b in zip(t_pw, t_pw[1:])):
+        raise BadInput(f"replica threshold: the pulse does not grow with the code: {t_pw}")
+    if shortest_pass == 0:
+        t_mid = t_pw[0] - (t_pw[1] - t_pw[0]) / 2
+    elif shortest_pass == CODES:
+        t_mid = t_pw[-1] + (t_pw[-1] - t_pw[-2]) / 2
+    else:
+        t_mid = (t_pw[shortest_pass - 1] + t_pw[shortest_pass]) / 2
+    d_mv = path["slew_mv_ps"] * 1000.0 * (t_mid - path["t_wl_lag_ns"])
+    if d_mv <= 0:
+        raise BadInput(f"replica threshold: the line is at {d_mv:.4g} mV at the boundary pulse "
+                       f"{t_mid:.4g} ns, before the wordline's lag")
+    return d_mv
+
+
+# ------------------------------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------------------------------
 def parameters(path, d_mv, t_flip_ns):

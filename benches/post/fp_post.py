@@ -28,6 +28,7 @@ KINDS = {
     "pre": [int, int, float, float],
     "dwl": [int, float],
     "dwlr": [int, float],
+    "wlf": [int, int, float, float, "t", "t"],
     "charge": [int, float],
     "ileak": [float],
     "rise": [float],
@@ -178,8 +179,33 @@ def march(samples):
     figures = {"errors": errors, "flips": flips, "dv_sense_mv": round(worst, 3),
                "bl_precharge_mv": round(precharge, 3), "dwl_at_sae_pct": worst_pct(samples, "dwl", vdd),
                "e_read_pj": round(energy * 1e12, 4), "i_leak_ua": round(-current * 1e6, 5)}
+    figures.update(array_wordline(samples, vdd))
     figures.update(calibration(samples, vdd))
     return figures
+
+
+def array_wordline(samples, vdd):
+    """RV-9: the selected array wordline's far end at each of the march's 32 SAE_A rises. Read K selects
+    row (K-1) % 16. Each sample: K, row, the far end's peak from the CLK rise to SAE_A, its value at
+    SAE_A, the time from its fall through 10 % of VDD to SAE_A's rise, and DWLF's fall through 10 % less
+    the far end's (None when a fall was not found). A row that never rose, or a far end or DWLF that
+    never fell through 10 %, makes the run fail. Gives the worst far end at SAE_A (% of VDD), the least
+    time from its fall to SAE_A and the least lag of DWLF's fall behind it (ps; a negative lag: the
+    dummy row fell first)."""
+    rows = every(samples, "wlf")
+    if sorted((k, r) for k, r, *_ in rows) != [(k, (k - 1) % 16) for k in range(1, 33)]:
+        raise BadInput("array wordline samples do not cover reads 1..32 once each, at their selected rows")
+    at_sae, to_sae, lag = -math.inf, math.inf, math.inf
+    for k, row, peak, value, off_to_sae, dwl_lag in rows:
+        if peak < vdd / 2:
+            raise BadInput(f"read {k}: wordline {row}'s far end peaked at {peak:.4g} V, it never rose")
+        if off_to_sae is None or dwl_lag is None:
+            raise BadInput(f"read {k}: wordline {row}'s far end or DWLF never fell through 10 % of VDD")
+        at_sae = max(at_sae, 100.0 * value / vdd)
+        to_sae = min(to_sae, off_to_sae)
+        lag = min(lag, dwl_lag)
+    return {"wl_at_sae_pct": round(at_sae, 3), "wl_off_to_sae_ps": round(to_sae * 1e12, 2),
+            "dwl_lag_ps": round(lag * 1e12, 2)}
 
 
 def calibration(samples, vdd):
