@@ -51,7 +51,8 @@ The first review read the architecture alone and worked concrete cases through i
      - After layout the replica slice would stay schematic while the array slices are extracted.
      - A
      - One layout script draws both slices, the replica's offset capacitor the only change.
-     - signoff/colslice.toml; the macro does not take the extracted slices yet (signoff/pending).
+     - signoff/colslice.toml; every deck of the macro takes both extracted slices (layout keys in
+       signoff/parts/slice.toml): march, read, recal, sweep, offset and repoffset in CI.
    * - DR-6
      - The flip checks stopped at c; a wrong read was never rewritten; any flip sent the code to 7.
      - A
@@ -258,8 +259,8 @@ One reader checked the revised plan's budgets.
 -------------------------------------------------
 
 A second review read the landed design's slice extraction, pulse generator, macro, datasheet and notes,
-and measured the split bench at tt and a charge tally by device group on a clean clone. RV-9, RV-12
-and RV-13 are not built yet and stand in signoff/pending.
+and measured the split bench at tt and a charge tally by device group on a clean clone. RV-13's
+records are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +301,12 @@ and RV-13 are not built yet and stand in signoff/pending.
      - If the dummy row's load match ran ahead of the array's, DWLF would fall first and the own rows
        would pass with the bitlines still moving.
      - A
-     - The load match is kept. The own row on the array wordline is not built yet.
-     - Own rows dr4_dwl_off_at_sae*; signoff/pending array_wl_at_sae.
+     - The dummy row stays an upper bound of an array row's load (13.4 um of gate all in inversion
+       against 4.8 um, half of it overlap only), kept while the array's loads are estimates; DWLF
+       falls about 30 ps after the array row's far end at tt (doc/notes.md 3.11). The march samples
+       the selected array row's far end at every SAE_A rise.
+     - Own row rv9_wl_off_at_sae (at most 10 % of VDD) at tt, ss, ff: 0.002 % at tt
+       (`signoff sim ... march --corner tt` on commit 487925b); own rows dr4_dwl_off_at_sae*.
    * - RV-10
      - The extracted slice carried 24.2 fF of wiring on BL against 19.0 fF on BLB and unequal
        couplings inside the StrongARM: a mean offset of -12 to -21 mV.
@@ -320,8 +325,12 @@ and RV-13 are not built yet and stand in signoff/pending.
    * - RV-12
      - The model calibrates one code below the transistors at tt, ss and ff.
      - A
-     - Not built yet.
-     - signoff/pending model_code.
+     - The model's threshold d_mv is the replica path's decision on the model's line, taken from the
+       transistors' replica sweep at the same corner (midway between the last failing and the first
+       passing code's pulse), not repoffset's D (doc/notes.md 3.10).
+     - Own row rv12_model_code (model's code less the transistors', 0) at tt, ss, ff: 0 at tt
+       (`signoff sim ... march --corner tt` on commit 487925b); make model-cal against the
+       transistors' sweep.
    * - RV-13
      - The flip checks never act on transistors: no cell came near flipping.
      - B

@@ -375,8 +375,17 @@ holds its 0 gives the frozen differential
     dv(c) = slew * (min(t_pw(c), t_flip) - t_wl_lag) - slew * max(t_pw(c) - t_flip, 0)
 
 because a cell that flips pulls the other bitline at the same rate. A cell that holds a 1 gives
-dv(c) = -slew * (t_pw(c) - t_wl_lag). The replica read is right (rep_q = 0) when dv(c) + noise > D,
-and is decided t_sense after SAE. The noise term is a disturbance that a testbench may set
+dv(c) = -slew * (t_pw(c) - t_wl_lag). The replica read is right (rep_q = 0) when dv(c) + noise >
+d_th, and is decided t_sense after SAE. d_th is the replica path's decision threshold on the model's
+line, not the replica slice's designed offset D: the transistors' replica sense amplifier decides on
+RBLB - RBL after its offset capacitor has lifted RBL, on a column whose load and timing differ from an
+array column's, so D on the array line put the model one code below the transistors. d_th is taken
+from the transistors' replica sweep at the same corner, whose shortest passing code s fails code s - 1:
+
+    d_th = slew * ((t_pw(s - 1) + t_pw(s)) / 2 - t_wl_lag)
+
+half a step beyond code 0 or code 7 when no code fails or none passes. The model's calibration then
+ends at s + 1, as the transistors' does. The noise term is a disturbance that a testbench may set
 (replica_noise_mv, zero by default). A read whose pulse is longer than t_flip leaves the cell flipped.
 Unwritten words read as unknown. An access with an unknown control makes Q unknown, and every word
 too unless it is known to be a read.
@@ -384,15 +393,15 @@ too unless it is known to be a read.
 ### 6.2 Parameters
 
 The parameters are read at start-up from a file named by +params=FILE, one `name value` pair a line.
-Every parameter must be present exactly once and none may be negative, and slew, D and t_flip must be
-above zero. Otherwise the model stops with $fatal. The table below lists them.
+Every parameter must be present exactly once and none may be negative, and slew, d_th and t_flip must
+be above zero. Otherwise the model stops with $fatal. The table below lists them.
 
 | parameter | unit | meaning |
 |---|---|---|
 | t_pw_ns_0 ... t_pw_ns_7 | ns | read pulse width for each code |
 | t_wl_lag_ns | ns | part of the pulse before the cell starts to discharge the bitline |
 | slew_mv_ps | mV/ps | bitline differential rate of a read |
-| d_mv | mV | replica designed offset D, the mean of the two previous latch states |
+| d_mv | mV | d_th, the replica path's decision threshold on the model's line, from the transistors' replica sweep (section 6.1) |
 | t_flip_ns | ns | time after which an aged replica cell flips under a held wordline |
 | t_decode_ns | ns | CLK to the wordline pulse |
 | t_dwl_ns | ns | end of the pulse to SAE, through the dummy wordline |

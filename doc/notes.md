@@ -428,6 +428,43 @@ not kept.
    sweep's shortest pass is 2 (54.7 mV at SAE_R's 50 % point at code 2, close to where the replica
    path switches); errors 0, 131 mV at SAE. No row judges sf; the replica read at code 2 in the macro
    is not looked at.
+10. **The model calibrated one code below the transistors (RV-12).** fp_model passed a replica code
+    when its frozen differential, slew (t_pw - lag) on the line fitted to the array read path, reached
+    repoffset's D. The transistors' replica path does not decide at D on that line: the offset
+    capacitor lifts RBL before the decision (item 1.10), and the sweep's RBLB - RBL at SAE_R's 50 %
+    point is 50-74 mV at codes 1-2 at tt where the array line gives 126-128 mV (instant, lift and
+    column load all differ). In the CI run of commit b37f810 the model held code 2 and the
+    transistors code 3 at tt, ss and ff (D 95.1, 90.1 and 98.8 mV on a line at 126-128, 100-108 and
+    110-157 mV at codes 1-2), and in mismatch sample 2 at fs the model held code 4 against 2 (its line
+    at 68 mV at code 1 against D 95.2 mV). Fix: d_mv is now the replica path's decision threshold on
+    the model's line, taken from the transistors' replica sweep at the same corner: the line's value
+    midway between the pulses of the last failing and the first passing code
+    (fp_agree.replica_threshold_mv, with known-answer tests; half a step beyond either end when no
+    code fails or none passes). The model's code is then the sweep's shortest pass + 1, as fp_cal's
+    search on transistors gives it when code_error is 0. D stays printed (march.d_offset_mv) and the
+    model's threshold beside it (march.d_model_mv). The model bench runs the sweep too (about 4 of its
+    6 minutes). `signoff sim signoff/fatpulse.toml march --corner tt` on commit 487925b: cal_code_model
+    3 = cal_code 3 (own row rv12_model_code), d_model_mv 127.3 against D 95.1 mV, model agreement
+    2.53 % (model 2.676 against 2.65 ns); the model bench at ss (`... model --corner ss`): code 3,
+    d_mv 104.3 against D 90.1 mV, 4.45 ns. The threshold is a bracket, not a measured crossing: where
+    two codes' pulses lie close (t_pw 274.6 and 277.6 ps for codes 1 and 2 in the read path at tt,
+    where the sweep's own pulses are 258 and 302 ps) the model's margin on either side is small.
+11. **The array wordline at sense enable (RV-9).** SAE_A rises at the dummy wordline's far-end fall, and
+    the own rows watched DWLF at SAE, not the array row. The march now samples the selected array
+    row's far end (column 15, the cell farthest from the row decoder) at each of its 32 SAE_A rises:
+    its peak (the run fails if it never rose), its value at SAE_A, the time from its fall through
+    10 % of VDD to SAE_A and DWLF's lag behind it (fp_post.array_wordline, known-answer tests and a
+    known-waveform test of the deck's sampling). Own row rv9_wl_off_at_sae (at most 10 % of VDD) at
+    tt, ss and ff. At tt (`signoff sim signoff/fatpulse.toml march --corner tt`, commit 487925b):
+    0.002 % of VDD at SAE_A, the far end below 10 % 255 ps before SAE_A, DWLF 30 ps behind it. The
+    dummy row (fp_rd_rowload) carries 32 NMOS gates of 0.42/0.13 um with source and drain at VSS, 13.4
+    um all in inversion, and 8 fF of wire, against an array row's 32 access devices of 0.15/0.13 um,
+    4.8 um of which half (the side holding 1, its bitline at VDD) is overlap only, and 10.4 fF of
+    estimated wire. It is kept as an upper bound of a row's load on purpose: the array's wire and
+    cell loads are estimates until the cell is drawn (issue 15), and DWLF must never fall before an
+    array row's far end. The price is DWLF's lag, about 30 ps of SAE and access time at tt. When the
+    drawn cell and array replace the estimates, the dummy row is to be re-derived from the extracted
+    row with this row kept.
 
 ## 4. Layout of the column slice
 
