@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl layout layout-png flow skew sweep crossings tpw offset model-access model-cal plots test test-generated test-rtl test-layout-rules test-post signoff
+.PHONY: all xschem rtl layout layout-png flow skew sweep flipmargin crossings tpw offset model-access model-cal plots test test-generated test-rtl test-layout-rules test-post signoff
 .SECONDARY:
 all: xschem rtl layout
 
@@ -72,6 +72,47 @@ build/sweep/%/wall_s: $(SWEEP_SOURCES) | all
 	start=$$(date +%s); \
 	signoff sim signoff/fatpulse.toml sweep --corner $$corner $$at --out build/sweep/$* && \
 	echo $$(( $$(date +%s) - start )) > $@
+
+# Read-flip margin of the aged replica cell with its RWL held, outside CI: benches/flipmargin.sp at fs and
+# sf along the aged pull-up's shift at 1.08 and 1.32 V (up to the supply, where the pull-up's |Vgs| is
+# zero with Q at 0) and along the supply at the product's 50 mV (down to 0.10 V, below where the cell
+# holds or the RWL driver rises), with the bitline floating and held at VDD; seeds 1-10 at the product's
+# point and beside each first flip; trap on Sparse on both sides of each first flip at fs. A point is one
+# signoff sim call in build/flipmargin/NAME, NAME = CORNER_vVDD_sSHIFT_{float|held}[_trap][_nSEEDS],
+# timed into its wall_s; each run's own time is in the csv. Below 0.55 V a run lasts 5 us, since the RWL
+# driver takes up to microseconds to rise there. 352 runs in 280 calls: 33 minutes of calls, two side by
+# side (make -j 2); one at a time with plain make.
+FM_SHIFTS_108 := $(shell seq -f %.2f 0.05 0.05 1.05) 1.08
+FM_SHIFTS_132 := $(shell seq -f %.2f 0.05 0.05 1.30) 1.32
+FM_VDDS := 1.32 1.26 1.20 1.14 1.08 1.00 0.90 0.80 0.70 0.60 0.50 0.45 0.40 0.35 0.30 0.25 0.20 0.15 0.10
+FM_NOMINAL := $(foreach c,fs sf,$(foreach b,float held,$(foreach s,$(FM_SHIFTS_108),$(c)_v1.08_s$(s)_$(b)) \
+	$(foreach s,$(FM_SHIFTS_132),$(c)_v1.32_s$(s)_$(b)) $(foreach v,$(FM_VDDS),$(c)_v$(v)_s0.05_$(b))))
+FM_SEEDED := $(foreach c,fs sf,$(foreach b,float held,$(c)_v1.08_s0.05_$(b)_n10)) \
+	fs_v1.08_s0.55_held_n10 fs_v1.32_s0.70_held_n10 fs_v0.30_s0.05_held_n10 fs_v0.25_s0.05_float_n10
+FM_TRAP := fs_v1.08_s0.55_held_trap fs_v1.08_s0.60_held_trap fs_v1.32_s0.70_held_trap fs_v1.32_s0.75_held_trap \
+	fs_v0.30_s0.05_held_trap fs_v0.25_s0.05_held_trap fs_v0.25_s0.05_float_trap fs_v0.20_s0.05_float_trap
+FM_POINTS := $(sort $(FM_NOMINAL) $(FM_SEEDED) $(FM_TRAP))
+FM_SOURCES := benches/flipmargin.sp spice/fp_replica.spice spice/fp_rowdec.spice signoff/parts/flipmargin.toml \
+	$(NETLISTS)
+FM_WALLS := $(foreach p,$(FM_POINTS),build/flipmargin/$(p)/wall_s)
+
+# runs/flipmargin.csv is written by every make flipmargin, after its points: under .SECONDARY a missing
+# wall_s would not make a csv target out of date, so points added to the grid would not reach it.
+flipmargin: benches/post/flipmargin_csv.py benches/post/fp_post.py $(FM_WALLS)
+	@mkdir -p runs
+	@echo "== flipmargin_csv: runs/flipmargin.csv from $(words $(FM_POINTS)) points under build/flipmargin"
+	@python3 benches/post/flipmargin_csv.py runs/flipmargin.csv $(addprefix build/flipmargin/,$(FM_POINTS))
+
+build/flipmargin/%/wall_s: $(FM_SOURCES) | all
+	@rm -rf build/flipmargin/$* && mkdir -p build/flipmargin/$*
+	@set -- $(subst _, ,$*); corner=$$1; vdd=$${2#v}; shift=$${3#s}; held=0; trap=0; samples=0; \
+	[ "$$4" = held ] && held=1; for word in "$${@:5}"; do case $$word in trap) trap=1;; n*) samples=$${word#n};; esac; done; \
+	tstop=$$(awk -v v=$$vdd 'BEGIN { print (v >= 0.55 ? "105n" : "5u") }'); \
+	echo "== flipmargin $*"; start=$$EPOCHREALTIME; \
+	signoff sim signoff/fatpulse.toml flipmargin --corner $$corner --at vdd=$$vdd --at shift=$$shift --at held=$$held \
+	  --at trap=$$trap --at tstop=$$tstop --samples $$samples -j 1 --out build/flipmargin/$*/sim \
+	  >build/flipmargin/$*/sim.log 2>&1 || { cat build/flipmargin/$*/sim.log; exit 1; }; \
+	awk -v a=$$start -v b=$$EPOCHREALTIME 'BEGIN { printf "%.1f\n", b - a }' > $@
 
 # Read pulse width against code at the five corners of the lock, outside CI: one pulsegen run a corner,
 # one after another on one core, written to runs/tpw.csv.

@@ -45,6 +45,8 @@ KINDS = {
     "reprwl": [int, "t"],
     "flipcell": [float] * 5,
     "flip": [float, float, "t"],
+    "fmargin": [float] * 8,
+    "norise": [float, float],
     "margin": [int, float],
     "qhold": [float, int, float],
     "path": [int] + [float] * 9,
