@@ -101,24 +101,29 @@ def with_node_shunts(text):
     return "\n".join(lines) + "\n"
 
 
-def whole_macro(run_dir, name="march"):
-    """A whole-macro deck's output and the count of its reruns. A run whose time step collapses is
-    simulated once more with node shunts, which moves the step sequence; a second collapse fails."""
-    macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
+def simulate_once_more(path, run_dir, name):
+    """A deck's output and the count of its reruns. A run whose time step collapses is simulated once
+    more with node shunts, which moves the step sequence; a second collapse fails."""
     log = os.path.join(run_dir, f"{name}.log")
     try:
-        return simulate(macro_deck, log), 0
+        return simulate(path, log), 0
     except fp_post.BadInput:
         with open(log, errors="replace") as handle:
             if STEP_FAILURE not in handle.read():
                 raise
     os.replace(log, os.path.join(run_dir, f"{name}_first.log"))
-    with open(macro_deck) as handle:
+    with open(path) as handle:
         text = with_node_shunts(handle.read())
     retry_deck = os.path.join(run_dir, f"{name}_shunts.sp")
     with open(retry_deck, "w") as handle:
         handle.write(text)
     return simulate(retry_deck, log), 1
+
+
+def whole_macro(run_dir, name="march"):
+    """A whole-macro deck's output and the count of its reruns (simulate_once_more)."""
+    macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
+    return simulate_once_more(macro_deck, run_dir, name)
 
 
 def macro_bench(name):
@@ -132,11 +137,15 @@ def macro_bench(name):
 
 def replica_sweep(run_dir):
     """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
-    right without a flip among them."""
+    right without a flip among them, and sweep_reruns, the reruns of a collapsed time step (as for the
+    whole macro; make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)."""
     vectors = os.path.join(run_dir, "sweep.vec")
     sweep_vectors(vectors)
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
-    return fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
+    text, reruns = simulate_once_more(sweep_deck, run_dir, "repsweep")
+    figures = fp_post.sweep(fp_post.parse(text))
+    figures["sweep_reruns"] = reruns
+    return figures
 
 
 def model_blocks(run_dir, shortest_pass):
@@ -199,6 +208,7 @@ def model_only():
         print(f"{name} = {value:.6g}")
     print(f"d_offset_mv = {d_offset:.6g}")
     print(f"shortest_pass = {sweep['shortest_pass']}")
+    print(f"sweep_reruns = {sweep['sweep_reruns']}")
     print(f"path_unarmed = {unarmed}")
     print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")

@@ -82,7 +82,7 @@ xpchl VDD PCH_N VDD VDD sg13_lv_pmos w=40u l=0.13u ng=16
 
 * TMAX 0.1 ns: at ss and 85 C a TMAX of 0.5 or 0.25 ns gave code 1 a 284 ps pulse, shorter than code
 * 0's, which then did not arm sense enable; 0.1 ns gives 426 ps, 0.05 ns 443 ps and the replica sweep
-* 437 ps (doc/notes.md 7.8)
+* 438 ps (doc/notes.md 7.8)
 .tran 1n 176n 0 0.1n
 .control
 set num_threads=1

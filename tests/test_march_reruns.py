@@ -107,3 +107,22 @@ def test_unknown_mode_fails(args):
     done = subprocess.run([sys.executable, march.__file__] + args, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR="/nonexistent"))
     assert done.returncode == 1 and "usage" in done.stderr and done.stdout == ""
+
+
+def test_sweep_reruns_a_collapsed_step(tmp_path, monkeypatch):
+    # the replica sweep takes the same rerun, under its own names, and counts it
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small; time = 6.5e-08", True), ("SAMPLE vdd 1.08\n", False)],
+          calls)
+    monkeypatch.setattr(fp_post, "sweep", lambda samples: {"shortest_pass": 2})
+    assert march.replica_sweep(str(tmp_path)) == {"shortest_pass": 2, "sweep_reruns": 1}
+    assert calls == ["repsweep.sp", "repsweep_shunts.sp"]
+    assert "Timestep too small" in (tmp_path / "repsweep_first.log").read_text()
+
+
+def test_sweep_second_collapse_fails(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small", True), ("Timestep too small", True)], calls)
+    with pytest.raises(fp_post.BadInput):
+        march.replica_sweep(str(tmp_path))
+    assert calls == ["repsweep.sp", "repsweep_shunts.sp"]

@@ -297,6 +297,23 @@ The following figures miss their limits, and each stays open in signoff/pending.
 | standby current, ff and 85 C (stretch) | 2.41 uA | 0.3 uA | The kit flops and clock gates, the 21 wordline drivers' output PMOS, the slices and the 272 cells (1.28 nA each at ff and 85 C) all leak; the tally per device was made on an earlier design (doc/notes.md 8.4). The kit Q buffers are gone since. |
 | offset sigma, stretch | 10.04 mV at ff | 8 mV | The input pair sized for about 10 mV at ff to save energy (doc/notes.md 2.11). |
 
+### 4.6 Margins beyond the specification
+
+These are characterisations outside CI, each a recorded make target; supply and aging beyond the
+specification are bench parameters, and no limit or row changes with them.
+
+The aged cell's read-flip margin. `make flipmargin` (runs/flipmargin.csv, commit 8ac7e89, 352 runs of
+the schematic replica column with the replica slice extracted) holds RWL0 of an aged replica cell high
+through the row decoder's driver for about 99 ns (5 us below 0.55 V, where the driver is slow), and
+sweeps the aged pull-up's |Vth| shift and the supply at fs and sf, with the bitline floating as in a
+read and held at VDD as a stronger precharge would give. With the bitline floating no cell flipped up
+to a shift equal to the supply, at 1.08 and at 1.32 V. With the bitline held, the first flips come at
+a shift of 0.60 V at 1.08 V (after 59 ns) and 0.75 V at 1.32 V (33 ns), at fs; none at sf. At the
+specification's 50 mV the least margin (QB - Q over the held window) is 894 mV at fs and 1.08 V over
+ten mismatch seeds; flips appear only at 0.30 V and below, and the cell stops holding its state at
+0.15 V (fs, 85 C). No flip lies within the specification's aging and supply range, so the
+calibration's flip checks have not acted on transistors; the RTL bench exercises them (tests/rtl).
+
 ## 5. Calibration and test mode
 
 ### 5.1 The search
@@ -428,7 +445,9 @@ gives the worst read-by-read error against the locked limit of 15 %.
 | fs, sample 2 | 3.35 | 3.98 | 20.39 | 4 / 2 | CI run of commit b37f810, march (not judged) |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The held
-replica cell does not flip within the block run's window, so t_flip is that window, a lower bound. With
+replica cell does not flip within the block run's window, so t_flip is that window, a lower bound: at
+the specification's aging and supply no flip was found at all (section 4.6: the first flips need a
+shift of 0.60 V with the bitline held at VDD, or a supply of 0.30 V or less). With
 the bitline capacitors the model calibrates one code below the transistors at tt, ss and ff, which no
 row judges yet (design review RV-12). The cause is not analysed; on an earlier design the replica path's
 frozen threshold at tt lay 5 to 13 mV above D (doc/notes.md 1.10), while the model passes a code at D,

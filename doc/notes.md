@@ -110,6 +110,28 @@ not kept.
     20 mV remain at some codes at every corner (8-15 mV; the delay line's steps of 36-60 ps are
     uneven, item 1.8).
 
+12. **The aged cell's read-flip margin (RV-13, `make flipmargin`, runs/flipmargin.csv).** A held read
+    with the replica slice's own precharge left on does not hold RBL at VDD: it sagged to 0.466 V at fs
+    and 1.08 V, since the 0.3/0.13 um precharge PMOS is matched by the cell's read current. The held
+    case of benches/flipmargin.sp (a parameterised copy of repflip, its own bench in
+    signoff/parts/flipmargin.toml, which no row uses) therefore ties RBL to VDD through 1 ohm as a
+    fixture. repflip's check on the far-end RWL starts at a fixed 10 ns, which voided runs below 0.6 V
+    where RWL rises late (11 ns at sf and 0.6 V, 79 ns at fs and 0.35 V, 3.4 us at sf and 0.35 V); the
+    flip-margin deck starts its check at RWL's 90 % crossing, and its runs below 0.55 V last 5 us with
+    a print step of tstop/105 (one run 35 s -> 4.4 s, t_flip 1196 -> 1198 ns). In ngspice 45 `rusage
+    elapsed` printed nothing in the deck; `rusage totalcputime` prints the wall time as "Total elapsed
+    time" (checked against a 2 s `shell sleep`). Under the Makefile's global `.SECONDARY`, grid points
+    added later did not make a csv target out of date, so the phony `flipmargin` target writes the csv
+    after its points. Results (352 runs, commit 8ac7e89): with the bitline floating no cell flipped up
+    to a shift equal to the supply at 1.08 and 1.32 V at fs and sf; held at VDD, the first flips come
+    at a shift of 0.60 V at 1.08 V (59 ns) and 0.75 V at 1.32 V (33 ns) at fs, none at sf, where the
+    aged pull-up falls into weak inversion. At the product's 50 mV the least margin (QB - Q over the
+    window) is 894 mV at fs and 1.08 V over ten mismatch seeds, and flips appear only at 0.30 V and
+    below; the cell stops holding its state at 0.15 V at fs. Every first flip at fs was checked with
+    trap integration on Sparse (8 points, gear/KLU against trap/Sparse: the same outcome, flip times
+    within 2 ns). No flip lies within the specification's aging and supply, so the calibration's
+    response to a flip was not run on transistors.
+
 ## 2. Column slice and replica slice
 
 1. **Output latch on the StrongARM nodes.** A NAND SR latch straight on SN/RN gave +-19 mV of
@@ -663,6 +685,28 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    stopped at 6.88 ns as it was. The read deck now gives TMAX 0.25 ns, the cheapest of the three (284
    time points to 40 ns against 431 at reltol 1e-4). The march and recal decks, which ran through at
    every corner, keep 0.5 ns. The cause is open, as in items 3 and 4.
+
+8. **The read path's pulses at reltol 1e-3 and a TMAX of 0.5 ns.** `make model-access` on commit
+   487925b stopped at ss, 1.08 V, 27 and 85 C: in readpath.sp the read at code 1 did not arm sense
+   enable while code 0 did, so fp_agree refused the run (only the shortest codes may be unarmed). At
+   85 C (a copy of the run folder, one core each) the read at code 1 had a 284 ps pulse against code
+   0's 348 ps, with TMAX 0.5 or 0.25 ns; with 0.1 ns the eight pulses were 324, 426, 499, 584, 658,
+   706, 794 and 825 ps, with 0.05 ns code 0 and 1 gave 353 and 443 ps, and the replica sweep of
+   `make sweep` gives 341 and 438 ps at the same point (its own pulses, reltol 1e-3 with a 2 ns
+   print step). Stepping the inputs 1 ns after the CLK fall in place of 5 ns did not change code 1's
+   pulse (283.9 ps). So the pulse of the starved line came out 150 ps short through the step control
+   alone, at the whole-macro decks' reltol. Fix: readpath.sp gives TMAX 0.1 ns (about the same run
+   time, 2 minutes at ss). The pulse still moves by up to 30 ps between 0.1 and 0.05 ns at that
+   corner; the whole-macro decks keep reltol 1e-3 and 0.5 ns (read.sp 0.25 ns), and their pulse
+   widths carry the same kind of error, within the access and differential rows' margins (item 6).
+9. **Whole-macro benches first in CI.** In the review's clean-clone run (commit 5cf933c) the recal
+   bench started about 49 minutes in and set the end at 97 minutes, while the marches ended near 72.
+   With the whole-macro rows first in signoff/fatpulse.toml (signoff started the benches in the order
+   of their rows in both runs that followed), recal started 16 minutes in and ended at about 44 in the
+   CI run of b37f810, which ended at 51 minutes with the marches. The energy redesign landed in the
+   same commit and made each whole-macro cycle about a third cheaper (marches 42-45 against 63-69
+   minutes), so the two gains were not measured apart. Run times of every clean-clone CI run are in
+   item 10.
 
 ## 8. Energy and standby current per block
 
