@@ -488,6 +488,19 @@ not kept.
     drawn cell and array replace the estimates, the dummy row is to be re-derived from the extracted
     row with this row kept.
 
+12. **fs calibrated one code above its sweep (make skew on commit 487925b).** At sf the case of item 9
+    did not recur: the whole macro held code 4 on a sweep whose shortest pass is 3 (code_error 0, model
+    code 4). At fs the whole macro held code 3 on a sweep whose shortest pass is 1 (code_error +1;
+    errors 0, flips 0, 159 mV at SAE_A). Where the threshold sits: the sweep's reads at code 1 carry
+    54.8, 59.3, 62.0 and 60.6 mV (RBLB - RBL at SAE_R's 50 % point, cells 0-3) and read right; at
+    code 0 9.1-29.3 mV, wrong. At sf the reads at code 2 carry 50.4, 55.7 and 55.8 mV and read wrong
+    while cell 3's 44.3 mV read right, and code 3's 67.5-71.2 mV read right. So the replica path
+    switches near 50-56 mV at that instant, with a spread between cells of the same size as the
+    distance of fs's code 1 from it; fs's code 1 passes in the block run by 0-6 mV. The march does not
+    save RBL and RBLB, so the whole macro's differential at code 1 is not known, and which of its
+    reads failed is not recorded; no row judges fs (signoff/pending fs_sample_code). The model follows
+    the sweep (code 2, model_code_error -1 at fs).
+
 ## 4. Layout of the column slice
 
 Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.toml).
