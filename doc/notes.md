@@ -377,6 +377,32 @@ not kept.
    One batch of the schematic runs above was started before the one ahead of it had ended, so six
    ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
 
+12. **Offset benches: unsettled operating points, a read that depends on the latch's state, real loads
+    (issue 13).** In the CI run of commit c1fed8a one trial of sample 30 at ss failed gmin and source
+    stepping and took ngspice's transient op; other samples showed singular matrices at xdut.si and in
+    the bench flop, and every operating point went through gmin stepping. Cause: the bistable nodes
+    (cells, SR latch, bench flop) were left to the operating point and every other node started from
+    zero; from there the first iterations gave NaN, and a flop slave at 0 leaves its PMOS xp13 with all
+    four terminals at VDD. Fix: `.ic` on the latches (the flop's slave at 1) and `.nodeset` on the
+    reset state; no operating point now leaves direct Newton, over 3,000 trial operating points at tt,
+    ss and ff (50 samples each) and repoffset at five corners. The fixed states then showed that Q,
+    read 2.1 ns after SAE, is not always resolved at ss within about 0.3 mV of the trip point and still
+    shows the latch's old state: searches from Q = 0 and Q = 1 differed by 0.125-0.25 mV in all 50
+    samples at ss (item 2 again, after the cut of item 10), and in 1 and 5 of 50 at tt and ff.
+    offset.sp now searches from both states and prints their mean. The stand-in loads gave way to the
+    array's column 0 (offset.sp: 16 fp_cell with the checkerboard and its aging, 6.72 fF of wire a
+    line, lumped) and fp_replica (repoffset.sp, RWLs at 0). With the slice's draws held equal (both
+    loads after the slice in the netlist) the column load moved vos by -0.04 mV mean; with the cells
+    first, the slice's draws change, and 50-sample mean and sigma are: tt -0.65 / 8.93, ss -0.37 /
+    7.94, ff -0.81 / 10.19 mV (-0.83 / 8.44, -0.70 / 7.24, -0.87 / 10.04 before; `signoff sim
+    signoff/fatpulse.toml offset --corner C --samples 50` on copies of the tree). With the other
+    netlist order the means were -3.8 (tt) and -3.3 mV (ss): the standard error of a 50-sample mean is
+    about 1.3 mV, so the sa_offset_mean row's 5 mV holds by a margin of that order. D rose by 2.6-3.3
+    mV with the replica column's lighter load (86.5-102.1 mV over the corners). An offset run takes
+    11-12.6 s a sample against 4 s (two searches), repoffset 38-47 s against 15 s; the decks include
+    the leaves' netlists from build/xschem for signoff/colslice.toml, whose library holds the slices
+    only.
+
 ## 3. Calibration path and macro
 
 1. **fp_cal stepped twice a clock edge (R1).** The adc bridges into d_cosim had two thresholds (0.45
