@@ -95,8 +95,8 @@ words whose reads move half the Q bits in place of every bit.
     signoff sim signoff/fatpulse.toml split --corner tt --at data=0,1
 
 Other targets: `make flow` (fp_cal through the stock OpenROAD flow), `make layout-png`, and the records
-of the datasheet (doc/datasheet.md): `make tpw`, `make offset`, `make model-access`, `make model-cal`
-and `make plots`.
+of the datasheet (doc/datasheet.md): `make tpw`, `make offset`, `make sweep`, `make skew`, `make
+crossings`, `make model-access`, `make model-cal`, `make flipmargin` and `make plots`.
 
 ## 5. Run times
 

@@ -399,9 +399,10 @@ not kept.
     netlist order the means were -3.8 (tt) and -3.3 mV (ss): the standard error of a 50-sample mean is
     about 1.3 mV, so the sa_offset_mean row's 5 mV holds by a margin of that order. D rose by 2.6-3.3
     mV with the replica column's lighter load (86.5-102.1 mV over the corners). An offset run takes
-    11-12.6 s a sample against 4 s (two searches), repoffset 38-47 s against 15 s; the decks include
+    11-12.6 s a sample against 4 s (two searches), repoffset 38-47 s against 15 s. The decks include
     the leaves' netlists from build/xschem for signoff/colslice.toml, whose library holds the slices
-    only.
+    only; the march's block runs inline them after signoff's netlist, so ngspice ignores them there as
+    redefinitions (three warnings in repoffset.log).
 
 ## 3. Calibration path and macro
 
@@ -746,6 +747,21 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    same commit and made each whole-macro cycle about a third cheaper (marches 42-45 against 63-69
    minutes), so the two gains were not measured apart. Run times of every clean-clone CI run are in
    item 10.
+
+10. **Run times of the clean-clone CI runs.** Each `.ci/run` on a clean clone with ../shared beside it,
+    an empty HOME and this machine's 8 cores; CPU is user and system time. README keeps the last run.
+
+    | run | wall time | CPU |
+    |---|---|---|
+    | CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit 7fa2bf0 | 85 min | 438 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit 8d77360 (fs sample 1 run twice) | 91 min | 503 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit 25d180a (block runs of the next change beside it) | 97 min | 459 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit fff5578 | 73 min | 423 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit 5cf933c (bitline capacitors; `make sweep` and one read deck beside it for its first hour) | 96 min | 517 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit bb8ade9 (the same circuits; `make skew` and `make tpw` beside it) | 100 min | 511 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit b37f810 (the energy redesign; whole-macro benches first; `make tpw` and `make offset` beside its last ten minutes) | 51 min | 356 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
 
 ## 8. Energy and standby current per block
 
