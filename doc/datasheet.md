@@ -137,9 +137,9 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 The pulse width rises with the code at every corner. The steps between successive codes run from 27.9 ps
 (ff) to 88.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at least 1 ps).
-In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make tpw` (10 minutes
-for the five corners, beside the last ten minutes of the CI run of b37f810) were made on the circuits of
-commit b37f810 and repeat the pulsegen figures of that CI run. The pulse generator does not see the
+In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make tpw` (11 minutes
+for the five corners, beside other runs) were made on commit 487925b, the circuits of b37f810, and
+repeat the pulsegen figures of that CI run and of the earlier make tpw on b37f810 digit for digit. The pulse generator does not see the
 bitline capacitors.
 
 ## 4. Electrical characteristics
@@ -201,26 +201,29 @@ The same march runs carry the project's own timing rows, given below.
 | dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.019 | 0.011 | 0.009 |
 | dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.024 | -0.030 | 0.016 |
 
-The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt). It was last run on
-commit a400fd5, the design before the energy redesign (kit Q buffers, the 2 x 6u input pair and the old
-start of the pulse generator), with both slices extracted, and was not run again. Its results are
-listed below.
+The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), last run on commit
+487925b (the circuits of b37f810 with the RV-9 and RV-12 rows; its model bench still used the read
+path deck with a TMAX of 0.5 ns, doc/notes.md 7.8), with both slices extracted, in 55 minutes of two
+cores beside other runs. Its results are listed below.
 
 | figure | fs | sf |
 |---|---|---|
 | bit errors, read flips | 0, 0 | 0, 0 |
-| least bitline differential at SAE (mV) | 109.8 | 131.2 |
-| calibration cycles, calibrated code | 26, 2 | 31, 4 |
-| shortest passing code of the march's sweep | 1 | 2 |
-| calibrated code less (shortest pass + 1), printed only | 0 | 1 |
-| energy per read (pJ), printed only | 3.64 | 3.56 |
-| standby current (uA), printed only | 0.41 | 0.045 |
-| model against transistors, worst read (%) | 1.38 | 2.75 |
+| least bitline differential at SAE (mV) | 159.1 | 139.7 |
+| calibration cycles, calibrated code | 28, 3 | 31, 4 |
+| shortest passing code of the march's sweep | 1 | 3 |
+| calibrated code less (shortest pass + 1), printed only | 1 | 0 |
+| selected array wordline's far end at SAE_A (% of VDD) | 0 | 0.007 |
+| model's code less the transistors', printed only | -1 | 0 |
+| energy per read (pJ), printed only | 3.12 | 2.99 |
+| standby current (uA), printed only | 0.37 | 0.039 |
+| model against transistors, worst read (%) | 1.08 | 3.81 |
 
-At sf the whole macro calibrated one code above its sweep's shortest pass + 1: its search passed only
-at code 3, while the sweep's code 2 reads right with 54.7 mV at SAE_R's 50 % point, close to where the
-replica path switches (section 4.4). The longer code costs pulse width, not function (errors 0, 131 mV
-at SAE); no row judges sf, and the case is not analysed further.
+At fs the whole macro calibrated one code above its sweep's shortest pass + 1: its search failed code
+1, which the sweep's reads pass with 54.8-62.0 mV at SAE_R's 50 % point, close to where the replica
+path switches (50-56 mV, from the sf sweep's reads at code 2; doc/notes.md 3.12). The longer code costs
+pulse width, not function (errors 0, 159 mV at SAE); no row judges fs. The model follows the sweep
+and holds code 2 there. The sf case of the previous run (one code above) did not recur.
 
 The recal bench at tt (CI) reads data back after idle cycles, a reset in the middle of a read, a
 recalibration and writes tried in test mode. It found 0 wrong bits, 0 Q bits that moved and 0 array
@@ -255,13 +258,13 @@ signoff/colslice.toml, whose seeds differ, gave a mean of -1.5 to -2.1 mV and a 
 9.03 mV on the same slice at the five corners (`signoff sim`, 50 samples, outside CI).
 
 The histogram below shows the 50 offset samples at tt from `make offset` (runs/offset.csv), which
-repeats the CI run's seeds 1 to 50 on the circuits of b37f810.
+repeats the CI run's seeds 1 to 50 on commit 9812335: the circuits of b37f810, with the offset deck's
+load the array's column, its latch states set and two searches a sample (doc/notes.md 2.12).
 
 ![Offset histogram of the array sense amplifier at tt](fp_offset.png)
 
-The 50 samples have a mean of -0.83 mV and a sigma of 8.44 mV and span -21.2 to 16.4 mV, equal to the
-CI run's samples at tt.
-The run took 3.6 minutes of one core.
+The 50 samples have a mean of -0.65 mV and a sigma of 8.94 mV and span -17.3 to 22.8 mV. The run
+took 13.4 minutes of one core, beside other runs.
 
 The corner crossings (`make crossings`, runs/crossings_rows.txt) ran each block's shortest bench at
 slow and cold, at fast and hot with 1.08 V, and with ss and ff MOS against the opposite passives, on
@@ -276,16 +279,14 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on the design of commit 5cf933c, with the bitline capacitors, before the energy redesign,
-and was not run again; on the circuits of b37f810 the march's own sweeps of the replica path pass first
-at code 2 at tt, ss and ff, and at codes 3 and 1 in the two fs samples (CI). Code 0 fails at every
-corner: its least differential is 25 mV at tt, 14 at ss, 12 at ss and 85 C, 30 at fs, -1 at sf and -42
-at ff, where the offset capacitor's lift outweighs the short pulse; every read fired SAE_R. The shortest
-pass is 2 at tt, ss, ff, sf and ss at 85 C and 1 at fs, so the calibration lands in the middle of the
-code range. Differentials are taken at SAE_R's 50 % point, after the offset capacitor has lifted RBL by
-about a third of D (doc/notes.md 1.10). The steps between codes run from 7 to 43 mV (ff's 101 mV from
-code 0 to 1 left out), against the 20 to 40 mV that the architecture budgets; the steps under 20 mV are
-listed as misses in the file. No replica cell flipped within about 99 ns of a held wordline.
+The sweep ran on commit 487925b (the circuits of b37f810), six runs one after another on one core in
+about 4-5 minutes each, beside other runs. Code 0 fails at every corner: its least differential is 16
+mV at tt, 14 at ss, 2 at ss and 85 C, 9 at fs, -6 at sf and -54 at ff, where the offset capacitor's
+lift outweighs the short pulse; every read fired SAE_R. The shortest pass is 2 at tt, ss, ff and ss at
+85 C, 1 at fs and 3 at sf, so the calibration lands in the middle of the code range. Differentials are
+taken at SAE_R's 50 % point, after the offset capacitor has lifted RBL by about a third of D
+(doc/notes.md 1.10). The steps between codes run from 6 to 46 mV (ff's 100 mV from code 0 to 1 left
+out), against the 20 to 40 mV that the architecture budgets; the steps outside it are listed as misses in the file. No replica cell flipped within about 99 ns of a held wordline.
 
 ### 4.5 Limits not met
 
