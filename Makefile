@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all xschem rtl layout layout-png flow skew sweep crossings tpw offset model-access model-cal plots test test-generated test-rtl test-layout-rules test-post signoff
+.PHONY: all xschem rtl layout layout-png flow skew sweep crossings tpw offset model-access model-cal vmin plots test test-generated test-rtl test-layout-rules test-post signoff
 .SECONDARY:
 all: xschem rtl layout
 
@@ -148,6 +148,32 @@ build/model_cal/%.log: build/model_cal/fp_model_cal.vvp benches/march.py benches
 	  >build/model_cal/$*.sim.log 2>&1 || { cat build/model_cal/$*.sim.log; exit 1; }
 	vvp -n $< +params=build/model_cal/$*/spec/model/$*/fp_model.params +seeds=$(MODEL_CAL_SEEDS) \
 	  +sigma_mv=$(MODEL_CAL_SIGMA) >$@.tmp && mv $@.tmp $@
+
+# The calibrated code against supply down to the macro's Vmin, outside CI: at tt, fs and sf (each at its
+# own temperature), the model bench (replica sweep, read path, fp_model with fp_cal) and the split bench
+# at the calibrated code, one point a supply under build/vmin/CORNER_VDD with each run's wall time. The
+# supplies run from 1.32 V down to the first point that does not pass, then in 50 mV steps below the
+# last that did (benches/vmin.sh). About 13 minutes of one core a point; `make -j3 vmin` runs the
+# three corners side by side.
+VMIN_CORNERS := tt fs sf
+VMIN_SUPPLIES := 1.32 1.2 1.08 1.0 0.9 0.8
+VMIN_STEP := 0.05
+VMIN_FLOOR := 0.5
+VMIN_SOURCES := benches/vmin.sh benches/march.py benches/readpath.sp benches/repsweep.sp benches/repoffset.sp \
+	benches/repflip.sp benches/split.sp benches/post/fp_agree.py benches/post/fp_post.py \
+	benches/drv/fp_drv.sv benches/drv/fp_model_march.sv rtl/fp_model.sv rtl/fp_cal.sv signoff/parts/macro.toml \
+	signoff/parts/split.toml $(wildcard spice/*.spice) $(NETLISTS) build/layout/fp_colslice.gds
+vmin: runs/vmin.csv
+
+runs/vmin.csv: benches/post/vmin_csv.py $(foreach c,$(VMIN_CORNERS),build/vmin/$(c).done)
+	@mkdir -p runs
+	python3 benches/post/vmin_csv.py $@ build/vmin $(VMIN_CORNERS)
+
+build/vmin/%.done: $(VMIN_SOURCES) | all
+	@mkdir -p build/vmin && rm -rf build/vmin/$*_* build/vmin/$*.log
+	benches/vmin.sh $* build/vmin "$(VMIN_SUPPLIES)" $(VMIN_STEP) $(VMIN_FLOOR) >build/vmin/$*.log 2>&1 \
+	  || { cat build/vmin/$*.log; exit 1; }
+	touch $@
 
 # Datasheet plots from the recorded runs/*.csv, with matplotlib (not installed by .ci/run). The csv
 # files are written again only by their own targets (make tpw, make sweep, make offset, make

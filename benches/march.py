@@ -101,24 +101,43 @@ def with_node_shunts(text):
     return "\n".join(lines) + "\n"
 
 
-def whole_macro(run_dir, name="march"):
-    """A whole-macro deck's output and the count of its reruns. A run whose time step collapses is
-    simulated once more with node shunts, which moves the step sequence; a second collapse fails."""
-    macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
-    log = os.path.join(run_dir, f"{name}.log")
+def simulate_with_rerun(path, log):
+    """A deck's output and the count of its reruns. A run whose time step collapses is simulated once
+    more with node shunts, which moves the step sequence; a second collapse fails. The first run's log
+    is kept as NAME_first.log beside the deck NAME_shunts.sp of the second."""
     try:
-        return simulate(macro_deck, log), 0
+        return simulate(path, log), 0
     except fp_post.BadInput:
         with open(log, errors="replace") as handle:
             if STEP_FAILURE not in handle.read():
                 raise
-    os.replace(log, os.path.join(run_dir, f"{name}_first.log"))
-    with open(macro_deck) as handle:
-        text = with_node_shunts(handle.read())
-    retry_deck = os.path.join(run_dir, f"{name}_shunts.sp")
+    os.replace(log, os.path.splitext(log)[0] + "_first.log")
+    with open(path) as handle:
+        try:
+            text = with_node_shunts(handle.read())
+        except fp_post.BadInput as error:
+            raise fp_post.BadInput(f"the time step collapsed in {path}, and {error}") from None
+    retry_deck = os.path.splitext(path)[0] + "_shunts.sp"
     with open(retry_deck, "w") as handle:
         handle.write(text)
     return simulate(retry_deck, log), 1
+
+
+def whole_macro(run_dir, name="march"):
+    """A whole-macro deck's output and the count of its reruns (simulate_with_rerun)."""
+    macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
+    return simulate_with_rerun(macro_deck, os.path.join(run_dir, f"{name}.log"))
+
+
+def block_simulate(path, log, reruns=None):
+    """A block deck's output. Given a list in reruns (the model bench), a collapsed time step is rerun
+    as a whole-macro deck's is and the count of reruns appended to it; without one (the march), the
+    deck runs once."""
+    if reruns is None:
+        return simulate(path, log)
+    text, count = simulate_with_rerun(path, log)
+    reruns.append(count)
+    return text
 
 
 def macro_bench(name):
@@ -130,30 +149,33 @@ def macro_bench(name):
         print(f"{figure} = {value}", flush=True)
 
 
-def replica_sweep(run_dir):
+def replica_sweep(run_dir, reruns=None):
     """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
-    right without a flip among them."""
+    right without a flip among them. reruns as in block_simulate."""
     vectors = os.path.join(run_dir, "sweep.vec")
     sweep_vectors(vectors)
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
-    return fp_post.sweep(fp_post.parse(simulate(sweep_deck, os.path.join(run_dir, "repsweep.log"))))
+    log = os.path.join(run_dir, "repsweep.log")
+    return fp_post.sweep(fp_post.parse(block_simulate(sweep_deck, log, reruns)))
 
 
-def model_blocks(run_dir, shortest_pass):
+def model_blocks(run_dir, shortest_pass, reruns=None):
     """Block runs at this corner that give fp_model its parameters, written to fp_model.params in the
     run folder: the read path at each code (readpath.sp), the held replica cell's flip (repflip.sp) and
     the replica path's decision threshold d_mv on the model's line, from the replica sweep's shortest
     pass at this corner (fp_agree.replica_threshold_mv). The replica slice's D (repoffset.sp) is run
     and returned beside them for the record; the model does not use it. Returns the file's path, the
-    parameters, D and the count of read-path reads that did not fire sense enable."""
+    parameters, D, the count of read-path reads that did not fire sense enable and the read path's reads
+    (fp_agree.path_reads). reruns as in block_simulate."""
     path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
-    path_samples = fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log")))
+    path_samples = fp_post.parse(block_simulate(path_deck, os.path.join(run_dir, "readpath.log"), reruns))
     path = fp_agree.path_params(path_samples)
-    unarmed = sum(not read["armed"] for read in fp_agree.path_reads(path_samples))
+    reads = fp_agree.path_reads(path_samples)
+    unarmed = sum(not read["armed"] for read in reads)
     offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
-    d_offset = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
+    d_offset = fp_agree.offset_mv(block_simulate(offset_deck, os.path.join(run_dir, "repoffset.log"), reruns))
     flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
-    flip = fp_post.flip(fp_post.parse(simulate(flip_deck, os.path.join(run_dir, "repflip.log"))))
+    flip = fp_post.flip(fp_post.parse(block_simulate(flip_deck, os.path.join(run_dir, "repflip.log"), reruns)))
     d_mv = fp_agree.replica_threshold_mv(path, shortest_pass)
     params = fp_agree.parameters(path, d_mv, fp_agree.flip_ns(flip))
     notes = ["fp_model parameters from the block runs of benches/march.py in this folder",
@@ -164,7 +186,7 @@ def model_blocks(run_dir, shortest_pass):
     params_path = os.path.join(run_dir, "fp_model.params")
     with open(params_path, "w") as handle:
         handle.write(fp_agree.params_text(params, notes))
-    return params_path, params, d_offset, unarmed
+    return params_path, params, d_offset, unarmed, reads
 
 
 def model_march(run_dir, params_path):
@@ -188,9 +210,20 @@ def model_march(run_dir, params_path):
 
 
 def model_only():
+    """The model bench. The replica sweep's figures are printed as soon as it ends, so that a block run
+    failing after it still leaves them in the log (make vmin reads them). After the model's figures come
+    CAL_FAIL of the model's calibration and the read path's figures at its calibrated code: whether
+    that read armed sense enable, and when it did BL - BLB at SAE_A, CLK to Q and the step from the
+    code below, each printed only where the read gives it (fp_agree.path_at_code). A block deck whose
+    time step collapses is rerun once with node shunts, as the whole-macro decks are, and
+    block_step_reruns counts those reruns; the march runs its block decks once."""
     run_dir = os.environ["SIGNOFF_DIR"]
-    sweep = replica_sweep(run_dir)
-    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
+    reruns = []
+    sweep = replica_sweep(run_dir, reruns)
+    print(f"shortest_pass = {sweep['shortest_pass']}", flush=True)
+    print(f"sweep_pass_mask = {sweep['sweep_pass_mask']}", flush=True)
+    params_path, params, d_offset, unarmed, reads = model_blocks(run_dir, sweep["shortest_pass"], reruns)
+    print(f"block_step_reruns = {sum(reruns)}", flush=True)
     samples = model_march(run_dir, params_path)
     access = fp_agree.access_by_read(samples)
     if not access:
@@ -198,10 +231,16 @@ def model_only():
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
     print(f"d_offset_mv = {d_offset:.6g}")
-    print(f"shortest_pass = {sweep['shortest_pass']}")
     print(f"path_unarmed = {unarmed}")
-    print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
+    cal_code = fp_post.only(samples, "calcode")
+    print(f"cal_code_model = {cal_code}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
+    print(f"cal_fail_model = {fp_post.only(samples, 'calfail')}")
+    at_code = fp_agree.path_at_code(reads, cal_code)
+    print(f"path_armed_cal = {int(at_code['armed'])}")
+    for name, key in (("dv_sae_cal_mv", "dv_mv"), ("t_clk_q_cal_ns", "t_clk_q_ns"), ("dv_step_cal_mv", "step_mv")):
+        if at_code[key] is not None:
+            print(f"{name} = {at_code[key]:.6g}")
 
 
 def main():
@@ -211,7 +250,7 @@ def main():
     sweep = replica_sweep(run_dir)
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little
-    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
+    params_path, params, d_offset, unarmed, _ = model_blocks(run_dir, sweep["shortest_pass"])
 
     # Whole macro
     text, reruns = whole_macro(run_dir)

@@ -4,9 +4,9 @@ fatpulse split: read energy and standby current of each block on its own supply
 * ----------------------------------------------------------------------------------------------------
 * The read path of fp_macro rebuilt with one supply source a block group, so that i(source) is that
 * group's current. It follows spice/fp_macro.spice instance for instance and must follow its changes.
-* fp_cal is not run: its outputs after calibration (code 1, done, no replica operation) are played
-* from sources, and its run output is high for the first two cycles only, so that the retiming flops
-* load code 1 and then sit clock-gated as after calibration.
+* fp_cal is not run: its outputs after calibration (code `code`, 1 unless --at code=N; done, no replica
+* operation) are played from sources, and its run output is high for the first two cycles only, so
+* that the retiming flops load that code and then sit clock-gated as after calibration.
 *
 * Cycle k has its CLK rise at 5 + 20k ns, its inputs set 5 ns after the previous fall. Cycles 2-5
 * write rows 0-3, cycles 6-11 read rows 0, 1, 2, 3, 0, 1. Cycle 12 is idle, then the clock stops at
@@ -118,10 +118,15 @@ xdbd13 D13 DS13 VDRV 0 sg13g2_buf_1
 xdbd14 D14 DS14 VDRV 0 sg13g2_buf_1
 xdbd15 D15 DS15 VDRV 0 sg13g2_buf_1
 
-* fp_cal after calibration: code 1, done, no replica operation; running for the first two cycles
+* fp_cal after calibration: code `code`, done, no replica operation; running for the first two cycles
+.param code = 1
+.func cbit(b) = {floor(code/pwr(2, b)) - 2*floor(code/pwr(2, b + 1))}
 vrun brun 0 pwl 0 {vdd} 40n {vdd} 40.1n 0
 vcalhi bhi 0 {vdd}
 vcallo blo 0 0
+vcalc0 bc0 0 {vdd*cbit(0)}
+vcalc1 bc1 0 {vdd*cbit(1)}
+vcalc2 bc2 0 {vdd*cbit(2)}
 
 * Q loads: a kit flop's D pin and 10 fF of wire, as in the whole-macro harness
 xqc0 Q0 0 cparasitic c=11.42f
@@ -152,9 +157,9 @@ xdckb GCLKDB GCLKD VCK 0 sg13g2_buf_2
 xcgen CALEN RUNB TM_EN VCK 0 sg13g2_or2_1
 xccg GCLKC CLKI CALEN VCK 0 sg13g2_lgcp_1
 xcckb GCLKCB GCLKC VCK 0 sg13g2_buf_2
-xbbc0 CAL_C0 bhi VCK 0 sg13g2_buf_1
-xbbc1 CAL_C1 blo VCK 0 sg13g2_buf_1
-xbbc2 CAL_C2 blo VCK 0 sg13g2_buf_1
+xbbc0 CAL_C0 bc0 VCK 0 sg13g2_buf_1
+xbbc1 CAL_C1 bc1 VCK 0 sg13g2_buf_1
+xbbc2 CAL_C2 bc2 VCK 0 sg13g2_buf_1
 xbbrs0 CAL_RS0 blo VCK 0 sg13g2_buf_1
 xbbrs1 CAL_RS1 blo VCK 0 sg13g2_buf_1
 xbbrs2 CAL_RS2 blo VCK 0 sg13g2_buf_1
@@ -256,7 +261,7 @@ xsr RBL RBLB PCH_N WDE_R 0 SAE_R REPQ VREPS 0 fp_repslice
 .tran 1n 500n 0 0.5n
 .control
 set num_threads=1
-save v(VDRV) v(CLK) v(SAE_A) v(CODEQ0) v(ARE) v(DATA)
+save v(VDRV) v(CLK) v(SAE_A) v(CODEQ0) v(CODEQ1) v(CODEQ2) v(ARE) v(DATA)
 foreach s vck vin vrt vdec vpg varr vsl vrepc vreps varrs vreprs
   save i($s)
 end
@@ -304,6 +309,10 @@ echo "q_moves = $&moves"
 echo "sae_fired = $&sae"
 meas tran code0 find v(CODEQ0) at=$&tend
 echo "code0_v = $&code0"
+meas tran code1 find v(CODEQ1) at=$&tend
+echo "code1_v = $&code1"
+meas tran code2 find v(CODEQ2) at=$&tend
+echo "code2_v = $&code2"
 
 * ----------------------------------------------------------------------------------------------------
 *  Energy of a read cycle, each group, mean over reads 2-6

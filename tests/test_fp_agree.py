@@ -325,6 +325,7 @@ def test_model_march_known_answer(tmp_path, monkeypatch):
     # shortest pass at code 3, so code 4: 1.00 + 0.44 + 0.30 + 0.40 + 0.70 ns on every read whose word is
     # the inverse of the one before (all but the first read of each pass)
     assert fp_post.only(samples, "calcode") == 4
+    assert fp_post.only(samples, "calfail") == 0
     assert sorted(got) == [k for k in range(2, 33) if k != 17]
     assert all(t == pytest.approx(2.84 * NS, abs=2e-12) for t in got.values())
 
@@ -429,3 +430,74 @@ def test_path_read_after_an_unfired_one_may_keep_q():
 def test_path_q_still_without_an_unfired_read_before_fails(k_unfired, k_held):
     with pytest.raises(fp_post.BadInput):
         params_of(path_log(edit=held_after_unfired(k_unfired, k_held, VDD if k_held % 2 else 0.0)))
+
+
+# ------------------------------------------------------------------------------------------------------
+# Read path at the calibrated code (make vmin)
+# ------------------------------------------------------------------------------------------------------
+def reads_of(text):
+    return fp_agree.path_reads(fp_post.parse(text))
+
+
+def test_path_at_code_known_answer():
+    # code 3: pulse 0.35 ns, 1.5 mV/ps over (350 - 50) ps = 450 mV, 75 mV a code; CLK to Q is
+    # 1.0 + 0.35 + 0.3 + 0.4 + 0.7 ns
+    got = fp_agree.path_at_code(reads_of(path_log()), 3)
+    assert got["armed"]
+    assert got["dv_mv"] == pytest.approx(450.0, abs=1e-6)
+    assert got["step_mv"] == pytest.approx(75.0, abs=1e-6)
+    assert got["t_clk_q_ns"] == pytest.approx(2.75, abs=1e-9)
+
+
+def test_path_at_code_takes_its_own_read():
+    # a slower Q on read 4 (code 3) only: code 3 moves by 0.5 ns, codes 2 and 4 do not
+    reads = reads_of(path_log(out={4: 1.2}))
+    assert fp_agree.path_at_code(reads, 3)["t_clk_q_ns"] == pytest.approx(3.25, abs=1e-9)
+    assert fp_agree.path_at_code(reads, 2)["t_clk_q_ns"] == pytest.approx(2.70, abs=1e-9)
+    assert fp_agree.path_at_code(reads, 4)["t_clk_q_ns"] == pytest.approx(2.80, abs=1e-9)
+
+
+def test_path_at_code_sign_of_the_differential_follows_the_stored_bit():
+    # read 4 holds 0 (BL falls) and read 5 holds 1: both give a positive differential against their bit
+    reads = reads_of(path_log())
+    assert fp_agree.path_at_code(reads, 3)["dv_mv"] > 0 and fp_agree.path_at_code(reads, 4)["dv_mv"] > 0
+
+
+def test_path_at_code_zero_has_no_step():
+    got = fp_agree.path_at_code(reads_of(path_log()), 0)
+    assert got["armed"] and got["step_mv"] is None
+    assert got["dv_mv"] == pytest.approx(225.0, abs=1e-6)
+
+
+def test_path_at_code_unarmed_read_or_code_below():
+    reads = reads_of(path_log(edit=unarmed({1, 2})))
+    assert fp_agree.path_at_code(reads, 1) == {"armed": False, "dv_mv": None, "t_clk_q_ns": None,
+                                               "step_mv": None}
+    above = fp_agree.path_at_code(reads, 2)
+    assert above["armed"] and above["step_mv"] is None and above["dv_mv"] == pytest.approx(375.0, abs=1e-6)
+
+
+def test_path_at_code_q_held_has_no_clock_to_q():
+    reads = reads_of(path_log(edit=held_after_unfired(1, 2, 0.0)))
+    got = fp_agree.path_at_code(reads, 1)
+    assert got["armed"] and got["t_clk_q_ns"] is None and got["dv_mv"] is not None
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.0, True, None])
+def test_path_at_code_no_code_fails(code):
+    with pytest.raises(fp_post.BadInput):
+        fp_agree.path_at_code(reads_of(path_log()), code)
+
+
+def test_path_at_code_incomplete_reads_fail():
+    with pytest.raises(fp_post.BadInput):
+        fp_agree.path_at_code(reads_of(path_log())[1:], 3)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_march_cal_fail_known_answer(tmp_path, monkeypatch):
+    # no code passes: the search ends in CAL_FAIL holding code 7
+    monkeypatch.setattr(march, "ROOT", str(ROOT))
+    samples = march.model_march(str(tmp_path), str(CASES / "cal_no_pass.txt"))
+    assert fp_post.only(samples, "calfail") == 1
+    assert fp_post.only(samples, "calcode") == 7

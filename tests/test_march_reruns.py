@@ -107,3 +107,47 @@ def test_unknown_mode_fails(args):
     done = subprocess.run([sys.executable, march.__file__] + args, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR="/nonexistent"))
     assert done.returncode == 1 and "usage" in done.stderr and done.stdout == ""
+
+
+# ------------------------------------------------------------------------------------------------------
+# Block decks: rerun in the model bench only
+# ------------------------------------------------------------------------------------------------------
+def block_deck(tmp_path, text=DECK):
+    path = tmp_path / "repsweep.sp"
+    path.write_text(text)
+    return str(path), str(tmp_path / "repsweep.log")
+
+
+def test_block_deck_of_the_model_bench_reruns_and_counts(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(march, "simulate", fake_simulate([("Timestep too small; time = 2.25e-07", True),
+                                                          ("SAMPLE vdd 1.32\n", False)], calls))
+    reruns = [0]
+    path, log = block_deck(tmp_path)
+    assert march.block_simulate(path, log, reruns) == "SAMPLE vdd 1.32\n"
+    assert reruns == [0, 1] and calls == ["repsweep.sp", "repsweep_shunts.sp"]
+    assert "Timestep too small" in (tmp_path / "repsweep_first.log").read_text()
+
+
+def test_block_deck_of_the_march_runs_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(march, "simulate", fake_simulate([("Timestep too small", True)], calls))
+    with pytest.raises(fp_post.BadInput):
+        march.block_simulate(*block_deck(tmp_path))
+    assert calls == ["repsweep.sp"]
+
+
+def test_block_deck_clean_run_counts_no_rerun(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(march, "simulate", fake_simulate([("SAMPLE vdd 1.2\n", False)], calls))
+    reruns = []
+    march.block_simulate(*block_deck(tmp_path), reruns)
+    assert reruns == [0] and calls == ["repsweep.sp"]
+
+
+def test_block_deck_without_a_tran_line_names_the_collapse(tmp_path, monkeypatch):
+    # repoffset.sp runs its analyses from .control: no node shunts can be set before a .tran line
+    calls = []
+    monkeypatch.setattr(march, "simulate", fake_simulate([("Timestep too small", True)], calls))
+    with pytest.raises(fp_post.BadInput, match="time step collapsed"):
+        march.block_simulate(*block_deck(tmp_path, "title\n.control\ntran 20p 6.9n\n.endc\n"), [])

@@ -7,6 +7,7 @@
 //   SAMPLE clk K T      CLK rise of array read K (s)
 //   SAMPLE acc K C T    first change of Q[C] in read K (s), NONE when it holds
 //   SAMPLE calcode N    CAL_CODE at the first array read
+//   SAMPLE calfail N    CAL_FAIL at the first array read
 // An array read is a CLK rise at which the model's array gate is open with WEN low, as in its
 // equations. Run with +params=FILE.
 `timescale 1ns / 1ps
@@ -62,6 +63,7 @@ module fp_model_march;
       k++;
       seen = 16'h0000;
       if (k == 1) $display("SAMPLE calcode %0d", CAL_CODE);
+      if (k == 1) $display("SAMPLE calfail %0d", CAL_FAIL);
       $display("SAMPLE clk %0d %0.6e", k, now * 1e-9);
     end
   end

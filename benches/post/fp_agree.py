@@ -113,6 +113,25 @@ def path_params(samples):
     return params
 
 
+def path_at_code(reads, code):
+    """The read path's figures at one code, from path_reads()'s list: whether its read armed sense
+    enable, BL - BLB at SAE_A signed by the stored bit (mV), CLK to Q (ns), and the step of the
+    differential from the code below (mV). A figure that the read cannot give is None: the
+    differential and CLK to Q of an unarmed read, CLK to Q of a read whose Q already held its bit,
+    the step at code 0 or over an unarmed code below."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BadInput(f"read path: code {code!r} is not a code 0..{CODES - 1}")
+    if [r["code"] for r in reads] != list(range(CODES)):
+        raise BadInput(f"read path: reads of codes {[r['code'] for r in reads]}, 0..{CODES - 1} expected")
+    read = reads[code]
+    if not read["armed"]:
+        return {"armed": False, "dv_mv": None, "t_clk_q_ns": None, "step_mv": None}
+    below = reads[code - 1] if code else None
+    return {"armed": True, "dv_mv": read["dv"] * 1e3,
+            "t_clk_q_ns": None if read["q"] is None else (read["q"] - read["clk"]) * 1e9,
+            "step_mv": (read["dv"] - below["dv"]) * 1e3 if below and below["armed"] else None}
+
+
 # ------------------------------------------------------------------------------------------------------
 # Replica slice offset (benches/repoffset.sp) and held-RWL flip (benches/repflip.sp)
 # ------------------------------------------------------------------------------------------------------

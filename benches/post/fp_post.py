@@ -36,6 +36,7 @@ KINDS = {
     "access": [float],
     "done": [float],
     "calcode": [int],
+    "calfail": [int],
     "rep": [int, int] + [float] * 16,
     "repdv": [int, float],
     "repsae": [int, "t"],
