@@ -8,7 +8,8 @@ fails or its samples are incomplete.
 `python3 benches/march.py read` and `recal` run benches/read.sp or recal.sp as the march runs its
 deck, with the same rerun after a collapsed time step, and print fp_post's figures of that bench.
 `python3 benches/march.py model` runs the block runs and fp_model alone (the model bench): it prints
-the model's parameters and its access time over the march's reads of opposite data."""
+the model's parameters and its access time over the march's reads of opposite data.
+`python3 benches/march.py split` runs benches/split.sp with the same rerun (bench split_rerun)."""
 
 import os
 import re
@@ -138,6 +139,51 @@ def block_simulate(path, log, reruns=None):
     text, count = simulate_with_rerun(path, log)
     reruns.append(count)
     return text
+
+
+ECHO = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
+
+
+def with_header_params(text, header):
+    """The deck with the header's .param lines set again just before its analysis: a later .param wins
+    in ngspice, so signoff's values (--at) hold over the deck's own defaults, as they do when signoff
+    runs a plain deck."""
+    params = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    lines = text.splitlines()
+    tran = [n for n, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise fp_post.BadInput(f"a deck with {len(tran)} .tran lines cannot take the header's parameters")
+    return "\n".join(lines[:tran[0]] + params + lines[tran[0]:]) + "\n"
+
+
+def echoed(text):
+    """The `name = value` lines that a deck's .control echoes (ngspice prints its measures padded, so
+    they are left out); a name echoed twice raises."""
+    found = ECHO.findall(text)
+    names = [name for name, _ in found]
+    if len(set(names)) != len(names):
+        raise fp_post.BadInput(f"a figure echoed twice: {sorted({n for n in names if names.count(n) > 1})}")
+    return found
+
+
+def split_bench():
+    """The split deck (benches/split.sp) as a command, so that a run whose time step collapses is rerun
+    once with node shunts as the whole-macro decks are: its echoed figures and step_reruns."""
+    run_dir = os.environ["SIGNOFF_DIR"]
+    path = deck("benches/split.sp", run_dir, "split.sp", {"$ROOT": ROOT})
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(path) as handle:
+        text = with_header_params(handle.read(), header)
+    with open(path, "w") as handle:
+        handle.write(text)
+    text, reruns = simulate_with_rerun(path, os.path.join(run_dir, "split.log"))
+    figures = echoed(text)
+    if "e_read_pj" not in dict(figures):
+        raise fp_post.BadInput("the split deck echoed no e_read_pj")
+    for name, value in figures:
+        print(f"{name} = {value}")
+    print(f"step_reruns = {reruns}")
 
 
 def macro_bench(name):
@@ -284,8 +330,10 @@ if __name__ == "__main__":
             model_only()
         elif sys.argv[1:] in (["read"], ["recal"]):
             macro_bench(sys.argv[1])
+        elif sys.argv[1:] == ["split"]:
+            split_bench()
         elif sys.argv[1:]:
-            raise fp_post.BadInput(f"usage: march.py [model|read|recal], not {sys.argv[1:]}")
+            raise fp_post.BadInput(f"usage: march.py [model|read|recal|split], not {sys.argv[1:]}")
         else:
             main()
     except (OSError, KeyError, fp_post.BadInput) as error:

@@ -4,12 +4,13 @@
 # ----------------------------------------------------------------------------------------------------
 # Usage: benches/vmin.sh CORNER OUT "SUPPLIES" STEP FLOOR   (from the project's root, after `make all`)
 # One point a supply, in the folder OUT/CORNER_VDD: the model bench (replica sweep, read path, repoffset,
-# repflip and fp_model with fp_cal), then the split bench at the code that the point calibrated to
-# (benches/post/vmin_csv.py --split-code), each through `signoff sim` on one core with its wall time
-# (PART.wall_s) and exit status (PART.status) kept. The supplies run from the first down, and stop at
-# the first point that does not pass (vmin_csv.py --passes: CAL_FAIL, no code passing, or a block run
-# that failed); then STEP below the last point that passed, down to that failure or to FLOOR, until a
-# point does not pass. A point whose run failed is kept as it is: vmin_csv.py lists it as a miss.
+# repflip and fp_model with fp_cal), then the split deck at the code that the point calibrated to
+# (benches/post/vmin_csv.py --split-code; bench split_rerun, which reruns a collapsed time step with
+# node shunts), each through `signoff sim` on one core with its wall time (PART.wall_s) and exit status
+# (PART.status) kept. The supplies run from the first down, and stop at the first point that does not
+# calibrate (vmin_csv.py --passes: CAL_FAIL, no code passing, or a model block run that failed); then
+# STEP below the last point that calibrated, down to that failure or to FLOOR, until a point does not
+# calibrate. A run that failed is kept as it is: vmin_csv.py lists it as a miss of its point.
 set -u -o pipefail
 
 [ $# -eq 5 ] || { echo "usage: benches/vmin.sh CORNER OUT \"SUPPLIES\" STEP FLOOR" >&2; exit 2; }
@@ -38,8 +39,8 @@ point() {
   if code=$(python3 $post --split-code "$dir" 2>"$dir/split.skipped"); then
     rm -f "$dir/split.skipped"
     echo "$code" >"$dir/split.code"
-    run split "$dir" signoff sim $config split --corner "$corner" --at "vdd=$vdd" --at "code=${code%% *}" -j 1 \
-      --out "$dir/split"
+    run split "$dir" signoff sim $config split_rerun --corner "$corner" --at "vdd=$vdd" --at "code=${code%% *}" \
+      -j 1 --out "$dir/split"
   else
     echo "   split not run: $(cat "$dir/split.skipped")"
   fi

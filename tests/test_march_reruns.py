@@ -151,3 +151,53 @@ def test_block_deck_without_a_tran_line_names_the_collapse(tmp_path, monkeypatch
     monkeypatch.setattr(march, "simulate", fake_simulate([("Timestep too small", True)], calls))
     with pytest.raises(fp_post.BadInput, match="time step collapsed"):
         march.block_simulate(*block_deck(tmp_path, "title\n.control\ntran 20p 6.9n\n.endc\n"), [])
+
+
+# ------------------------------------------------------------------------------------------------------
+# The split deck as a command (bench split_rerun)
+# ------------------------------------------------------------------------------------------------------
+HEADER = "* fs vdd=1.32\n.lib x mos_fs\n.temp 85\n.param vdd=1.32\n.param code=2.0\n"
+SPLIT = "title\n.param code = 1\n.param data = 0\n.tran 1n 500n 0 0.5n\n.control\nrun\n.endc\n.end\n"
+
+
+def test_header_params_follow_the_decks_defaults():
+    lines = march.with_header_params(SPLIT, HEADER).splitlines()
+    assert lines[1:6] == [".param code = 1", ".param data = 0", ".param vdd=1.32", ".param code=2.0",
+                          ".tran 1n 500n 0 0.5n"]
+
+
+def test_header_params_need_one_analysis():
+    with pytest.raises(fp_post.BadInput):
+        march.with_header_params("title\n.control\nrun\n.endc\n", HEADER)
+
+
+def test_echoed_figures_leave_the_measures_out():
+    text = "tck                 =  1.25e-07\nerrors = 0\nqv                  =  1.2\ne_read_pj = 3.7658\n"
+    assert march.echoed(text) == [("errors", "0"), ("e_read_pj", "3.7658")]
+    with pytest.raises(fp_post.BadInput, match="twice"):
+        march.echoed(text + "e_read_pj = 3.1\n")
+
+
+def split_setup(tmp_path, monkeypatch, outcomes, calls):
+    setup(tmp_path, monkeypatch, outcomes, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+
+def test_split_bench_reruns_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    calls = []
+    split_setup(tmp_path, monkeypatch, [("Timestep too small; time = 6.0e-09", True),
+                                        ("tck          =  1e-07\nerrors = 0\ne_read_pj = 3.7658\n", False)], calls)
+    march.split_bench()
+    assert capsys.readouterr().out.splitlines() == ["errors = 0", "e_read_pj = 3.7658", "step_reruns = 1"]
+    assert calls == ["split.sp", "split_shunts.sp"]
+    assert ".param code=2.0" in (tmp_path / "split_shunts.sp").read_text()
+
+
+def test_split_bench_without_energy_fails(tmp_path, monkeypatch, capsys):
+    split_setup(tmp_path, monkeypatch, [("errors = 0\n", False)], [])
+    with pytest.raises(fp_post.BadInput, match="e_read_pj"):
+        march.split_bench()
+    assert capsys.readouterr().out == ""

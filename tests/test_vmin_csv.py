@@ -16,7 +16,7 @@ TEMPS = {"tt": 27, "fs": 85, "sf": -40}
 def model_figures(shortest=2, code=None, fail=0, **more):
     """The model bench's figures of a point that calibrates: the pulse is 0.2 + 0.05 C ns at code C."""
     code = shortest + 1 if code is None else code
-    found = {"shortest_pass": shortest, "sweep_pass_mask": 252}
+    found = {"shortest_pass": shortest, "sweep_pass_mask": 252, "block_step_reruns": 0}
     found.update({f"t_pw_ns_{c}": round(0.2 + 0.05 * c, 4) for c in range(8)})
     found.update({"d_mv": 90.0, "path_unarmed": 0, "cal_code_model": code, "t_access_model_ns": 2.6,
                   "cal_fail_model": fail, "path_armed_cal": 1, "dv_sae_cal_mv": 130.0, "t_clk_q_cal_ns": 2.7,
@@ -26,7 +26,7 @@ def model_figures(shortest=2, code=None, fail=0, **more):
 
 
 def split_figures(vdd, code, **more):
-    found = {"e_read_pj": 2.5, "errors": 0, "sae_fired": 6}
+    found = {"e_read_pj": 2.5, "errors": 0, "sae_fired": 6, "step_reruns": 0}
     found.update({f"code{b}_v": vdd if code >> b & 1 else 0.0 for b in range(3)})
     found.update(more)
     return found
@@ -56,13 +56,12 @@ def point(base, corner, vdd, model=None, model_status=0, model_text="", split="r
         if code is None:
             code = found.get("cal_code_model", min(found.get("shortest_pass", 0) + 1, 7))
         sv = vdd if split_vdd is None else split_vdd
-        srun = folder / "split" / "spec" / "split" / f"{corner}_code_{code}.0_vdd_{vdd:g}"
+        srun = folder / "split" / "spec" / "split_rerun" / f"{corner}_code_{code}.0_vdd_{vdd:g}"
         srun.mkdir(parents=True)
-        (srun / "run.sp").write_text(f"* run\n.param vdd={sv:g}\n.param code={code}.0\n.param code = 1\n"
-                                     f".param vdd={sv:g}\n.param code={code}.0\n")
+        (srun / "split.sp").write_text(f"* run\n.param code = 1\n.param vdd={sv:g}\n.param code={code}.0\n")
         # ngspice's own measures in the deck's loops print one name many times
         ngspice = "tck = 1e-07\nqv = 0\n" * 3
-        (srun / "run.log").write_text(ngspice + lines_of(split_figures(sv, code, **(split_more or {}))))
+        (srun / "command.log").write_text(ngspice + lines_of(split_figures(sv, code, **(split_more or {}))))
         (folder / "split.code").write_text(f"{code} model\n")
         (folder / "split.log").write_text("split ...\n")
         (folder / "split.status").write_text(f"{split_status}\n")
@@ -87,8 +86,8 @@ def test_known_answer_point(tmp_path):
         "corner": "tt", "vdd": "1.2", "temp_c": "27", "status": "pass", "shortest_pass": "2", "cal_code": "3",
         "cal_fail": "0", "code_source": "model", "t_pw_cal_ns": "0.3500", "dv_sae_cal_mv": "130.00",
         "dv_step_cal_mv": "30.00", "t_clk_q_cal_ns": "2.7000", "path_unarmed": "0", "e_read_pj": "2.5000",
-        "split_errors": "0", "split_sae_fired": "6", "model_wall_s": "300", "split_wall_s": "400", "misses": "",
-        "failure": ""}]
+        "split_errors": "0", "split_sae_fired": "6", "model_reruns": "0", "split_reruns": "0",
+        "model_wall_s": "300", "split_wall_s": "400", "misses": "", "failure": ""}]
     assert summary == ["tt: Vmin 1.2 V; every point passes down to 1.2 V, the lowest run"]
 
 
@@ -161,13 +160,16 @@ def test_failed_model_run_without_its_words_names_signoff(tmp_path):
     assert rows[0]["shortest_pass"] == "" and rows[0]["cal_code"] == ""
 
 
-def test_failed_or_skipped_split_fails_the_point(tmp_path):
-    point(tmp_path, "tt", 1.2, split_status=1)
+def test_failed_or_skipped_split_is_a_miss_of_a_point_that_calibrates(tmp_path):
+    folder = point(tmp_path, "tt", 1.2, split_status=1)
+    log = next((folder / "split" / "spec" / "split_rerun").iterdir()) / "command.log"
+    log.write_text("march: ngspice exited with 1 on split_shunts.sp\n")
     point(tmp_path, "tt", 1.0, split="skipped")
     _, rows, summary = rows_of(tmp_path, ["tt"])
     assert rows[0]["status"] == "pass" and rows[0]["misses"] == "split_run_failed"
+    assert rows[0]["failure"] == "split: ngspice exited with 1 on split_shunts.sp" and rows[0]["e_read_pj"] == ""
     assert rows[1]["misses"] == "split_not_run"
-    assert summary[0].startswith("tt: Vmin none; first failure at 1.2 V: a block run did not run")
+    assert summary == ["tt: Vmin 1 V; every point passes down to 1 V, the lowest run"]
 
 
 # ------------------------------------------------------------------------------------------------------
@@ -230,7 +232,7 @@ def test_repeated_figure_fails(tmp_path):
 
 def test_repeated_split_figure_fails(tmp_path):
     folder = point(tmp_path, "tt", 1.2)
-    log = next((folder / "split" / "spec" / "split").iterdir()) / "run.log"
+    log = next((folder / "split" / "spec" / "split_rerun").iterdir()) / "command.log"
     log.write_text(log.read_text() + "e_read_pj = 2.9\n")
     with pytest.raises(vmin_csv.BadInput, match="twice"):
         rows_of(tmp_path, ["tt"])
@@ -312,3 +314,9 @@ def test_passes_exit_status(tmp_path):
     assert vmin_csv.main(["x", "--passes", str(good)]) == 0
     assert vmin_csv.main(["x", "--passes", str(failed)]) == 1
     assert vmin_csv.main(["x", "--passes", str(broken)]) == 1
+
+
+def test_reruns_are_recorded(tmp_path):
+    point(tmp_path, "sf", 1.32, model=model_figures(block_step_reruns=1), split_more={"step_reruns": 1})
+    _, rows, _ = rows_of(tmp_path, ["sf"])
+    assert (rows[0]["model_reruns"], rows[0]["split_reruns"], rows[0]["misses"]) == ("1", "1", "")
