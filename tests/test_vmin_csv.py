@@ -163,7 +163,7 @@ def test_failed_model_run_without_its_words_names_signoff(tmp_path):
 def test_failed_or_skipped_split_is_a_miss_of_a_point_that_calibrates(tmp_path):
     folder = point(tmp_path, "tt", 1.2, split_status=1)
     log = next((folder / "split" / "spec" / "split_rerun").iterdir()) / "command.log"
-    log.write_text("march: ngspice exited with 1 on split_shunts.sp\n")
+    log.write_text("march: ngspice exited with 1 on /w/vmin/tt_1.2/split/spec/split_rerun/r/split_shunts.sp\n")
     point(tmp_path, "tt", 1.0, split="skipped")
     _, rows, summary = rows_of(tmp_path, ["tt"])
     assert rows[0]["status"] == "pass" and rows[0]["misses"] == "split_run_failed"

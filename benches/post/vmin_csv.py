@@ -8,12 +8,14 @@
 A POINT is one folder BASE/CORNER_VDD of benches/vmin.sh: model/ (`signoff sim ... model --at vdd=VDD
 --out`), model.log, model.wall_s and model.status (signoff sim's exit status), then either split/,
 split.log, split.code, split.wall_s and split.status (`signoff sim ... split_rerun --at vdd=VDD --at
-code=N`, the split deck run by benches/march.py split) or split.skipped (why it did not run). The first form writes one line a point, corners in
-the order given and supplies from the highest, and prints each corner's Vmin; --split-code prints the
-code that the split bench runs at (the model's calibrated code, or the transistors' shortest pass + 1
-when the model did not run to its end) and its source; --passes exits 0 when the point calibrates (the
-model bench ran, some code passed, no CAL_FAIL; a failed split run is a miss of the point). A run that failed is a line with its failure named, a miss; a missing, garbled or
-incomplete record of a run that ended well is an error: exit 1 and no file.
+code=N`, the split deck run by benches/march.py split) or split.skipped (why it did not run).
+
+The first form writes one line a point, corners in the order given and supplies from the highest, and
+prints each corner's Vmin. --split-code prints the code that the split bench runs at (the model's
+calibrated code, or the transistors' shortest pass + 1 when the model did not run to its end) and its
+source. --passes exits 0 when the point calibrates: the model bench ran, some code passed, no CAL_FAIL
+(a failed split run is a miss of the point). A run that failed is a line with its failure named, a
+miss; a missing, garbled or incomplete record of a run that ended well is an error: exit 1 and no file.
 """
 
 import csv
@@ -115,12 +117,13 @@ def wall_of(point, part):
 
 
 def failure_of(log, signoff_log, status):
-    """What a failed run said: the command's last `march: ...` line, else signoff's line about the run."""
+    """What a failed run said: the command's last `march: ...` line, else signoff's line about the run;
+    files in it are named without their folders (the machine's paths stay out of the record)."""
     said = [line[len("march: "):].strip() for line in log.splitlines() if line.startswith("march: ")]
-    if said:
-        return said[-1]
-    words = [line.strip() for line in signoff_log.splitlines() if "exited with" in line or "failed" in line]
-    return words[0] if words else f"signoff sim exited with {status}"
+    if not said:
+        said = [line.strip() for line in signoff_log.splitlines() if "exited with" in line or "failed" in line]
+    words = said[-1] if said else f"signoff sim exited with {status}"
+    return re.sub(r"(?<![\w.])/\S*/([^/\s;,]+)", r"\1", words)
 
 
 # ------------------------------------------------------------------------------------------------------
