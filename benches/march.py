@@ -8,7 +8,8 @@ fails or its samples are incomplete.
 `python3 benches/march.py read` and `recal` run benches/read.sp or recal.sp as the march runs its
 deck, with the same rerun after a collapsed time step, and print fp_post's figures of that bench.
 `python3 benches/march.py model` runs the block runs and fp_model alone (the model bench): it prints
-the model's parameters and its access time over the march's reads of opposite data."""
+the model's parameters and its access time over the march's reads of opposite data.
+`python3 benches/march.py split` runs benches/split.sp with the same rerun (bench split_rerun)."""
 
 import os
 import re
@@ -101,29 +102,88 @@ def with_node_shunts(text):
     return "\n".join(lines) + "\n"
 
 
-def simulate_once_more(path, run_dir, name):
+def simulate_with_rerun(path, log):
     """A deck's output and the count of its reruns. A run whose time step collapses is simulated once
-    more with node shunts, which moves the step sequence; a second collapse fails."""
-    log = os.path.join(run_dir, f"{name}.log")
+    more with node shunts, which moves the step sequence; a second collapse fails. The first run's log
+    is kept as NAME_first.log beside the deck NAME_shunts.sp of the second."""
     try:
         return simulate(path, log), 0
     except fp_post.BadInput:
         with open(log, errors="replace") as handle:
             if STEP_FAILURE not in handle.read():
                 raise
-    os.replace(log, os.path.join(run_dir, f"{name}_first.log"))
+    os.replace(log, os.path.splitext(log)[0] + "_first.log")
     with open(path) as handle:
-        text = with_node_shunts(handle.read())
-    retry_deck = os.path.join(run_dir, f"{name}_shunts.sp")
+        try:
+            text = with_node_shunts(handle.read())
+        except fp_post.BadInput as error:
+            raise fp_post.BadInput(f"the time step collapsed in {path}, and {error}") from None
+    retry_deck = os.path.splitext(path)[0] + "_shunts.sp"
     with open(retry_deck, "w") as handle:
         handle.write(text)
     return simulate(retry_deck, log), 1
 
 
 def whole_macro(run_dir, name="march"):
-    """A whole-macro deck's output and the count of its reruns (simulate_once_more)."""
+    """A whole-macro deck's output and the count of its reruns (simulate_with_rerun)."""
     macro_deck = deck(f"benches/{name}.sp", run_dir, f"{name}.sp", {"$ROOT": ROOT})
-    return simulate_once_more(macro_deck, run_dir, name)
+    return simulate_with_rerun(macro_deck, os.path.join(run_dir, f"{name}.log"))
+
+
+def block_simulate(path, log, reruns=None):
+    """A block deck's output. Given a list in reruns (the model bench), a collapsed time step is rerun
+    as a whole-macro deck's is and the count of reruns appended to it; without one (the march's read
+    path, repoffset and repflip), the deck runs once."""
+    if reruns is None:
+        return simulate(path, log)
+    text, count = simulate_with_rerun(path, log)
+    reruns.append(count)
+    return text
+
+
+ECHO = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.M)
+
+
+def with_header_params(text, header):
+    """The deck with the header's .param lines set again just before its analysis: a later .param wins
+    in ngspice, so signoff's values (--at) hold over the deck's own defaults, as they do when signoff
+    runs a plain deck."""
+    params = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    lines = text.splitlines()
+    tran = [n for n, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise fp_post.BadInput(f"a deck with {len(tran)} .tran lines cannot take the header's parameters")
+    return "\n".join(lines[:tran[0]] + params + lines[tran[0]:]) + "\n"
+
+
+def echoed(text):
+    """The `name = value` lines that a deck's .control echoes (ngspice prints its measures padded, so
+    they are left out); a name echoed twice raises."""
+    found = ECHO.findall(text)
+    names = [name for name, _ in found]
+    if len(set(names)) != len(names):
+        raise fp_post.BadInput(f"a figure echoed twice: {sorted({n for n in names if names.count(n) > 1})}")
+    return found
+
+
+def split_bench():
+    """The split deck (benches/split.sp) as a command, so that a run whose time step collapses is rerun
+    once with node shunts as the whole-macro decks are: its echoed figures and step_reruns."""
+    run_dir = os.environ["SIGNOFF_DIR"]
+    path = deck("benches/split.sp", run_dir, "split.sp", {"$ROOT": ROOT})
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(path) as handle:
+        text = with_header_params(handle.read(), header)
+    with open(path, "w") as handle:
+        handle.write(text)
+    text, reruns = simulate_with_rerun(path, os.path.join(run_dir, "split.log"))
+    figures = echoed(text)
+    if "e_read_pj" not in dict(figures):
+        raise fp_post.BadInput("the split deck echoed no e_read_pj")
+    for name, value in figures:
+        print(f"{name} = {value}")
+    print(f"step_reruns = {reruns}")
 
 
 def macro_bench(name):
@@ -135,34 +195,34 @@ def macro_bench(name):
         print(f"{figure} = {value}", flush=True)
 
 
-def replica_sweep(run_dir):
+def replica_sweep(run_dir, reruns=None):
     """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
-    right without a flip among them, and sweep_reruns, the reruns of a collapsed time step (as for the
-    whole macro; make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)."""
+    right without a flip among them. reruns as in block_simulate: the model bench and the march pass a
+    list, so that a collapsed time step is rerun once."""
     vectors = os.path.join(run_dir, "sweep.vec")
     sweep_vectors(vectors)
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
-    text, reruns = simulate_once_more(sweep_deck, run_dir, "repsweep")
-    figures = fp_post.sweep(fp_post.parse(text))
-    figures["sweep_reruns"] = reruns
-    return figures
+    log = os.path.join(run_dir, "repsweep.log")
+    return fp_post.sweep(fp_post.parse(block_simulate(sweep_deck, log, reruns)))
 
 
-def model_blocks(run_dir, shortest_pass):
+def model_blocks(run_dir, shortest_pass, reruns=None):
     """Block runs at this corner that give fp_model its parameters, written to fp_model.params in the
     run folder: the read path at each code (readpath.sp), the held replica cell's flip (repflip.sp) and
     the replica path's decision threshold d_mv on the model's line, from the replica sweep's shortest
     pass at this corner (fp_agree.replica_threshold_mv). The replica slice's D (repoffset.sp) is run
     and returned beside them for the record; the model does not use it. Returns the file's path, the
-    parameters, D and the count of read-path reads that did not fire sense enable."""
+    parameters, D, the count of read-path reads that did not fire sense enable and the read path's reads
+    (fp_agree.path_reads). reruns as in block_simulate."""
     path_deck = deck("benches/readpath.sp", run_dir, "readpath.sp", {"$ROOT": ROOT})
-    path_samples = fp_post.parse(simulate(path_deck, os.path.join(run_dir, "readpath.log")))
+    path_samples = fp_post.parse(block_simulate(path_deck, os.path.join(run_dir, "readpath.log"), reruns))
     path = fp_agree.path_params(path_samples)
-    unarmed = sum(not read["armed"] for read in fp_agree.path_reads(path_samples))
+    reads = fp_agree.path_reads(path_samples)
+    unarmed = sum(not read["armed"] for read in reads)
     offset_deck = deck("benches/repoffset.sp", run_dir, "repoffset.sp", {"$ROOT": ROOT})
-    d_offset = fp_agree.offset_mv(simulate(offset_deck, os.path.join(run_dir, "repoffset.log")))
+    d_offset = fp_agree.offset_mv(block_simulate(offset_deck, os.path.join(run_dir, "repoffset.log"), reruns))
     flip_deck = deck("benches/repflip.sp", run_dir, "repflip.sp", {"$ROOT": ROOT})
-    flip = fp_post.flip(fp_post.parse(simulate(flip_deck, os.path.join(run_dir, "repflip.log"))))
+    flip = fp_post.flip(fp_post.parse(block_simulate(flip_deck, os.path.join(run_dir, "repflip.log"), reruns)))
     d_mv = fp_agree.replica_threshold_mv(path, shortest_pass)
     params = fp_agree.parameters(path, d_mv, fp_agree.flip_ns(flip))
     notes = ["fp_model parameters from the block runs of benches/march.py in this folder",
@@ -173,7 +233,7 @@ def model_blocks(run_dir, shortest_pass):
     params_path = os.path.join(run_dir, "fp_model.params")
     with open(params_path, "w") as handle:
         handle.write(fp_agree.params_text(params, notes))
-    return params_path, params, d_offset, unarmed
+    return params_path, params, d_offset, unarmed, reads
 
 
 def model_march(run_dir, params_path):
@@ -197,9 +257,21 @@ def model_march(run_dir, params_path):
 
 
 def model_only():
+    """The model bench. The replica sweep's figures are printed as soon as it ends, so that a block run
+    failing after it still leaves them in the log (make vmin reads them). After the model's figures come
+    CAL_FAIL of the model's calibration and the read path's figures at its calibrated code: whether
+    that read armed sense enable, and when it did BL - BLB at SAE_A, CLK to Q and the step from the
+    code below, each printed only where the read gives it (fp_agree.path_at_code). A block deck whose
+    time step collapses is rerun once with node shunts, as the whole-macro decks are, and
+    block_step_reruns counts those reruns; the march reruns its replica sweep so, and runs its other
+    block decks once."""
     run_dir = os.environ["SIGNOFF_DIR"]
-    sweep = replica_sweep(run_dir)
-    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
+    reruns = []
+    sweep = replica_sweep(run_dir, reruns)
+    print(f"shortest_pass = {sweep['shortest_pass']}", flush=True)
+    print(f"sweep_pass_mask = {sweep['sweep_pass_mask']}", flush=True)
+    params_path, params, d_offset, unarmed, reads = model_blocks(run_dir, sweep["shortest_pass"], reruns)
+    print(f"block_step_reruns = {sum(reruns)}", flush=True)
     samples = model_march(run_dir, params_path)
     access = fp_agree.access_by_read(samples)
     if not access:
@@ -207,21 +279,29 @@ def model_only():
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
     print(f"d_offset_mv = {d_offset:.6g}")
-    print(f"shortest_pass = {sweep['shortest_pass']}")
-    print(f"sweep_reruns = {sweep['sweep_reruns']}")
     print(f"path_unarmed = {unarmed}")
-    print(f"cal_code_model = {fp_post.only(samples, 'calcode')}")
+    cal_code = fp_post.only(samples, "calcode")
+    print(f"cal_code_model = {cal_code}")
     print(f"t_access_model_ns = {round(max(access.values()) * 1e9, 4)}")
+    print(f"cal_fail_model = {fp_post.only(samples, 'calfail')}")
+    at_code = fp_agree.path_at_code(reads, cal_code)
+    print(f"path_armed_cal = {int(at_code['armed'])}")
+    for name, key in (("dv_sae_cal_mv", "dv_mv"), ("t_clk_q_cal_ns", "t_clk_q_ns"), ("dv_step_cal_mv", "step_mv")):
+        if at_code[key] is not None:
+            print(f"{name} = {at_code[key]:.6g}")
 
 
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
 
-    # Replica sweep: the shortest code that reads right without a flip
-    sweep = replica_sweep(run_dir)
+    # Replica sweep: the shortest code that reads right without a flip; a collapsed time step is rerun
+    # once with node shunts (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)
+    sweep_reruns = []
+    sweep = replica_sweep(run_dir, sweep_reruns)
+    sweep["sweep_reruns"] = sum(sweep_reruns)
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little
-    params_path, params, d_offset, unarmed = model_blocks(run_dir, sweep["shortest_pass"])
+    params_path, params, d_offset, unarmed, _ = model_blocks(run_dir, sweep["shortest_pass"])
 
     # Whole macro
     text, reruns = whole_macro(run_dir)
@@ -255,8 +335,10 @@ if __name__ == "__main__":
             model_only()
         elif sys.argv[1:] in (["read"], ["recal"]):
             macro_bench(sys.argv[1])
+        elif sys.argv[1:] == ["split"]:
+            split_bench()
         elif sys.argv[1:]:
-            raise fp_post.BadInput(f"usage: march.py [model|read|recal], not {sys.argv[1:]}")
+            raise fp_post.BadInput(f"usage: march.py [model|read|recal|split], not {sys.argv[1:]}")
         else:
             main()
     except (OSError, KeyError, fp_post.BadInput) as error:
