@@ -48,9 +48,9 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
-schematics; block figures name their own view. "CI" is the clean-clone run of commit b37f810
+schematics; block figures name their own view. "CI" is the clean-clone run of commit 99be9e8
 (`.ci/run`, section 5), which ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN,
-every row met or standing in signoff/pending (spec: 38 of 39 items passed, the other one the pending
+every row met or standing in signoff/pending (spec: 40 of 41 items passed, the other one the pending
 row energy_per_read) and every planted fault caught (4 of 4).
 
 | figure | limit | result | run |
@@ -59,20 +59,24 @@ row energy_per_read) and every planted fault caught (4 of 4).
 | access time at 1.08 V | <= 5 ns | 4.39 ns at -40 C, 4.41 ns at 85 C | CI: read at ss, -40 and 85 C |
 | bitline differential at SAE | >= 80 mV | 151 mV at tt, 129 at ss, 163 at ff, 142 and 100 at fs samples 1 and 2 | CI: march |
 | calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (code 3 against a shortest pass of 2 at each); -1 and 0 at fs samples 1 and 2, not judged (signoff/pending fs_sample_code) | CI: march, with its sweep of all eight codes on the replica path |
+| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0, 0, 0 at tt, ss, ff (code 3); +1 and 0 at fs samples 1 and 2, not judged | CI: march and fp_model on its stimulus |
+| selected array wordline's far end at SAE_A (own row, RV-9) | <= 10 % of VDD | 0.002, 0.004, 0.005 % at tt, ss, ff; it falls through 10 % 185-385 ps before SAE_A, and the dummy wordline 27-30 ps after it | CI: march |
 | shortest passing code of the sweep (own row, R5) | 1 to 5 | 2 at tt, ss and ff; 3 and 1 at the fs samples | CI: march's sweep |
 | calibration cycles | <= 64 | 28 at tt, ss, ff and fs sample 1; 26 at fs sample 2 | CI: march |
-| SA offset sigma, 50 samples a corner | <= 12 mV | 7.24-10.04 mV over the five corners (extracted slice); mean offset -0.61 to -0.87 mV (own row, within 5 mV) | CI: offset, extracted slice |
+| SA offset sigma, 50 samples a corner | <= 12 mV | 7.94-10.19 mV over the five corners (extracted slice, the array's column as load); mean offset -0.37 to -0.81 mV (own row, within 5 mV) | CI: offset, extracted slice |
 | energy per read at tt | <= 3 pJ | 3.78 pJ (missed; 4.48 before the redesign); 3.49 pJ with half the Q bits moving in the split bench | CI: march at tt; split per block and floor in doc/notes.md 8.6 |
 | standby current at ff 85 C (stretch) | <= 0.3 uA | 2.41 uA (missed) | CI: march at ff |
-| model agreement | <= 15 % | 1.77 % at tt, 1.59 % at ss, 1.72 % at ff (worst read-by-read error; model 2.60, 4.33, 1.83 ns against 2.65, 4.40, 1.86 ns); 5.45 and 20.39 % at the fs samples, not judged | CI: march, its block runs and fp_model |
+| model agreement | <= 15 % | 2.22 % at tt, 1.03 % at ss, 1.03 % at ff (worst read-by-read error; model 2.67, 4.41, 1.86 ns against 2.65, 4.40, 1.86 ns); 3.71 and 17.73 % at the fs samples, not judged | CI: march, its block runs and fp_model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
 | flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
 
 Open items stand in signoff/pending with their reasons, among them the energy per read (R9, four
 attempts recorded and a floor analysis) and the CI's CPU time. The datasheet is doc/datasheet.md.
-Outside CI, recorded on the circuits of b37f810: `make tpw` (runs/tpw.csv) and `make offset`
-(runs/offset.csv); recorded on earlier designs and named so in the datasheet: `make sweep`,
-`make skew`, `make crossings`, `make model-access` and `make model-cal`.
+Outside CI, recorded on the circuits of b37f810 (the commits that ran them are named in the
+datasheet): `make tpw` (runs/tpw.csv), `make sweep` (runs/sweep.csv), `make skew` (runs/skew.txt),
+`make offset` (runs/offset.csv), `make crossings` (runs/crossings_*), `make model-access`
+(runs/model_access.csv), `make model-cal` (runs/model_cal.csv) and `make flipmargin`
+(runs/flipmargin.csv).
 
 ## 4. Commands
 
@@ -103,36 +107,27 @@ crossings`, `make model-access`, `make model-cal`, `make flipmargin` and `make p
 Whole-macro runs cost about 17-27 s of one core a simulated cycle alone, more with the cores shared.
 CI holds eight of them: the march at tt, ss, ff and two mismatch samples at fs (about 104 cycles
 each, with the replica sweep of 40 cycles of the replica path), the read bench at ss at both
-temperature ends (about 42 cycles) and recal at tt (about 84 cycles), about 690 cycles in all since
-the calibration's shortest pass moved from 0 to 2 (28 cycles to CAL_DONE in place of 24). The times
-below were measured on this machine's 8 cores with the other runs of the same command beside them.
+temperature ends (about 42 cycles) and recal at tt (about 84 cycles), about 690 cycles in all. The
+times below are those of the last clean-clone CI run, on this machine's 8 cores with the other runs
+of the same command beside them; the earlier CI runs are listed in doc/notes.md 7.10.
 
 | run | wall time | CPU |
 |---|---|---|
-| CI, .ci/run on a clean clone of commit 880b731 | 84 min | 436 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit 7fa2bf0 | 85 min | 438 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit 8d77360 (fs sample 1 run twice) | 91 min | 503 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit 25d180a (block runs of the next change beside it) | 97 min | 459 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit fff5578 | 73 min | 423 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit 5cf933c (bitline capacitors; `make sweep` and one read deck beside it for its first hour) | 96 min | 517 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit bb8ade9 (the same circuits; `make skew` and `make tpw` beside it) | 100 min | 511 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit b37f810 (the energy redesign; whole-macro benches first; `make tpw` and `make offset` beside its last ten minutes) | 51 min | 356 CPU-minutes (user and system time) |
-| CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
-| march (one run, five side by side in CI) | 42-45 min in the CI run of b37f810 (63-69 min in that of 5cf933c) | 42-45 CPU-minutes |
-| march of fs sample 1 in the CI run of 8d77360 (first run stopped at 720 ns 29 minutes into CI, second run whole) | ended within the spec check's 80 minutes | not measured alone |
-| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 16 min each in the CI run of b37f810 (25-26 min in that of 5cf933c) | 32 CPU-minutes in all |
-| recal at tt | 28 min in the CI run of b37f810, started 16 min in (40 min in that of 5cf933c, started 49 min in) | 28 CPU-minutes |
+| CI, .ci/run on a clean clone of commit 99be9e8 (make targets of the records beside it at the lowest priority, nice 19, 3-7 processes) | 84 min | 450 CPU-minutes (user and system time of .ci/run) |
+| march (one run, five side by side in CI) | 62-65 min in that CI run (42-45 min in the CI run of b37f810, with two processes beside it) | about 62 CPU-minutes |
+| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 27-28 min each | about 28 CPU-minutes a run |
+| recal at tt | 32 min, started 45 min in, after the 250 offset samples | about 32 CPU-minutes |
+| offset, 250 samples (two searches a sample) | from 3 to 45 min in, on the cores left by the whole-macro runs | about 48 CPU-minutes |
 | split bench at tt (one core, two data patterns on two cores) | 6-7 min | 6-7 CPU-minutes a run |
-| make skew (march at fs and sf, two cores) | 55 min (81 min on commit a400fd5, beside a CI run) | about 110 CPU-minutes |
-| make crossings (one core) | 46 min | 46 CPU-minutes |
-| make sweep (one core, six runs) | about 5 min a run | |
-| model bench (the march's block runs and fp_model, no whole macro), alone | 1 min 16 s at tt (beside one other run), 1 min 49 s at ss (alone) | about the same |
+| make skew (march at fs and sf, two cores) | 55 min on commit 487925b, beside other runs | about 110 CPU-minutes |
+| make crossings (one core) | see doc/datasheet.md 4.3 | |
+| make sweep (one core, six runs) | 4-5 min a run on commit 487925b | |
+| make flipmargin (352 runs, two side by side) | 33 min | about 26 CPU-minutes of runs |
+| model bench (the march's block runs and fp_model, no whole macro), alone | 6-7 min (the replica sweep about 4 of them) | about the same |
 
 CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU time does not
-(signoff/pending ci_cpu_budget). In the CI run of b37f810 the five marches, the two reads and recal
-started first, as the whole-macro rows now come first in signoff/fatpulse.toml, and the whole-macro
-decks of the redesign ran about a third faster than those of 5cf933c; the two effects were not
-measured apart.
+(signoff/pending ci_cpu_budget). In the last CI run recal waited for the offset bench's 250 samples
+and set the end; the whole-macro rows come first in signoff/fatpulse.toml (doc/notes.md 7.9).
 
 ## 6. Layout of the repository
 

@@ -106,8 +106,9 @@ are given in the table below.
 | ff, 1.08 V, -40 C | 2.55 ns | | transistors, slices extracted | read bench at ff, outside CI |
 | ff, 1.08 V, 85 C | 2.60 ns | | transistors, slices extracted | read bench at ff, outside CI |
 
-"CI" in this datasheet is the clean-clone run of `.ci/run` on commit b37f810, whose circuits equal the
-ones described here. The Q pins are driven by the slices' own output drivers, with no kit buffer
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 99be9e8, whose circuits equal
+the ones described here (those of b37f810; the benches of the offset, the read path and the march
+changed since, doc/notes.md 2.12, 3.10, 3.11, 7.8). The Q pins are driven by the slices' own output drivers, with no kit buffer
 behind them. The read bench ran at ff once, outside CI, on the pulse generator's new start with the
 slices of the first mirrored layout (pair 2 x 2u a side, doc/notes.md 2.11), and found 0 wrong bits.
 No read bench runs at tt, fs or sf. The whole-macro decks run at reltol 1e-3;
@@ -164,7 +165,9 @@ extracted slices. Block figures name their own view. The corners are those of th
 
 The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
 inverse over all 256 aged bits. The table below gives its figures at tt, ss and ff and in two
-fixed-seed mismatch samples at fs, all from the CI run of commit b37f810.
+fixed-seed mismatch samples at fs, all from the CI run of commit 99be9e8 (the circuits of b37f810;
+every transistor figure of the march equals that of b37f810's CI run, the model's and D's follow the
+new read path and offset decks).
 
 | figure | limit | tt | ss | ff | fs, sample 1 | fs, sample 2 | status |
 |---|---|---|---|---|---|---|---|
@@ -177,7 +180,8 @@ fixed-seed mismatch samples at fs, all from the CI run of commit b37f810.
 | energy per read (pJ) | <= 3 at tt | 3.78 | 2.97 | 4.90 | 3.12 | 3.05 | missed at tt |
 | standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.082 | 0.029 | 2.41 | 0.40 | 0.40 | missed at ff |
 | shortest passing code (own row) | 1 to 5 | 2 | 2 | 2 | 3 | 1 | met at tt, ss, ff |
-| model against transistors, worst read (%) | <= 15 | 1.77 | 1.59 | 1.72 | 5.45 | 20.39 | met at tt, ss, ff (fs not judged) |
+| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0 | 0 | 0 | +1 | 0 | met at tt, ss, ff (fs not judged) |
+| model against transistors, worst read (%) | <= 15 | 2.22 | 1.03 | 1.03 | 3.71 | 17.73 | met at tt, ss, ff (fs not judged) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
 printed by the same runs and judged by nothing. With data whose reads move half the Q bits in place
@@ -187,10 +191,11 @@ the march's 3.78 pJ. The split of that energy by block and its floor are in doc/
 
 Two results of the fs samples are judged by no row and are not analysed. Sample 1 calibrated to code
 3, one code below its own replica sweep's shortest pass + 1: the search passed code 2 on the whole
-macro, where the sweep's block run of the replica path failed it. Its reads kept 141.8 mV at SAE.
-In sample 2 the model calibrated to code 4 against the transistors' code 2, so its access time came
-out 20.4 % long (3.98 against 3.35 ns). The model's calibration is the subject of design review
-RV-12 (signoff/pending model_code).
+macro, where the sweep's block run of the replica path failed it. Its reads kept 141.8 mV at SAE. The
+model follows the sweep there (code 4). In sample 2 the model and the transistors both hold code 2,
+but the model's access time came out 17.7 % long (3.89 against 3.35 ns). Its parameters come from
+block runs whose mismatch draws are their own, not the whole macro's; the gap is not analysed further. The model took code 4 there in the
+CI run of b37f810, before its replica threshold came from the sweep (section 6.1).
 
 The same march runs carry the project's own timing rows, given below.
 
@@ -200,6 +205,9 @@ The same march runs carry the project's own timing rows, given below.
 | CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.436 | 0.690 | 0.336 |
 | dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.019 | 0.011 | 0.009 |
 | dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.024 | -0.030 | 0.016 |
+| selected array wordline's far end at an array SAE rise (% of VDD, RV-9) | <= 10 | 0.002 | 0.004 | 0.005 |
+| its fall through 10 % of VDD before SAE_A (ps), printed only | | 255 | 385 | 185 |
+| the dummy wordline's fall after it (ps), printed only | | 30 | 29 | 27 |
 
 The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), last run on commit
 487925b (the circuits of b37f810 with the RV-9 and RV-12 rows; its model bench still used the read
@@ -235,22 +243,24 @@ of the first mirrored layout, whose input pair was 2 x 2u a side (doc/notes.md 2
 
 ### 4.3 Blocks
 
-The block benches run at all five corners. Their figures in the CI run of b37f810 are given below.
+The block benches run at all five corners. Their figures in the CI run of 99be9e8 are given below.
 
 | figure | limit | tt | ss | ff | fs | sf | view |
 |---|---|---|---|---|---|---|---|
-| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 8.44 | 7.24 | 10.04 | 8.52 | 7.42 | slice extracted |
-| array SA offset mean, same samples (mV) | -5 to 5 (own row) | -0.83 | -0.70 | -0.87 | -0.61 | -0.73 | slice extracted |
-| replica designed offset D, previous Q 1 and 0 (mV) | 75 to 110 | 94.9, 95.2 | 90.4, 89.8 | 98.7, 98.8 | 84.0, 83.8 | 88.0, 88.5 | replica slice extracted |
+| array SA offset sigma, 50 samples (mV) | <= 12 (8 stretch) | 8.93 | 7.94 | 10.19 | 9.03 | 8.09 | slice extracted |
+| array SA offset mean, same samples (mV) | -5 to 5 (own row) | -0.65 | -0.37 | -0.81 | -0.44 | -0.45 | slice extracted |
+| replica designed offset D, previous Q 1 and 0 (mV) | 75 to 110 | 97.9, 98.4 | 93.2, 92.7 | 102.0, 102.1 | 86.6, 86.5 | 90.9, 91.3 | replica slice extracted |
 | least t_pw step between codes (ps) | >= 1 | 34.4 | 51.2 | 27.9 | 42.5 | 42.8 | schematic |
 | bitlines below VDD at the WL rise after a write, slice bench (mV) | <= 20 | 2.72 | 2.21 | 3.24 | 2.36 | 2.47 | slice extracted |
 | wrong wordlines | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | wordline far-end rise, 10-90 % (ps) | <= 150 at ss | | 108.8 | | | | schematic |
 | unarmed read at code 0: its SAE_A after an armed read's (ps) | >= 100 | 348 | 419 | 307 | 462 | 375 | schematic |
 
-The offset sigma meets its row at every corner, with 10.04 mV at ff, and misses the 8 mV stretch at
-tt, ff and fs: the input pair was sized for about 10 mV at ff to save energy (doc/notes.md 2.11). The
-mean offset, about -0.8 mV, is what is left of the systematic offset of the first drawn slice (-12 to
+The offset bench loads the slice with the array's column (16 cells and its wire) and searches from
+both states of the output latch (doc/notes.md 2.12); the replica's D bench loads its slice with the
+replica column. The offset sigma meets its row at every corner, with 10.19 mV at ff, and misses the 8
+mV stretch at tt, ff, fs and sf (8.09 mV): the input pair was sized for about 10 mV at ff to save energy (doc/notes.md 2.11). The
+mean offset, -0.37 to -0.81 mV, is what is left of the systematic offset of the first drawn slice (-12 to
 -21 mV), which came from unequal couplings inside the StrongARM and was removed by drawing true and
 complement nets alike (doc/notes.md 2.11, 4.8). The unarmed-read margin fell from 706-1093 ps to
 307-462 ps because one of the two late-set delay cells was removed for energy. The offset bench of
@@ -428,33 +438,34 @@ be above zero. Otherwise the model stops with $fatal. The table below lists them
 
 ### 6.3 Agreement
 
-The march bench gives the model its parameters at its own corner. Three short block runs simulate the
-read path from CLK to one Q pin at each of the eight codes (benches/readpath.sp, which gives t_pw per
-code, the fixed delays, the bitline slew and the wordline lag), the replica slice's offset
-(repoffset.sp, D after a firing that left the output latch at 1 and after one that left it at 0,
-of which the model takes the mean) and a held replica read (repflip.sp, the flip time). The bench writes
+The march bench gives the model its parameters at its own corner. Short block runs simulate the read
+path from CLK to one Q pin at each of the eight codes (benches/readpath.sp, which gives t_pw per code,
+the fixed delays, the bitline slew and the wordline lag), the replica sweep of all eight codes
+(benches/repsweep.sp, whose shortest pass gives d_th, section 6.1), a held replica read (repflip.sp,
+the flip time) and the replica slice's offset (repoffset.sp, D, printed beside d_th and not used by
+the model). The bench writes
 fp_model.params into its run folder, runs the model in Icarus on the march's own stimulus, and
 compares the access time of the 30 reads in which all 16 Q bits change, read by read. The table below
 gives the worst read-by-read error against the locked limit of 15 %.
 
 | corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
 |---|---|---|---|---|---|
-| tt | 2.65 | 2.60 | 1.77 | 2 / 3 | CI run of commit b37f810, march |
-| ss | 4.40 | 4.33 | 1.59 | 2 / 3 | CI run of commit b37f810, march |
-| ff | 1.86 | 1.83 | 1.72 | 2 / 3 | CI run of commit b37f810, march |
-| fs, sample 1 | 3.45 | 3.26 | 5.45 | 1 / 3 | CI run of commit b37f810, march (not judged) |
-| fs, sample 2 | 3.35 | 3.98 | 20.39 | 4 / 2 | CI run of commit b37f810, march (not judged) |
+| tt | 2.65 | 2.67 | 2.22 | 3 / 3 | CI run of commit 99be9e8, march |
+| ss | 4.40 | 4.41 | 1.03 | 3 / 3 | CI run of commit 99be9e8, march |
+| ff | 1.86 | 1.86 | 1.03 | 3 / 3 | CI run of commit 99be9e8, march |
+| fs, sample 1 | 3.45 | 3.46 | 3.71 | 4 / 3 | CI run of commit 99be9e8, march (not judged) |
+| fs, sample 2 | 3.35 | 3.89 | 17.73 | 2 / 2 | CI run of commit 99be9e8, march (not judged) |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The held
 replica cell does not flip within the block run's window, so t_flip is that window, a lower bound: at
 the specification's aging and supply no flip was found at all (section 4.6: the first flips need a
-shift of 0.60 V with the bitline held at VDD, or a supply of 0.30 V or less). With
-the bitline capacitors the model calibrates one code below the transistors at tt, ss and ff, which no
-row judges yet (design review RV-12). The cause is not analysed; on an earlier design the replica path's
-frozen threshold at tt lay 5 to 13 mV above D (doc/notes.md 1.10), while the model passes a code at D,
-and the steps between codes are now 7 to 43 mV. Each keeps its own code through the march, so the
-agreement compares the model's reads at code 2 with the transistors' at code 3, one t_pw step (33 to 65
-ps) apart.
+shift of 0.60 V with the bitline held at VDD, or a supply of 0.30 V or less). The model's code
+equals the transistors' at tt, ss and ff (own row rv12_model_code), since its replica threshold comes
+from the march's own sweep (section 6.1); where the whole macro's search ends one code off its sweep,
+as in fs sample 1, the model follows the sweep. In the CI run of b37f810, with D as the threshold,
+the model held code 2 against the transistors' 3 at tt, ss and ff, and its errors were 1.77, 1.59
+and 1.72 %, one t_pw step (33 to 65 ps) apart. The read path deck's time step is capped at 0.1 ns
+since (doc/notes.md 7.8).
 
 ### 6.4 Access time over temperature
 
@@ -469,15 +480,18 @@ on the transistors of that design gave 4.36 ns at -40 C and 4.34 ns at 85 C with
 
 ### 6.5 Calibration record
 
-`make model-cal` (runs/model_cal.csv, written on commit 5e4c964, with the bitline capacitors, before
-the energy redesign, not run again)
-calibrates the model 500 times at each of tt, ss and ff, each time with a replica offset drawn from a
-normal distribution of 6.26 mV sigma, the largest sigma of the array sense amplifier in the CI run of
-commit 7fa2bf0 (the CI run of 5cf933c gives 7.74 mV at ff; the record was not run with it). The
-parameters of each corner come from the model bench. In all 1,500 calibrations the code equals the
-model's own sweep (shortest pass + 1), and none fails: at tt code 2 in 478 and code 1 in 22, at ss
-code 2 in 497 and code 3 in 3, at ff code 2 in 368 and code 3 in 132, in 24, 26 or 28 cycles for codes
-1, 2 and 3. The transistors calibrate to code 3 at all three corners (section 6.3).
+`make model-cal` (runs/model_cal.csv, on commit baaa1f7, the circuits of b37f810) calibrates the
+model 500 times at each of tt, ss and ff, each time with a replica offset drawn from a normal
+distribution of 10.04 mV sigma, the largest sigma of the array sense amplifier in the CI run of
+b37f810 (10.19 mV in that of 99be9e8). The parameters of each corner, and the transistors' shortest
+pass, come from the model bench. In all 1,500 calibrations the code equals the model's own sweep
+(shortest pass + 1), and none fails. Against the transistors' code (3 at all three corners, from their
+sweep without mismatch) the model holds it in 270 of 500 at tt (code 2 in 117, 4 in 113), 372 at ss
+(2 in 66, 4 in 62) and 493 at ff (2 in 3, 4 in 4), in 26, 28 or 30 cycles for codes 2, 3 and 4. The
+drawn offset moves the model's code by one step where d_th lies within about 10 mV of a code's
+differential: at tt the line gives 7.6 mV between d_th and either neighbouring code. The noise is
+added on the model's line, the array read path's differential, as the whole of the replica's
+offset; the replica's own spread in transistors is not run here.
 
 ## 7. Layout
 
