@@ -260,7 +260,7 @@ One reader checked the revised plan's budgets.
 
 A second review read the landed design's slice extraction, pulse generator, macro, datasheet and notes,
 and measured the split bench at tt and a charge tally by device group on a clean clone. RV-13's
-records are not built yet and stand in signoff/pending.
+records are built in part and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +305,8 @@ records are not built yet and stand in signoff/pending.
        against 4.8 um, half of it overlap only), kept while the array's loads are estimates; DWLF
        falls about 30 ps after the array row's far end at tt (doc/notes.md 3.11). The march samples
        the selected array row's far end at every SAE_A rise.
-     - Own row rv9_wl_off_at_sae (at most 10 % of VDD) at tt, ss, ff: 0.002 % at tt
-       (`signoff sim ... march --corner tt` on commit 487925b); own rows dr4_dwl_off_at_sae*.
+     - Own row rv9_wl_off_at_sae (at most 10 % of VDD) at tt, ss, ff: 0.002, 0.004 and 0.005 %
+       (CI run of 99be9e8); own rows dr4_dwl_off_at_sae*.
    * - RV-10
      - The extracted slice carried 24.2 fF of wiring on BL against 19.0 fF on BLB and unequal
        couplings inside the StrongARM: a mean offset of -12 to -21 mV.
@@ -328,14 +328,17 @@ records are not built yet and stand in signoff/pending.
      - The model's threshold d_mv is the replica path's decision on the model's line, taken from the
        transistors' replica sweep at the same corner (midway between the last failing and the first
        passing code's pulse), not repoffset's D (doc/notes.md 3.10).
-     - Own row rv12_model_code (model's code less the transistors', 0) at tt, ss, ff: 0 at tt
-       (`signoff sim ... march --corner tt` on commit 487925b); make model-cal against the
-       transistors' sweep.
+     - Own row rv12_model_code (model's code less the transistors', 0) at tt, ss, ff: 0 at all
+       three (CI run of 99be9e8); make model-cal against the transistors' sweep (runs/model_cal.csv).
    * - RV-13
      - The flip checks never act on transistors: no cell came near flipping.
      - B
-     - No change to the design; the margins are to be measured as records. Not built yet.
-     - signoff/pending flip_margin_records.
+     - No change to the design; the margins are measured as records outside CI. The flip margin is
+       recorded: with the bitline floating no flip up to a shift equal to the supply; held at VDD,
+       the first flips at 0.60 V of shift (1.08 V, fs); at 50 mV none down to 0.30 V (doc/notes.md
+       1.12, datasheet 4.6). make vmin is built, its record not yet made on the current read path
+       deck; the whole-macro marches at the lowest passing supply are not run.
+     - make flipmargin (runs/flipmargin.csv, commit 8ac7e89); signoff/pending flip_margin_records.
 
 6. Findings of the project's own benches
 ----------------------------------------

@@ -325,6 +325,13 @@ ten mismatch seeds; flips appear only at 0.30 V and below, and the cell stops ho
 0.15 V (fs, 85 C). No flip lies within the specification's aging and supply range, so the
 calibration's flip checks have not acted on transistors; the RTL bench exercises them (tests/rtl).
 
+The calibrated code against supply. `make vmin` (benches/vmin.sh) runs the model bench and the split
+bench at tt, fs and sf from 1.32 V down to where the calibration ends; its record is not made yet
+(signoff/pending flip_margin_records): a first run used the read path deck before its time step was
+capped at 0.1 ns, and its pulses at low supply came out short (doc/notes.md 7.8). Its figures at and
+above 1.08 V on that deck agree with the CI runs (tt 1.2 V: code 3, 3.77 pJ against the march's 3.78
+pJ); below 1.08 V they are not given here.
+
 ## 5. Calibration and test mode
 
 ### 5.1 The search

@@ -739,6 +739,13 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    time, 2 minutes at ss). The pulse still moves by up to 30 ps between 0.1 and 0.05 ns at that
    corner; the whole-macro decks keep reltol 1e-3 and 0.5 ns (read.sp 0.25 ns), and their pulse
    widths carry the same kind of error, within the access and differential rows' margins (item 6).
+   The first run of `make vmin` (commit 146eaf4, on the 0.5 ns deck) met the same effect below the
+   specification's supply: at tt 0.9 V the read path's pulses for codes 0-7 were 424, 359, 619, 562,
+   785, 996, 988 and 1123 ps, at fs 1.0 V 276, 257, 432, 494, 565, 751, 748 and 835 ps, and both points
+   stopped there; at sf 0.85 V the replica slice's D came out at the search's ends for its two previous
+   states (159.9 and 0.08 mV), and at 0.8 V Q had not crossed VDD/2 9.5 ns after CLK. That record is
+   not kept: the tt and fs stops are to be run again on the 0.1 ns deck before any is read as the
+   macro's Vmin.
 9. **Whole-macro benches first in CI.** In the review's clean-clone run (commit 5cf933c) the recal
    bench started about 49 minutes in and set the end at 97 minutes, while the marches ended near 72.
    With the whole-macro rows first in signoff/fatpulse.toml (signoff started the benches in the order
