@@ -46,12 +46,16 @@ for crossing in $crossings; do
     printf '%s,%s,%.1f,%s,"%s"\n' "$crossing" "$bench" "$wall" "$status" "$command" >>"$out/times.csv"
     tail -3 "$out/$crossing.$bench.log"
 
-    # Figures: every run.log of the bench, or a failure when there is none or it printed nothing
+    # Signoff's own verdict on the rows the run judged, misses too (signoff sim exits 1 on a missed row)
+    grep '^row ' "$out/$crossing.$bench.log" | sed "s/^/$crossing $bench: /" >>"$out/rows.txt"
+
+    # Figures: every run.log of the bench, or a failure when there is none or it printed nothing; a run
+    # that exited non-zero fails the target but keeps its figures
     logs=$(find "$dir/spec/$bench" -name run.log 2>/dev/null | sort)
     if [ "$status" -ne 0 ] || [ -z "$logs" ]; then
       echo "   FAILED: exit $status, $(echo "$logs" | grep -c . ) run logs" >&2
       failed=1
-      continue
+      [ -n "$logs" ] || continue
     fi
     for log in $logs; do
       run=$(basename "$(dirname "$log")")
@@ -63,9 +67,6 @@ for crossing in $crossings; do
       fi
       [ -z "$lines" ] || echo "$lines" >>"$out/figures.csv"
     done
-
-    # Signoff's own verdict on the rows the run judged
-    grep '^row ' "$out/$crossing.$bench.log" | sed "s/^/$crossing $bench: /" >>"$out/rows.txt"
   done
 done
 

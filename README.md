@@ -120,7 +120,7 @@ of the same command beside them; the earlier CI runs are listed in doc/notes.md 
 | offset, 250 samples (two searches a sample) | from 3 to 45 min in, on the cores left by the whole-macro runs | about 48 CPU-minutes |
 | split bench at tt (one core, two data patterns on two cores) | 6-7 min | 6-7 CPU-minutes a run |
 | make skew (march at fs and sf, two cores) | 55 min on commit 487925b, beside other runs | about 110 CPU-minutes |
-| make crossings (one core) | see doc/datasheet.md 4.3 | |
+| make crossings (one core) | 132 min on commit 9812335 beside a CI run at nice 19 (46 min alone on an earlier design) | |
 | make sweep (one core, six runs) | 4-5 min a run on commit 487925b | |
 | make flipmargin (352 runs, two side by side) | 33 min | about 26 CPU-minutes of runs |
 | model bench (the march's block runs and fp_model, no whole macro), alone | 6-7 min (the replica sweep about 4 of them) | about the same |

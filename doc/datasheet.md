@@ -278,8 +278,17 @@ took 13.4 minutes of one core, beside other runs.
 
 The corner crossings (`make crossings`, runs/crossings_rows.txt) ran each block's shortest bench at
 slow and cold, at fast and hot with 1.08 V, and with ss and ff MOS against the opposite passives, on
-the design of commit 0bdfe80, before ARM's late set and the bitline capacitors. Every row that they
-judge was met. The closest was the replica's D at 78.2 mV (ff, 1.08 V, 85 C).
+commit 9812335 (the circuits of b37f810 with the new offset decks), in 132 minutes of one core
+beside other runs. Every row judged by the cell, decoder, pulse generator, slice and replica benches
+was met; the closest was the replica's D at 107.9 mV against its 110 mV (ff MOS with worst-case
+passives, 85 C). The offset runs there take 5 samples, and signoff judged the sa_offset_mean row on
+those 5: their sigma met its rows (4.7-7.0 mV), their mean missed the 5 mV (-5.6 mV at ss and -40 C,
+-7.0 at ff with 1.08 V, -5.7 and -8.1 with the passives crossed). The standard error of a 5-sample
+mean is about 4 mV, and the 50-sample means at the five corners are -0.37 to -0.81 mV (CI); the
+crossings do not run 50. These four runs exited 1, and benches/crossings.sh left their rows and
+figures out of runs/crossings_rows.txt and crossings_figures.csv (their times and exit status are
+in crossings_times.csv); the script now keeps the rows and figures of a run that exits non-zero, and
+was not run again.
 
 ### 4.4 Replica sweep
 
