@@ -752,8 +752,11 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    of their rows in both runs that followed), recal started 16 minutes in and ended at about 44 in the
    CI run of b37f810, which ended at 51 minutes with the marches. The energy redesign landed in the
    same commit and made each whole-macro cycle about a third cheaper (marches 42-45 against 63-69
-   minutes), so the two gains were not measured apart. Run times of every clean-clone CI run are in
-   item 10.
+   minutes), so the two gains were not measured apart. In the CI run of 99be9e8 the marches and reads
+   took seven cores, the offset bench's 250 samples (twice as long a sample as before, item 2.12) the
+   eighth and the cores that the reads freed, and recal started only after them, 45 minutes in, and
+   set the end at 84 minutes; so signoff does not start the benches strictly in the order of their
+   rows. Run times of every clean-clone CI run are in item 10.
 
 10. **Run times of the clean-clone CI runs.** Each `.ci/run` on a clean clone with ../shared beside it,
     an empty HOME and this machine's 8 cores; CPU is user and system time. README keeps the last run.
