@@ -486,11 +486,12 @@ since (doc/notes.md 7.8).
 ### 6.4 Access time over temperature
 
 The figure below gives the model's access time at ss and 1.08 V from -40 to 85 C, each point with its
-parameters from the block runs at that temperature (`make model-access`, runs/model_access.csv, on
-commit 5e4c964, with the bitline capacitors, before the energy redesign, not run again): 4.30 ns at
--40 C, 4.33 ns at 0 C and 4.25 ns at 85 C, each with the model's own calibrated code 2. The read bench
-on the transistors of that design gave 4.36 ns at -40 C and 4.34 ns at 85 C with code 3 (CI run of
-5cf933c); on the circuits of b37f810 it gives 4.39 and 4.41 ns (section 3.2).
+parameters, and its threshold, from the block runs at that temperature (`make model-access`,
+runs/model_access.csv, on commit baaa1f7, the circuits of b37f810, 56 minutes of one core beside a CI
+run): 4.41 ns at -40 C and 4.41 ns at 85 C with code 3, 4.50 ns at 0 C and 4.49 ns at 27 C with code 4,
+where the transistors' sweep at those temperatures passes first at code 3. The read bench on the
+transistors gives 4.39 ns at -40 C and 4.41 ns at 85 C with code 3 (CI, section 3.2); it does not run
+at 0 or 27 C. The sweep at 0 C ran on its rerun with node shunts.
 
 ![Model access time against temperature](fp_access_temp.png)
 
