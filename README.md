@@ -49,7 +49,8 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
 schematics; block figures name their own view. "CI" is the clean-clone run of commit 99be9e8
-(`.ci/run`, section 5), which ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN,
+(`.ci/run`, section 5; the run of ba272cd, after the make vmin merge, gave every figure equal), which
+ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN,
 every row met or standing in signoff/pending (spec: 40 of 41 items passed, the other one the pending
 row energy_per_read) and every planted fault caught (4 of 4).
 
@@ -113,10 +114,10 @@ of the same command beside them; the earlier CI runs are listed in doc/notes.md 
 
 | run | wall time | CPU |
 |---|---|---|
-| CI, .ci/run on a clean clone of commit 99be9e8 (make targets of the records beside it at the lowest priority, nice 19, 3-7 processes) | 84 min | 450 CPU-minutes (user and system time of .ci/run) |
-| march (one run, five side by side in CI) | 62-65 min in that CI run (42-45 min in the CI run of b37f810, with two processes beside it) | about 62 CPU-minutes |
-| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 27-28 min each | about 28 CPU-minutes a run |
-| recal at tt | 32 min, started 45 min in, after the 250 offset samples | about 32 CPU-minutes |
+| CI, .ci/run on a clean clone of commit ba272cd (make crossings and make model-access beside it, at nice 19 for its first 35 minutes) | 69 min | 421 CPU-minutes (user and system time of .ci/run) |
+| march (one run, five side by side in CI) | 48 min for its whole-macro deck in that CI run, after 7 minutes of block runs | about 55 CPU-minutes |
+| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 16 min each | about 16 CPU-minutes a run |
+| recal at tt | 33 min, started 29 min in, after the 250 offset samples | about 33 CPU-minutes |
 | offset, 250 samples (two searches a sample) | from 3 to 45 min in, on the cores left by the whole-macro runs | about 48 CPU-minutes |
 | split bench at tt (one core, two data patterns on two cores) | 6-7 min | 6-7 CPU-minutes a run |
 | make skew (march at fs and sf, two cores) | 55 min on commit 487925b, beside other runs | about 110 CPU-minutes |
@@ -126,7 +127,7 @@ of the same command beside them; the earlier CI runs are listed in doc/notes.md 
 | model bench (the march's block runs and fp_model, no whole macro), alone | 6-7 min (the replica sweep about 4 of them) | about the same |
 
 CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU time does not
-(signoff/pending ci_cpu_budget). In the last CI run recal waited for the offset bench's 250 samples
+(signoff/pending ci_cpu_budget). In the last CI runs recal waited for the offset bench's 250 samples
 and set the end; the whole-macro rows come first in signoff/fatpulse.toml (doc/notes.md 7.9).
 
 ## 6. Layout of the repository

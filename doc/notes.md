@@ -773,6 +773,7 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     | CI, .ci/run on a clean clone of commit b37f810 (the energy redesign; whole-macro benches first; `make tpw` and `make offset` beside its last ten minutes) | 51 min | 356 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit 99be9e8 (RV-9 and RV-12 rows, read path TMAX 0.1 ns, offset benches with two searches; make targets beside it at nice 19) | 84 min | 450 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit ba272cd (make vmin merged; make crossings and make model-access beside it, at nice 19 for its first 35 minutes; every figure equal to 99be9e8's) | 69 min | 421 CPU-minutes (user and system time) |
 
 ## 8. Energy and standby current per block
 
