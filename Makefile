@@ -15,7 +15,7 @@ all: xschem rtl layout
 
 # fp_cal for d_cosim (one input and one output vector), and the whole-macro benches' stimulus: each
 # MODE of benches/drv/fp_drv.sv run in Icarus and recorded as a d_source vector file.
-rtl: build/rtl/fp_cal.vvp $(foreach m,0 1 2,build/rtl/drv$(m).st)
+rtl: build/rtl/fp_cal.vvp $(foreach m,0 1 2 3,build/rtl/drv$(m).st)
 
 build/rtl/fp_cal.vvp: rtl/fp_cal_cosim.sv rtl/fp_cal.sv
 	@mkdir -p build/rtl

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------------------------------
-# march.py: whole-macro command benches (march, read, recal) and the replica sweep
+# march.py: whole-macro command benches (march, read, recal, cal) and the replica benches
 # -----------------------------------------------------------------------------------------------------
 """Run by signoff in the project's root, once a corner and sample, with SIGNOFF_DIR, SIGNOFF_HEADER
 and SIGNOFF_NETLIST set. Prints the march's figures as `name = value`; exits 1 when a simulation
@@ -9,7 +9,10 @@ fails or its samples are incomplete.
 deck, with the same rerun after a collapsed time step, and print fp_post's figures of that bench.
 `python3 benches/march.py model` runs the block runs and fp_model alone (the model bench): it prints
 the model's parameters and its access time over the march's reads of opposite data.
-`python3 benches/march.py split` runs benches/split.sp with the same rerun (bench split_rerun)."""
+`python3 benches/march.py split` runs benches/split.sp with the same rerun (bench split_rerun).
+`python3 benches/march.py cal` runs the replica sweep and benches/cal.sp (reset and calibration) and
+prints the held code against the sweep. `python3 benches/march.py reppulse` runs benches/reppulse.sp,
+the read pulse after a read, a write and an idle cycle."""
 
 import os
 import re
@@ -64,21 +67,54 @@ def deck(template, run_dir, name, subs):
     return path
 
 
+def write_vectors(path, title, rows):
+    """A d_source file of fp_cal's outputs, one row of bits a cycle: the first at 0, each next one just
+    after a CLK fall, as fp_cal sets them, and a last row with only the first bit (FIN) set."""
+    with open(path, "w") as handle:
+        handle.write(f"* {title}, written by benches/march.py\n")
+        for n, bits in enumerate(rows + [[1] + [0] * (len(rows[0]) - 1)]):
+            time = 0.0 if n == 0 else FALL + (n - 1) * PERIOD + CAL_DELAY
+            handle.write(f"{time:.6e} " + " ".join("1s" if b else "0s" for b in bits) + "\n")
+
+
+def code_bits(code):
+    return [code >> b & 1 for b in (2, 1, 0)]
+
+
 def sweep_vectors(path):
-    """fp_cal's outputs for the sweep, set just after each CLK fall (fin c2 c1 c0 rs3..rs0 ren rwe): one
-    idle cycle, four writes of 0, then a read of each active cell at each code. A cell flipped at one
-    code stays flipped, so every longer code fails too, as it would."""
+    """fp_cal's outputs for the sweep (fin c2 c1 c0 rs3..rs0 ren rwe): one idle cycle, four writes of 0,
+    then a read of each active cell at each code. A cell flipped at one code stays flipped, so every
+    longer code fails too, as it would."""
     ops = [(0, 0, 0, 0)] + [(0, 1 << cell, 1, 1) for cell in range(4)]
     for code in range(8):
         ops += [(code, 1 << cell, 1, 0) for cell in range(4)]
     ops += [(0, 0, 0, 0)] * 2
-    with open(path, "w") as handle:
-        handle.write("* fp_cal outputs for the replica sweep, written by benches/march.py\n")
-        for n, (code, rsel, ren, rwe) in enumerate(ops + [(0, 0, 0, 0)]):
-            fin = n == len(ops)
-            bits = [fin] + [code >> b & 1 for b in (2, 1, 0)] + [rsel >> b & 1 for b in (3, 2, 1, 0)] + [ren, rwe]
-            time = 0.0 if n == 0 else FALL + (n - 1) * PERIOD + CAL_DELAY
-            handle.write(f"{time:.6e} " + " ".join("1s" if b else "0s" for b in bits) + "\n")
+    write_vectors(path, "fp_cal outputs for the replica sweep",
+                  [[0] + code_bits(code) + [rsel >> b & 1 for b in (3, 2, 1, 0)] + [ren, rwe]
+                   for code, rsel, ren, rwe in ops])
+
+
+def pulse_ops():
+    """Operations of the pulse bench, one a cycle from cycle 0 (path, kind, code): at each code a write,
+    a read after it, a read after that read, an idle cycle and a read after it, on replica cell 0 at
+    codes 1-4, where the calibrations' shortest passes and held codes lie, then on array row 0 at
+    code 3."""
+    ops = [(None, "idle", 0)]
+    for path, codes in (("rep", (1, 2, 3, 4)), ("arr", (3,))):
+        for code in codes:
+            ops += [(path, "write", code), (path, "read", code), (path, "read", code), (None, "idle", code),
+                    (path, "read", code)]
+    return ops
+
+
+def pulse_vectors(path, ops):
+    """The pulse bench's inputs (fin c2 c1 c0 rs3..rs0 ren rwe are wen) for ops (pulse_ops), then two
+    idle cycles."""
+    rows = []
+    for where, kind, code in ops + [(None, "idle", 0)] * 2:
+        rep, array, write = where == "rep", where == "arr", kind == "write"
+        rows.append([0] + code_bits(code) + [0, 0, 0, rep, rep, rep and write, array, array and write])
+    write_vectors(path, "fp_cal outputs and array inputs for the read pulse bench", rows)
 
 
 def simulate(path, log):
@@ -204,6 +240,39 @@ def replica_sweep(run_dir, reruns=None):
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
     log = os.path.join(run_dir, "repsweep.log")
     return fp_post.sweep(fp_post.parse(block_simulate(sweep_deck, log, reruns)))
+
+
+def replica_pulse():
+    """The pulse bench (benches/reppulse.sp): fp_post.pulse_history()'s figures and step_reruns. A
+    collapsed time step is rerun once with node shunts, as in the whole-macro decks."""
+    run_dir = os.environ["SIGNOFF_DIR"]
+    ops = pulse_ops()
+    vectors = os.path.join(run_dir, "pulse.vec")
+    pulse_vectors(vectors, ops)
+    subs = {"$ROOT": ROOT, "$OPS": vectors, "$CYCLES": str(len(ops) - 1),
+            "$TSTOP": f"{(len(ops) + 4) * PERIOD * 1e9:.0f}n"}
+    pulse_deck = deck("benches/reppulse.sp", run_dir, "reppulse.sp", subs)
+    reruns = []
+    samples = fp_post.parse(block_simulate(pulse_deck, os.path.join(run_dir, "reppulse.log"), reruns))
+    figures = fp_post.pulse_history(samples, ops)
+    figures["step_reruns"] = sum(reruns)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def calibration_bench():
+    """The cal bench: the replica sweep, then reset and calibration of the whole macro (benches/cal.sp),
+    the held code against the sweep's shortest pass. Both decks rerun a collapsed time step once."""
+    run_dir = os.environ["SIGNOFF_DIR"]
+    sweep_reruns = []
+    figures = replica_sweep(run_dir, sweep_reruns)
+    text, reruns = whole_macro(run_dir, "cal")
+    figures.update(fp_post.cal(fp_post.parse(text)))
+    figures["code_error"] = fp_post.code_error(figures["cal_code"], figures["shortest_pass"])
+    figures["sweep_reruns"] = sum(sweep_reruns)
+    figures["step_reruns"] = reruns
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 def model_blocks(run_dir, shortest_pass, reruns=None):
@@ -337,8 +406,12 @@ if __name__ == "__main__":
             macro_bench(sys.argv[1])
         elif sys.argv[1:] == ["split"]:
             split_bench()
+        elif sys.argv[1:] == ["reppulse"]:
+            replica_pulse()
+        elif sys.argv[1:] == ["cal"]:
+            calibration_bench()
         elif sys.argv[1:]:
-            raise fp_post.BadInput(f"usage: march.py [model|read|recal|split], not {sys.argv[1:]}")
+            raise fp_post.BadInput(f"usage: march.py [model|read|recal|split|reppulse|cal], not {sys.argv[1:]}")
         else:
             main()
     except (OSError, KeyError, fp_post.BadInput) as error:

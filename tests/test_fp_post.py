@@ -266,6 +266,105 @@ def test_sweep_incomplete_fails():
         figures("sweep", text)
 
 
+PULSE_OPS = [(None, "idle", 0)] + [
+    op for path, code in (("rep", 0), ("rep", 1), ("arr", 0))
+    for op in [(path, "write", code), (path, "read", code), (path, "read", code), (None, "idle", code),
+               (path, "read", code)]]
+
+
+def pulse_log(widths=None, dv=None, drop=None, none_at=None):
+    """Pulse samples of PULSE_OPS: every read's WLEN 250 ps wide and RBLB - RBL 50 mV, but where
+    `widths` or `dv` maps (path, code, cycle before) to another value (ps, mV); `drop` leaves cycle K
+    out, `none_at` gives cycle K no WLEN pulse."""
+    widths, dv = widths or {}, dv or {}
+    lines = [f"SAMPLE vdd {VDD}"]
+    for k in range(1, len(PULSE_OPS)):
+        path, kind, code = PULSE_OPS[k]
+        before = PULSE_OPS[k - 1][1]
+        pw = widths.get((path, code, before), 250.0) * 1e-12
+        mv = dv.get((path, code, before), 50.0) * 1e-3
+        pulse = "NONE" if kind == "idle" or k == none_at else pw
+        if k != drop:
+            lines.append(f"SAMPLE pulse {k} 1.1e-9 {pulse} {pw} 1.8e-9 NONE {mv} 0.0")
+    return "\n".join(lines)
+
+
+def pulses(text):
+    return fp_post.pulse_history(fp_post.parse(text), PULSE_OPS)
+
+
+def test_pulse_history_known_answer():
+    got = pulses(pulse_log(widths={("rep", 1, "write"): 236.0, ("rep", 1, "idle"): 251.5,
+                                   ("arr", 0, "write"): 248.0}, dv={("rep", 1, "write"): 42.0}))
+    assert got == {"rep_pw_spread_ps": 15.5, "rep_pw_write_read_ps": -14.0, "rep_dv_write_read_mv": -8.0,
+                   "arr_pw_spread_ps": 2.0, "arr_pw_write_read_ps": -2.0, "pw_spread_ps": 15.5}
+
+
+@pytest.mark.parametrize("first, second", [(-14.0, 6.0), (6.0, -14.0), (14.0, -6.0)])
+def test_pulse_history_write_read_keeps_its_sign_and_the_largest_in_both_orders(first, second):
+    got = pulses(pulse_log(widths={("rep", 0, "write"): 250.0 + first, ("rep", 1, "write"): 250.0 + second}))
+    worst = first if abs(first) > abs(second) else second
+    assert got["rep_pw_write_read_ps"] == worst and got["rep_pw_spread_ps"] == abs(worst)
+
+
+@pytest.mark.parametrize("path", ["rep", "arr"])
+def test_pulse_history_spread_is_the_widest_on_either_path(path):
+    got = pulses(pulse_log(widths={(path, 0, "idle"): 262.0, ("rep", 1, "read"): 245.0}))
+    assert got["pw_spread_ps"] == 12.0 and got[f"{path}_pw_spread_ps"] == 12.0
+
+
+@pytest.mark.parametrize("change", [{"drop": 7}, {"none_at": 2}, {"none_at": 13}])
+def test_pulse_history_missing_cycle_or_pulse_fails(change):
+    with pytest.raises(fp_post.BadInput):
+        pulses(pulse_log(**change))
+
+
+def test_pulse_history_repeated_cycle_fails():
+    with pytest.raises(fp_post.BadInput):
+        pulses(pulse_log() + "\nSAMPLE pulse 3 1.1e-9 2.5e-10 2.5e-10 1.8e-9 NONE 0.05 0.0")
+
+
+def test_pulse_history_needs_each_cycle_before():
+    # Without the idle cycle the last read of each block follows a read: no read after an idle cycle.
+    ops = [op for op in PULSE_OPS if op[1] != "idle"][:4]
+    lines = [f"SAMPLE pulse {k} 1.1e-9 2.5e-10 2.5e-10 1.8e-9 NONE 0.05 0.0" for k in range(1, 4)]
+    with pytest.raises(fp_post.BadInput):
+        fp_post.pulse_history(fp_post.parse("\n".join(lines)), [(None, "idle", 0)] + ops[:3])
+
+
+def test_pulse_missing_edge_in_either_case():
+    # ngspice prints a string variable set to NONE in lower case
+    for none in ("NONE", "none"):
+        samples = fp_post.parse(f"SAMPLE pulse 4 {none} {none} {none} {none} {none} 0.0003 1.2")
+        assert samples == [("pulse", [4, None, None, None, None, None, 0.0003, 1.2])]
+
+
+def test_pulse_garbled_sample_fails():
+    with pytest.raises(fp_post.BadInput):
+        pulses(pulse_log().replace("SAMPLE pulse 2 1.1e-9", "SAMPLE pulse 2 1.1e-9x", 1))
+
+
+def cal_log(fail=0, drop=None):
+    lines = [f"SAMPLE vdd {VDD}", ORDER, "SAMPLE rstrise 100e-9", "SAMPLE calcode 3", f"SAMPLE calfail {fail}",
+             "SAMPLE margin 1 0.6e-9", "SAMPLE margin 2 0.4e-9", "SAMPLE dwlr 1 0.012"]
+    lines += [f"SAMPLE rise {(85 + 20 * j) * 1e-9}" for j in range(22)]
+    return "\n".join(line for line in lines if drop is None or not line.startswith(f"SAMPLE {drop} "))
+
+
+@pytest.mark.parametrize("fail", [0, 1])
+def test_cal_known_answer(fail):
+    # CLK rises at 105..485 ns lie between the reset release (100 ns) and CAL_DONE (500 ns)
+    got = fp_post.cal(fp_post.parse(cal_log(fail)))
+    assert got == {"cal_cycles": 20, "cal_code": 3, "code_margin_ns": 0.4, "dwl_at_sae_replica_pct": 1.0,
+                   "cal_fail": fail}
+
+
+@pytest.mark.parametrize("drop", ["calfail", "calcode", "margin", "done"])
+def test_cal_missing_sample_fails(drop):
+    with pytest.raises(fp_post.BadInput):
+        fp_post.cal(fp_post.parse(cal_log(drop=drop)))
+
+
 def recal_log(wrong=None, extra=0, moved=None):
     """Reads of rows 12, 5, then 3, 5, 12; Q held between them; `extra` array reads more."""
     rows = [12, 5] + [7] * extra + [3, 5, 12]

@@ -214,3 +214,32 @@ def test_march_sweep_reruns_a_collapsed_step(tmp_path, monkeypatch):
     assert reruns == [1]
     assert calls == ["repsweep.sp", "repsweep_shunts.sp"]
     assert "Timestep too small" in (tmp_path / "repsweep_first.log").read_text()
+
+
+# ------------------------------------------------------------------------------------------------------
+# Stimulus of the pulse bench
+# ------------------------------------------------------------------------------------------------------
+def test_pulse_vectors_follow_the_operations(tmp_path):
+    ops = march.pulse_ops()
+    path = tmp_path / "pulse.vec"
+    march.pulse_vectors(str(path), ops)
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    assert len(rows) == len(ops) + 3
+    for n, row in enumerate(rows):
+        assert float(row[0]) == pytest.approx(0.0 if n == 0 else march.FALL + (n - 1) * march.PERIOD + march.CAL_DELAY)
+    for (where, kind, code), row in zip(ops + [(None, "idle", 0)] * 2, rows):
+        fin, c2, c1, c0, rs3, rs2, rs1, rs0, ren, rwe, are, wen = [word == "1s" for word in row[1:]]
+        rep, array, write = where == "rep", where == "arr", kind == "write"
+        assert not fin and 4 * c2 + 2 * c1 + c0 == code and not (rs3 or rs2 or rs1)
+        assert (rs0, ren, rwe, are, wen) == (rep, rep, rep and write, array, array and write)
+    assert [word == "1s" for word in rows[-1][1:]] == [True] + [False] * 11
+
+
+def test_pulse_operations_read_each_path_after_each_kind_of_cycle():
+    ops = march.pulse_ops()
+    seen = {}
+    for before, (where, kind, code) in zip(ops, ops[1:]):
+        if kind == "read":
+            seen.setdefault((where, code), set()).add(before[1] if before[0] in (where, None) else "other")
+    assert seen == {(where, code): {"read", "write", "idle"} for where, codes in (("rep", (1, 2, 3, 4)), ("arr", (3,)))
+                    for code in codes}

@@ -285,3 +285,52 @@ def test_path_sampling_unarmed_read(tmp_path):
 def test_path_sampling_missing_signal_fails(tmp_path, signal):
     with pytest.raises(fp_post.BadInput):
         path_params(tmp_path, drop=(signal,))
+
+
+def pulse_waveforms(widths, idle=(), no_sae=()):
+    """The pulse deck's nodes over len(widths) cycles, cycle K from the CLK rise at 5 + 20 K ns: WLEN
+    rises 1.0 ns after it and is widths[K - 1] ps wide, the far end of RWL0 0.1 ns later and 20 ps
+    shorter; SAE_R and SAE_A rise 2.0 and 2.5 ns after the CLK rise, but in cycles `no_sae`; cycles
+    `idle` move nothing. RBLB - RBL is 60 mV and rep_q low."""
+    lines = ["* known pulse waveforms", "vdd VDD 0 1.2", "vclk CLK 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)",
+             "vfin FIN 0 0", "vrbl RBL 0 1.14", "vrblb RBLB 0 1.2", "vrepq REPQ 0 0"]
+    def pulses(start, width, keep):
+        return " ".join(f"{t + start:.4f}n 0 {t + start + 0.02:.4f}n 1.2 {t + start + width(k):.4f}n 1.2 "
+                        f"{t + start + 0.02 + width(k):.4f}n 0"
+                        for k, t in ((k, 5.05 + 20 * k) for k in range(1, len(widths) + 1)) if keep(k))
+    active = lambda k: k not in idle
+    lines.append(f"vwlen WLEN 0 pwl(0 0 {pulses(1.0, lambda k: widths[k - 1] / 1000, active)})")
+    lines.append(f"vrwl xrep.rwlf0 0 pwl(0 0 {pulses(1.1, lambda k: widths[k - 1] / 1000 - 0.02, active)})")
+    fired = lambda k: active(k) and k not in no_sae
+    lines.append(f"vsaer SAE_R 0 pwl(0 0 {pulses(2.0, lambda k: 3.0, fired)})")
+    lines.append(f"vsaea SAE_A 0 pwl(0 0 {pulses(2.5, lambda k: 3.0, fired)})")
+    return "\n".join(lines + [f".tran 0.01n {20 * len(widths) + 30}n"]) + "\n"
+
+
+def pulse_samples(tmp_path, widths, **kwargs):
+    deck = (ROOT / "benches" / "reppulse.sp").read_text()
+    control = deck[deck.index("\n.control\n") + 1:].replace("$CYCLES", str(len(widths)))
+    control = re.sub(r"(?m)^stop when .*\n", "", control)
+    path = tmp_path / "pulse_known.sp"
+    path.write_text(pulse_waveforms(widths, **kwargs) + control)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return {values[0]: values[1:] for kind, values in fp_post.parse(done.stdout + done.stderr) if kind == "pulse"}
+
+
+def test_pulse_sampling_known_answer(tmp_path):
+    # The 50 % points of 20 ps edges: each width as given, WLEN 1.01 ns after the CLK's 50 % point
+    got = pulse_samples(tmp_path, [250.0, 236.5, 500.0], no_sae=(3,))
+    assert sorted(got) == [1, 2, 3]
+    for k, width in ((1, 250.0), (2, 236.5), (3, 500.0)):
+        won, wpw, rpw, sr, sa, dv, rq = got[k]
+        assert won == pytest.approx(1.01e-9, abs=2e-12)
+        assert wpw == pytest.approx(width * 1e-12, abs=0.5e-12)
+        assert rpw == pytest.approx((width - 20) * 1e-12, abs=0.5e-12)
+        assert dv == pytest.approx(0.06, abs=1e-6) and rq == pytest.approx(0.0, abs=1e-9)
+    assert got[1][3] == pytest.approx(2.01e-9, abs=2e-12) and got[1][4] == pytest.approx(2.51e-9, abs=2e-12)
+    assert got[3][3] is None and got[3][4] is None
+
+
+def test_pulse_sampling_idle_cycle_has_no_pulse(tmp_path):
+    got = pulse_samples(tmp_path, [250.0, 250.0, 250.0], idle=(2,))
+    assert got[2][:5] == [None] * 5 and got[3][1] == pytest.approx(250e-12, abs=0.5e-12)

@@ -99,6 +99,12 @@ module fp_drv #(parameter int MODE = 0) (
         idle(1);
       end
 
+      // Calibration alone: one array read marks the code in use
+      3: begin
+        op(1'b1, 1'b0, 0, 16'h0000);
+        idle(1);
+      end
+
       default: $fatal(1, "fp_drv: no MODE %0d", MODE);
     endcase
     @(negedge clk);

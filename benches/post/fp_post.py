@@ -52,6 +52,7 @@ KINDS = {
     "qhold": [float, int, float],
     "path": [int] + [float] * 9,
     "cal": [int, float, int, int, int, int],
+    "pulse": [int, "t", "t", "t", "t", "t", float, float],
 }
 
 
@@ -70,7 +71,8 @@ def parse(text):
         for word, field in zip(words[2:], fields):
             try:
                 if field == "t":
-                    values.append(None if word == "NONE" else float(word))
+                    # ngspice prints a string variable set to NONE in lower case
+                    values.append(None if word.upper() == "NONE" else float(word))
                 else:
                     values.append(field(word))
             except ValueError:
@@ -226,6 +228,14 @@ def calibration(samples, vdd):
             "dwl_at_sae_replica_pct": worst_pct(samples, "dwlr", vdd)}
 
 
+def cal(samples):
+    """The cal bench: calibration() of the run, and CAL_FAIL at the first array access."""
+    calibrated_first(samples)
+    figures = calibration(samples, only(samples, "vdd"))
+    figures["cal_fail"] = only(samples, "calfail")
+    return figures
+
+
 # ------------------------------------------------------------------------------------------------------
 # Replica sweep
 # ------------------------------------------------------------------------------------------------------
@@ -292,6 +302,66 @@ def only_row(samples, kind):
 def code_error(cal_code, shortest_pass):
     """fp_cal holds the shortest pass plus one, or 7 when nothing below 7 passes."""
     return cal_code - min(shortest_pass + 1, 7)
+
+
+# ------------------------------------------------------------------------------------------------------
+# Read pulse against the cycle before it
+# ------------------------------------------------------------------------------------------------------
+HISTORIES = ("read", "write", "idle")
+
+
+def pulse_history(samples, ops):
+    """Each read's WLEN pulse grouped by path, code and the cycle before it. ops[K] is the operation of
+    cycle K as (path, kind, code), path "rep" or "arr" and kind "read" or "write", or (None, "idle",
+    code); cycle 0 leads in and is not sampled. A read must be sampled with a WLEN pulse, and each path
+    and code read after a read, a write and an idle cycle of its own. Gives the widest spread of t_pw
+    over those three (ps) on either path and on each, and on each path the pulse after a write less the
+    pulse after a read with the largest magnitude, with the replica's RBLB - RBL at SAE_R likewise (mV)."""
+    rows = {}
+    for k, *values in every(samples, "pulse"):
+        if k in rows:
+            raise BadInput(f"cycle {k} sampled twice")
+        rows[k] = values
+    if sorted(rows) != list(range(1, len(ops))):
+        raise BadInput(f"pulse samples do not cover cycles 1..{len(ops) - 1} once each")
+
+    # t_pw and the replica's differential by path, code and the cycle before
+    width, dv = {}, {}
+    for k in range(1, len(ops)):
+        path, kind, code = ops[k]
+        if kind != "read":
+            continue
+        before_path, before_kind, _ = ops[k - 1]
+        before = before_kind if before_path in (path, None) else f"{before_path} {before_kind}"
+        _, pulse, _, _, _, differential, _ = rows[k]
+        if pulse is None:
+            raise BadInput(f"cycle {k}: the {path} read at code {code} has no WLEN pulse")
+        key = (path, code)
+        if before in width.setdefault(key, {}):
+            raise BadInput(f"{path} code {code} read after a {before} twice")
+        width[key][before] = pulse
+        dv.setdefault(key, {})[before] = differential
+    if not width:
+        raise BadInput("no read in the operations")
+
+    figures = {}
+    for path in ("rep", "arr"):
+        keys = [key for key in width if key[0] == path]
+        if not keys:
+            raise BadInput(f"no {path} read in the operations")
+        for key in keys:
+            if set(width[key]) != set(HISTORIES):
+                raise BadInput(f"{path} code {key[1]} is read after {sorted(width[key])}, not after each of "
+                               f"{list(HISTORIES)}")
+        spread = max(max(width[key].values()) - min(width[key].values()) for key in keys)
+        step = max((width[key]["write"] - width[key]["read"] for key in keys), key=abs)
+        figures[f"{path}_pw_spread_ps"] = round(spread * 1e12, 2)
+        figures[f"{path}_pw_write_read_ps"] = round(step * 1e12, 2)
+        if path == "rep":
+            figures["rep_dv_write_read_mv"] = round(
+                max((dv[key]["write"] - dv[key]["read"] for key in keys), key=abs) * 1e3, 3)
+    figures["pw_spread_ps"] = max(figures["rep_pw_spread_ps"], figures["arr_pw_spread_ps"])
+    return figures
 
 
 # ------------------------------------------------------------------------------------------------------
