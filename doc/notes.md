@@ -377,8 +377,8 @@ not kept.
    One batch of the schematic runs above was started before the one ahead of it had ended, so six
    ngspice processes ran for about 5 minutes against the three allowed. The figures are not affected.
 
-12. **Offset benches: unsettled operating points, a read that depends on the latch's state, real loads
-    (issue 13).** In the CI run of commit c1fed8a one trial of sample 30 at ss failed gmin and source
+12. **Offset benches: unsettled operating points, a read that depends on the latch's state, real
+    loads.** In the CI run of commit c1fed8a one trial of sample 30 at ss failed gmin and source
     stepping and took ngspice's transient op; other samples showed singular matrices at xdut.si and in
     the bench flop, and every operating point went through gmin stepping. Cause: the bistable nodes
     (cells, SR latch, bench flop) were left to the operating point and every other node started from
@@ -510,7 +510,7 @@ not kept.
     um all in inversion, and 8 fF of wire, against an array row's 32 access devices of 0.15/0.13 um,
     4.8 um of which half (the side holding 1, its bitline at VDD) is overlap only, and 10.4 fF of
     estimated wire. It is kept as an upper bound of a row's load on purpose: the array's wire and
-    cell loads are estimates until the cell is drawn (issue 15), and DWLF must never fall before an
+    cell loads are estimates until the cell is drawn, and DWLF must never fall before an
     array row's far end. The price is DWLF's lag, about 30 ps of SAE and access time at tt. When the
     drawn cell and array replace the estimates, the dummy row is to be re-derived from the extracted
     row with this row kept.
