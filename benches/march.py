@@ -231,13 +231,15 @@ def macro_bench(name):
         print(f"{figure} = {value}", flush=True)
 
 
-def replica_sweep(run_dir, reruns=None):
+def replica_sweep(run_dir, reruns=None, xtrtol=7):
     """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
     right without a flip among them. reruns as in block_simulate: the model bench and the march pass a
-    list, so that a collapsed time step is rerun once."""
+    list, so that a collapsed time step is rerun once. xtrtol is the deck's trtol: 7 as in the march's
+    whole-macro deck, 1 for the cal bench, whose decks take the pulses to about a picosecond."""
     vectors = os.path.join(run_dir, "sweep.vec")
     sweep_vectors(vectors)
-    sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp", {"$ROOT": ROOT, "$SWEEP": vectors})
+    sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp",
+                      {"$ROOT": ROOT, "$SWEEP": vectors, "$XTRTOL": str(xtrtol)})
     log = os.path.join(run_dir, "repsweep.log")
     return fp_post.sweep(fp_post.parse(block_simulate(sweep_deck, log, reruns)))
 
@@ -262,10 +264,11 @@ def replica_pulse():
 
 def calibration_bench():
     """The cal bench: the replica sweep, then reset and calibration of the whole macro (benches/cal.sp),
-    the held code against the sweep's shortest pass. Both decks rerun a collapsed time step once."""
+    the held code against the sweep's shortest pass, both at trtol 1. Both decks rerun a collapsed time
+    step once."""
     run_dir = os.environ["SIGNOFF_DIR"]
     sweep_reruns = []
-    figures = replica_sweep(run_dir, sweep_reruns)
+    figures = replica_sweep(run_dir, sweep_reruns, xtrtol=1)
     text, reruns = whole_macro(run_dir, "cal")
     figures.update(fp_post.cal(fp_post.parse(text)))
     figures["code_error"] = fp_post.code_error(figures["cal_code"], figures["shortest_pass"])

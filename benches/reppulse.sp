@@ -5,11 +5,12 @@ fatpulse reppulse: read pulse width after a read, a write and an idle cycle
 * The macro's replica path (reppath.spice) with fp_cal's outputs and the array gate's and WEN's flop
 * inputs played from $OPS, one operation a cycle, op K at the CLK rise at 5 ns + K x 20 ns. The array
 * reads run the same pulse generator and row decoder, their wordlines and slices unloaded.
-* The project's reltol of 1e-4, not the replica sweep's 1e-3: at 1e-3 the time-step control moved
-* single pulses of the starved line by up to 45 ps at tt, and a TMAX of 0.1 ns did not help; at 1e-4
-* a TMAX of 2 ns and of 0.05 ns agree within 1.5 ps.
+* trtol 1, not the 7 that the sweep and the whole-macro decks restore with xtrtol: at 7 the truncation
+* error control moved single pulses of the starved line by up to 45 ps at tt, whatever the TMAX. At
+* reltol 1e-3 and trtol 1 every pulse lies within 1.3 ps of reltol 1e-4 (at 1.8 times the run time).
 .model ops d_source input_file="$OPS"
 .model fp_d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p
+.option reltol=1e-3
 .include reppath.spice
 
 * fp_cal outputs and the array inputs, bridged and buffered as in the macro
@@ -32,7 +33,7 @@ xbwen WEND b_wen VDD 0 sg13g2_buf_1
 .tran 2n $TSTOP
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=1
 save v(VDD) v(CLK) v(FIN) v(WLEN) v(xrep.rwlf0) v(SAE_R) v(SAE_A) v(RBL) v(RBLB) v(REPQ)
 stop when v(FIN) > 0.95
 run

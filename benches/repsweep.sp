@@ -30,7 +30,7 @@ xbrwe CAL_RWE b_rwe VDD 0 sg13g2_buf_1
 .tran 2n 1u
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=$XTRTOL
 save v(VDD) v(CLK) v(FIN) v(SAE_R) v(REPQ) v(RBL) v(RBLB)
 foreach s CODEQ0 CODEQ1 CODEQ2 RSELQ0 RSELQ1 RSELQ2 RSELQ3
   save v($s)

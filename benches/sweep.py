@@ -28,7 +28,7 @@ def main():
     vectors = os.path.join(run_dir, "sweep.vec")
     march.sweep_vectors(vectors)
     sweep_deck = march.deck("benches/repsweep.sp", run_dir, "repsweep.sp",
-                            {"$ROOT": march.ROOT, "$SWEEP": vectors})
+                            {"$ROOT": march.ROOT, "$SWEEP": vectors, "$XTRTOL": "7"})
     samples = fp_post.parse(march.simulate(sweep_deck, os.path.join(run_dir, "repsweep.log")))
     figures = fp_post.sweep(samples)
     figures.update({name: value for name, value in flip.items() if value is not None})

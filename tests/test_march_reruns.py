@@ -243,3 +243,16 @@ def test_pulse_operations_read_each_path_after_each_kind_of_cycle():
             seen.setdefault((where, code), set()).add(before[1] if before[0] in (where, None) else "other")
     assert seen == {(where, code): {"read", "write", "idle"} for where, codes in (("rep", (1, 2, 3, 4)), ("arr", (3,)))
                     for code in codes}
+
+
+@pytest.mark.parametrize("xtrtol", [None, 1])
+def test_sweep_deck_takes_its_trtol(tmp_path, monkeypatch, xtrtol):
+    # the march's sweep keeps the whole-macro decks' trtol of 7; the cal bench asks for 1
+    decks = []
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setattr(march, "block_simulate", lambda path, log, reruns=None: decks.append(path) or "")
+    monkeypatch.setattr(fp_post, "sweep", lambda samples: {"shortest_pass": 2})
+    march.replica_sweep(str(tmp_path), **({} if xtrtol is None else {"xtrtol": xtrtol}))
+    text = open(decks[0]).read()
+    assert f"set xtrtol={7 if xtrtol is None else 1}\n" in text and "$XTRTOL" not in text and "$SWEEP" not in text

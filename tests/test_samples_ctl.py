@@ -131,7 +131,7 @@ def sweep_waveforms(unfired=2, first_pass=2):
 
 def sweep_samples(tmp_path, **kwargs):
     deck = (ROOT / "benches" / "repsweep.sp").read_text()
-    control = deck[deck.index("\n.control\n") + 1:]
+    control = deck[deck.index("\n.control\n") + 1:].replace("$XTRTOL", "7")
     control = re.sub(r"(?m)^stop when .*\n", "", control)
     path = tmp_path / "sweep_known.sp"
     path.write_text(sweep_waveforms(**kwargs) + control)
