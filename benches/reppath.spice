@@ -37,8 +37,8 @@ xfrrselq0 RSELQ0 GCLKCB CAL_RS0 HI VDD 0 sg13g2_dfrbpq_1
 xfrrselq1 RSELQ1 GCLKCB CAL_RS1 HI VDD 0 sg13g2_dfrbpq_1
 xfrrselq2 RSELQ2 GCLKCB CAL_RS2 HI VDD 0 sg13g2_dfrbpq_1
 xfrrselq3 RSELQ3 GCLKCB CAL_RS3 HI VDD 0 sg13g2_dfrbpq_1
-xfrrenq RENQ GCLKCB CAL_REN HI VDD 0 sg13g2_dfrbpq_1
-xfrrweq RWEQ GCLKCB CAL_RWE HI VDD 0 sg13g2_dfrbpq_1
+xfrrenq RENQ CLKI CAL_REN HI VDD 0 sg13g2_dfrbpq_1
+xfrrweq RWEQ CLKI CAL_RWE HI VDD 0 sg13g2_dfrbpq_1
 xfrdoneq DONEQ CLKI HI HI VDD 0 sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB LO HI VDD 0 sg13g2_dfrbpq_1
 

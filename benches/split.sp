@@ -222,8 +222,8 @@ xfrrselq0 RSELQ0 GCLKCB CAL_RS0 HI VRT 0 sg13g2_dfrbpq_1
 xfrrselq1 RSELQ1 GCLKCB CAL_RS1 HI VRT 0 sg13g2_dfrbpq_1
 xfrrselq2 RSELQ2 GCLKCB CAL_RS2 HI VRT 0 sg13g2_dfrbpq_1
 xfrrselq3 RSELQ3 GCLKCB CAL_RS3 HI VRT 0 sg13g2_dfrbpq_1
-xfrrenq RENQ GCLKCB CAL_REN HI VRT 0 sg13g2_dfrbpq_1
-xfrrweq RWEQ GCLKCB CAL_RWE HI VRT 0 sg13g2_dfrbpq_1
+xfrrenq RENQ CLKI CAL_REN HI VRT 0 sg13g2_dfrbpq_1
+xfrrweq RWEQ CLKI CAL_RWE HI VRT 0 sg13g2_dfrbpq_1
 xfrdoneq DONEQ CLKI CAL_DN HI VRT 0 sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB CAL_FL HI VRT 0 sg13g2_dfrbpq_1
 

@@ -407,3 +407,9 @@ These faults were found by the whole-macro and block benches while the review's 
      - C
      - The decks keep gear.
      - Replica sweeps at tt, ff and both fs samples with each setting (doc/notes.md 7.4).
+   * - B8
+     - A replica read right after a replica write lost 6-17 ps of pulse, so the search held one code
+       above its sweep at ff and tt, 1.08 V.
+     - B
+     - REN and RWE retimed on CLKI.
+     - Rows read_pulse_history, cal_code_*_low_supply; doc/notes.md 3.13.

@@ -71,7 +71,10 @@ xbbfail CAL_FL bfail VDD VSS sg13g2_buf_1
 xbbrun CAL_RUN brun VDD VSS sg13g2_buf_1
 xbbtma CAL_TMA btma VDD VSS sg13g2_buf_1
 xrunb RUNB CAL_RUN VDD VSS sg13g2_buf_1
-* Retiming flops at CLK rise (DR-2); DONEQ, for the CAL_DONE pin, on CLKI with the array gate
+* Retiming flops at CLK rise (DR-2). REN and RWE, which set RD and WR, are on CLKI with the array's
+* flops: on fp_cal's gated clock they settled after the pulse generator's start, and a replica read
+* right after a replica write began its pulse on a moving DCK and lost 7-11 ps of it. DONEQ, for the
+* CAL_DONE pin, is on CLKI with the array gate.
 xfrcodeq0 CODEQ0 GCLKCB CAL_C0 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq1 CODEQ1 GCLKCB CAL_C1 HI VDD VSS sg13g2_dfrbpq_1
 xfrcodeq2 CODEQ2 GCLKCB CAL_C2 HI VDD VSS sg13g2_dfrbpq_1
@@ -79,8 +82,8 @@ xfrrselq0 RSELQ0 GCLKCB CAL_RS0 HI VDD VSS sg13g2_dfrbpq_1
 xfrrselq1 RSELQ1 GCLKCB CAL_RS1 HI VDD VSS sg13g2_dfrbpq_1
 xfrrselq2 RSELQ2 GCLKCB CAL_RS2 HI VDD VSS sg13g2_dfrbpq_1
 xfrrselq3 RSELQ3 GCLKCB CAL_RS3 HI VDD VSS sg13g2_dfrbpq_1
-xfrrenq RENQ GCLKCB CAL_REN HI VDD VSS sg13g2_dfrbpq_1
-xfrrweq RWEQ GCLKCB CAL_RWE HI VDD VSS sg13g2_dfrbpq_1
+xfrrenq RENQ CLKI CAL_REN HI VDD VSS sg13g2_dfrbpq_1
+xfrrweq RWEQ CLKI CAL_RWE HI VDD VSS sg13g2_dfrbpq_1
 xfrdoneq DONEQ CLKI CAL_DN HI VDD VSS sg13g2_dfrbpq_1
 xfrfailq FAILQ GCLKCB CAL_FL HI VDD VSS sg13g2_dfrbpq_1
 

@@ -8,9 +8,10 @@
 .subckt fp_pulsegen CLKI CODE0 CODE1 CODE2 RD WR ARE REN DWLF WLEN WDE_A WDE_R SAE_A SAE_R PCH_N VDD VSS
 
 * --- start
-* DCK = CLKI delayed . (RD + WR). The six stacked inverters keep DCK 165-350 ps behind the macro's RD
-* (kit flop, a22oi, inverter) at every corner, so a stale RD falls before DCK in an idle cycle after a
-* read. A late RD delays DCK itself, so a read after an idle cycle keeps its pulse (notes 3.5).
+* DCK = CLKI delayed . (RD + WR). The six stacked inverters keep DCK 165-350 ps behind RD and WR (kit
+* flop on CLKI, a22oi, inverter) at every corner, for array and replica operations alike, so a stale RD
+* falls before DCK in an idle cycle after a read and a read after a write starts on a settled gate. A
+* late RD delays DCK itself, so a read after an idle cycle keeps its pulse (notes 3.5).
 XS1 CLKI CK1 VDD VSS fp_pg_sinv
 XS2 CK1 CK2 VDD VSS fp_pg_sinv
 XS3 CK2 CK3 VDD VSS fp_pg_sinv

@@ -346,7 +346,9 @@ pJ); below 1.08 V they are not given here.
 ### 5.1 The search
 
 fp_cal acts at the CLK fall, and kit flops retime its outputs at the next CLK rise, so CODE and RSEL
-are stable half a cycle before a wordline uses them. After RST_N rises, a two-flop synchroniser
+are stable half a cycle before a wordline uses them. The flops of REN and RWE, which set the read and
+write of a replica operation, are clocked by the macro's clock with the array's flops, so a replica
+read starts its pulse on settled controls whatever the cycle before it was. After RST_N rises, a two-flop synchroniser
 releases the search. It writes 0 into the four active replica cells at code 7, then tries codes c = 0,
 1, 2 and so on as follows:
 
@@ -365,7 +367,7 @@ within the 64 allowed.
 In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code 2
 and held code 3, with CAL_DONE 28 cycles after the reset release. Of the fs samples, sample 1 passed at
 code 2 and held code 3 after 28 cycles, and sample 2 passed at code 1 and held code 2 after 26. Two
-cycles after the search ends, fp_cal gates its own clock and that of its retiming flops. The code then
+cycles after the search ends, fp_cal gates its own clock and that of the CODE, RSEL and CAL_FAIL flops. The code then
 holds until the next reset.
 
 ### 5.2 CAL_DONE and CAL_FAIL

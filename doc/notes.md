@@ -528,6 +528,42 @@ not kept.
     reads failed is not recorded; no row judges fs (signoff/pending fs_sample_code). The model follows
     the sweep (code 2, model_code_error -1 at fs).
 
+13. **A replica read right after a replica write got a shorter pulse.** The flops that retime fp_cal's
+    REN and RWE sat on fp_cal's gated clock (its clock gate and buffer), so RD and WR of a replica
+    operation settled 0.18 ns (tt) to 0.4 ns (ss) later than the array's, after CK6 had started the
+    gate fp_pg_gate.
+    In a replica read right after a replica write the stale WR started DCK; WR then fell and RD rose
+    while DCK was rising, which bent its edge: at tt DCKD, WLEN's start, came 12 ps late and DLY, its
+    end, 5 ps late (waveforms of a scratch copy of the pulse bench at reltol 1e-4), so the pulse was 9
+    ps short. fp_cal tries each new code first on the cell that it has just rewritten, a read right
+    after a write, while the sweep reads after reads, so a code whose differential lay between the two
+    failed in the search and passed in the sweep. The cal bench (benches/cal.sp, reset and calibration
+    against the sweep at the same point) held code 3 on a shortest pass of 1 at ff, 1.08 V, 85 C and
+    at tt, 1.08 V, -40 C (code_error +1 at both; `signoff sim` on the tree of commit d943e1a, whose
+    decks were still at trtol 7). The pulse bench (benches/reppulse.sp: each code read after a write,
+    a read and an idle cycle; reltol 1e-4 on that tree) spread the replica path's pulse by 6.2-17.4 ps
+    over the five corners, the pulse after a write always the shorter, and the array path's by
+    1.0-2.7 ps. An idle cycle after a replica read also ran the line (DCK high
+    with the stale RD, no WLEN). Fix: REN and RWE are retimed on CLKI with the array's flops, so RD and
+    WR of every operation settle before CK6 (fp_macro; benches/reppath.spice and split.sp follow it).
+    The pulse bench then gives 1.3-4.0 ps on the replica path and 0.3-2.9 ps on the array path (own row
+    read_pulse_history, at most 5 ps, a fifth of the least code step; reltol 1e-3 and trtol 1). Cost: the two flops clock in
+    every cycle; the split bench at tt gave 3.734 against 3.651 pJ a read, of which 41 fJ in the
+    retiming flops and 10 fJ in the clock buffer; the other 32 fJ fell on groups that the change does
+    not touch (bitlines 20, decoder 9 fJ), within the split deck's step-control error (item 7.11).
+    Standby current is unchanged (the same flops leak). make skew's fs case (item 12) was the same
+    fault.
+    With the mend the cal bench held code 2 on a shortest pass of 1 at both crossings (code_error 0,
+    26 cycles, both decks at trtol 1, item 7.11; `signoff sim` on the mended tree, and the same
+    command in copies of its run folders). Code 1 at tt, 1.08 V, -40 C lies within about a millivolt
+    of the replica path's switching point: the sweep's four code-1 reads carry 49.9-50.9 mV and read
+    right, while the whole macro at reltol 1e-4 and trtol 7 read cell 0 at 49.4 mV right after its
+    rewrite and failed it (a scratch copy of the cal deck). What a read right after a write still
+    lacks after the mend, 0.6-1.9 mV at SAE_R over the five corners in the pulse bench, comes from
+    edges of the size that the array path shows too: at tt its pulse is 1.4 ps shorter and SAE_R fires
+    6.4 ps earlier while RBL still slews by about 0.09 mV/ps (a scratch copy of the pulse bench with
+    the bitlines saved; they start equal within 0.1 mV). So that crossing holds with almost no margin.
+
 ## 4. Layout of the column slice
 
 Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.toml).
@@ -774,6 +810,25 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     | CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit 99be9e8 (RV-9 and RV-12 rows, read path TMAX 0.1 ns, offset benches with two searches; make targets beside it at nice 19) | 84 min | 450 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit ba272cd (make vmin merged; make crossings and make model-access beside it, at nice 19 for its first 35 minutes; every figure equal to 99be9e8's) | 69 min | 421 CPU-minutes (user and system time) |
+
+11. **trtol 7 moves the starved line's pulses by tens of picoseconds.** Every deck with an XSPICE
+    device restores ngspice's trtol of 7 with xtrtol (item 1), and the replica decks also take reltol
+    1e-3. The pulse bench at tt on the mended circuit, against the same deck at reltol 1e-4 and trtol
+    7 (whose TMAX of 2 ns and 0.05 ns agree within 1.5 ps): at reltol 1e-3 and trtol 7 single pulses
+    were off by up to 32.6 ps, in either direction from read to read, and a TMAX of 0.1 ns changed
+    nothing; reltol 3e-4 left 10.5 ps; chgtol 1e-16 2.0 ps at 2.8 times the run time; vntol 1e-7
+    with abstol 1e-13 nothing; trtol 1 at reltol 1e-3 1.3 ps, at 1.8 times the run time (437 against
+    246 s, five runs side by side). At 0.4-0.8 mV/ps of bitline slew 30 ps is about a code step of
+    differential. In the whole-macro deck of the cal bench at tt, 1.08 V, -40 C on the mended circuit
+    (reltol 1e-3, trtol 7, a scratch copy with the replica nodes saved) two code-1 reads after reads
+    came out 324 and 315 ps (48.6 mV, right; 42.2 mV, wrong) and the code-2 reads 352-383 ps, where
+    the sweep at reltol 1e-4 gives 331 ps and 50-51 mV at code 1 on every cell; the sweep at reltol
+    1e-3 and trtol 7 spread code 0 from -36.6 to 18.3 mV where 1e-4 gives 21-22 mV. So the pulse
+    bench and the cal bench run at trtol 1. The march, read, recal and split decks and the march's
+    sweep keep trtol 7: at 1.8 times their run time the CI run would not end within its 120 minutes.
+    Their pulse widths, bitline differentials and energies carry errors of this size, and the search
+    and the sweep can each pass or fail a marginal code by the step sequence (signoff/pending
+    pulse_step_control).
 
 ## 8. Energy and standby current per block
 
