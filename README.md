@@ -139,7 +139,7 @@ and set the end; the whole-macro rows come first in signoff/fatpulse.toml (doc/n
 | rtl/ | fp_cal.sv (the calibration search), fp_cal_cosim.sv (its d_cosim wrapper), fp_model.sv (real-number model) |
 | layout/ | fp_colslice.tcl (Magic), check_rules.py (LU.b and wide-line spacing), fp_colslice_png.py |
 | flow/ | config.mk, constraint.sdc and flow.tcl: fp_cal through the stock OpenROAD flow |
-| benches/ | ngspice decks; march.py (the march, read and recal command benches), macro_tb.spice, drv/ (driver), post/ (figures) |
+| benches/ | ngspice decks; march.py (the march, read, recal and cal command benches and the replica benches), macro_tb.spice, reppath.spice (the replica path), drv/ (driver), post/ (figures) |
 | signoff/ | fatpulse.toml, the locked fatpulse.limits.toml, parts/, colslice.toml, pending |
 | tests/ | pytest tests, rtl/ (Icarus benches), cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | notes.md (design failures), design_review.rst (review table), the layout plot |
