@@ -138,10 +138,11 @@ corner of the lock, with the far-end width of the array wordline for code 0 and 
 
 The pulse width rises with the code at every corner. The steps between successive codes run from 27.9 ps
 (ff) to 88.4 ps (ss), and the least step at each corner meets the own row tpw_monotonic (at least 1 ps).
-In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make tpw` (11 minutes
-for the five corners, beside other runs) were made on commit 487925b, the circuits of b37f810, and
-repeat the pulsegen figures of that CI run and of the earlier make tpw on b37f810 digit for digit. The pulse generator does not see the
-bitline capacitors.
+In the same runs WLEN rises 0.60 ns (ff) to 1.33 ns (ss) after CLK. These runs of `make tpw` were
+made on commit 487925b, the circuits of b37f810, and `make tpw` on commit 7c87fe7 (15 minutes for the
+five corners, beside other runs) repeated them digit for digit: the pulsegen bench drives RD and WR
+from flops of its own, which the retiming of REN and RWE on CLKI (section 5.1) does not touch. The
+pulse generator does not see the bitline capacitors.
 
 ## 4. Electrical characteristics
 
@@ -298,14 +299,19 @@ differential at SAE_R for each code.
 
 ![Replica bitline differential at SAE_R against code](fp_sweep_dv.png)
 
-The sweep ran on commit 487925b (the circuits of b37f810), six runs one after another on one core in
-about 4-5 minutes each, beside other runs. Code 0 fails at every corner: its least differential is 16
-mV at tt, 14 at ss, 2 at ss and 85 C, 9 at fs, -6 at sf and -54 at ff, where the offset capacitor's
-lift outweighs the short pulse; every read fired SAE_R. The shortest pass is 2 at tt, ss, ff and ss at
-85 C, 1 at fs and 3 at sf, so the calibration lands in the middle of the code range. Differentials are
-taken at SAE_R's 50 % point, after the offset capacitor has lifted RBL by about a third of D
-(doc/notes.md 1.10). The steps between codes run from 6 to 46 mV (ff's 100 mV from code 0 to 1 left
-out), against the 20 to 40 mV that the architecture budgets; the steps outside it are listed as misses in the file. No replica cell flipped within about 99 ns of a held wordline.
+The sweep ran on commit 7c87fe7, six runs one after another on one core in 5-6 minutes each, beside
+other runs. Code 0 fails at every corner: its least differential is -19 mV at tt, 15 at ss, -47 at ss
+and 85 C, -50 at fs, -2 at sf and -55 at ff, where the offset capacitor's lift outweighs the short
+pulse; every read fired SAE_R. The shortest pass is 2 at tt, ss and ff, 1 at fs, and 3 at sf and at
+ss and 85 C, so the calibration lands in the middle of the code range. At ss and 85 C code 2's least
+differential is now 41.9 mV against 58.0 mV in the previous run (commit 487925b, before the mend), so
+it fails there. The sweep's deck runs at trtol 7, and its single pulses carry the step-control error
+of doc/notes.md 7.11 (up to about 30 ps), so a code near the replica path's switching point can pass
+in one run and fail in the next run of a slightly changed circuit.
+Differentials are taken at SAE_R's 50 % point, after the offset capacitor has lifted RBL by about a
+third of D (doc/notes.md 1.10). The steps between successive codes from code 1 on run from 8 to 32
+mV, against the 20 to 40 mV that the architecture budgets; the steps outside it are listed as misses
+in the file. No replica cell flipped within about 99 ns of a held wordline.
 
 ### 4.5 Limits not met
 
