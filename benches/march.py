@@ -138,26 +138,74 @@ def with_node_shunts(text):
     return "\n".join(lines) + "\n"
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(word):
+    """A SPICE time such as 2n, 0.5n or 1e-9."""
+    scale = SUFFIXES.get(word[-1:].lower(), 1.0)
+    try:
+        return float(word[:-1] if scale != 1.0 else word) * scale
+    except ValueError:
+        raise fp_post.BadInput(f"{word!r} is not a time") from None
+
+
+def with_half_step(text):
+    """The deck with half its largest time step: half its TMAX, or where it gives none half its print
+    step, which then caps the step."""
+    lines = text.splitlines()
+    tran = [n for n, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise fp_post.BadInput(f"a deck with {len(tran)} .tran lines cannot take a smaller step")
+    words = lines[tran[0]].split()
+    times = [word for word in words[1:] if word.lower() != "uic"]
+    if not 2 <= len(times) <= 4:
+        raise fp_post.BadInput(f"cannot read the analysis {lines[tran[0]]!r}")
+    largest = seconds(times[3] if len(times) == 4 else times[0])
+    start = times[2] if len(times) >= 3 else "0"
+    uic = [word for word in words[1:] if word.lower() == "uic"]
+    lines[tran[0]] = " ".join([words[0], times[0], times[1], start, f"{largest / 2:.6g}"] + uic)
+    return "\n".join(lines) + "\n"
+
+
+# Reruns after a collapsed time step, in turn: the deck's name suffix and its changes
+RERUNS = (("_shunts", (with_node_shunts,)), ("_shunts_half", (with_node_shunts, with_half_step)))
+
+
+def collapsed(log):
+    with open(log, errors="replace") as handle:
+        return STEP_FAILURE in handle.read()
+
+
 def simulate_with_rerun(path, log):
-    """A deck's output and the count of its reruns. A run whose time step collapses is simulated once
-    more with node shunts, which moves the step sequence; a second collapse fails. The first run's log
-    is kept as NAME_first.log beside the deck NAME_shunts.sp of the second."""
+    """A deck's output and the count of its reruns. A run whose time step collapses is simulated again
+    with node shunts (NAME_shunts.sp), and if that collapses too, once more with node shunts and half
+    its largest time step (NAME_shunts_half.sp); each moves the step sequence, and a third collapse
+    fails. The logs of the runs that collapsed are kept as NAME_first.log and NAME_shunts.log."""
     try:
         return simulate(path, log), 0
     except fp_post.BadInput:
-        with open(log, errors="replace") as handle:
-            if STEP_FAILURE not in handle.read():
-                raise
+        if not collapsed(log):
+            raise
     os.replace(log, os.path.splitext(log)[0] + "_first.log")
     with open(path) as handle:
+        original = handle.read()
+    for count, (suffix, changes) in enumerate(RERUNS, 1):
+        text = original
         try:
-            text = with_node_shunts(handle.read())
+            for change in changes:
+                text = change(text)
         except fp_post.BadInput as error:
             raise fp_post.BadInput(f"the time step collapsed in {path}, and {error}") from None
-    retry_deck = os.path.splitext(path)[0] + "_shunts.sp"
-    with open(retry_deck, "w") as handle:
-        handle.write(text)
-    return simulate(retry_deck, log), 1
+        retry_deck = os.path.splitext(path)[0] + suffix + ".sp"
+        with open(retry_deck, "w") as handle:
+            handle.write(text)
+        try:
+            return simulate(retry_deck, log), count
+        except fp_post.BadInput:
+            if count == len(RERUNS) or not collapsed(log):
+                raise
+        os.replace(log, os.path.splitext(log)[0] + suffix + ".log")
 
 
 def whole_macro(run_dir, name="march"):
@@ -204,7 +252,7 @@ def echoed(text):
 
 def split_bench():
     """The split deck (benches/split.sp) as a command, so that a run whose time step collapses is rerun
-    once with node shunts as the whole-macro decks are: its echoed figures and step_reruns."""
+    as the whole-macro decks are (simulate_with_rerun): its echoed figures and step_reruns."""
     run_dir = os.environ["SIGNOFF_DIR"]
     path = deck("benches/split.sp", run_dir, "split.sp", {"$ROOT": ROOT})
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
@@ -246,7 +294,7 @@ def replica_sweep(run_dir, reruns=None, xtrtol=7):
 
 def replica_pulse():
     """The pulse bench (benches/reppulse.sp): fp_post.pulse_history()'s figures and step_reruns. A
-    collapsed time step is rerun once with node shunts, as in the whole-macro decks."""
+    collapsed time step is rerun as in the whole-macro decks (simulate_with_rerun)."""
     run_dir = os.environ["SIGNOFF_DIR"]
     ops = pulse_ops()
     vectors = os.path.join(run_dir, "pulse.vec")
@@ -334,7 +382,7 @@ def model_only():
     CAL_FAIL of the model's calibration and the read path's figures at its calibrated code: whether
     that read armed sense enable, and when it did BL - BLB at SAE_A, CLK to Q and the step from the
     code below, each printed only where the read gives it (fp_agree.path_at_code). A block deck whose
-    time step collapses is rerun once with node shunts, as the whole-macro decks are, and
+    time step collapses is rerun as the whole-macro decks are (simulate_with_rerun), and
     block_step_reruns counts those reruns; the march reruns its replica sweep so, and runs its other
     block decks once."""
     run_dir = os.environ["SIGNOFF_DIR"]
@@ -367,7 +415,7 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
 
     # Replica sweep: the shortest code that reads right without a flip; a collapsed time step is rerun
-    # once with node shunts (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)
+    # (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)
     sweep_reruns = []
     sweep = replica_sweep(run_dir, sweep_reruns)
     sweep["sweep_reruns"] = sum(sweep_reruns)

@@ -1,10 +1,8 @@
 * ----------------------------------------------------------------------------------------------------
 * reppath.spice: the macro's replica path for the replica benches
 * ----------------------------------------------------------------------------------------------------
-* fp_macro's clock buffer and the flops that load it, the retiming flops, the operation gates,
-* fp_pulsegen, fp_rowdec, fp_replica and fp_repslice, with fp_macro's instance names. The including
-* deck drives fp_cal's outputs (CAL_C0..2, CAL_RS0..3, CAL_REN, CAL_RWE) and the D pins of the array
-* gate's and WEN's flops (ARED, WEND) through kit cells.
+* fp_macro's instances from CLKI to the replica slice, with their names. The including deck drives
+* fp_cal's outputs (CAL_*) and the D pins of the array gate's and WEN's flops (ARED, WEND).
 .include ../spice/fp_replica.spice
 .include ../spice/fp_rowdec.spice
 .include ../spice/fp_pulsegen.spice

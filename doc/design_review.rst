@@ -397,8 +397,9 @@ These faults were found by the whole-macro and block benches while the review's 
        control, cause not found): the march at ff (CI run of 880b731) and mismatch sample 1 at fs at
        720.419 ns (CI runs of 7fa2bf0 and 8d77360), which loses every figure of the run.
      - B
-     - The march, read and recal benches (benches/march.py) run such a deck once more with 1e-17 F
-       node shunts and print step_reruns. The cause is open.
+     - The march, read and recal benches (benches/march.py) run such a deck again with 1e-17 F node
+       shunts, and once more with half its largest time step as well when that collapses too, and
+       print step_reruns. The cause is open.
      - march.step_reruns, read.step_reruns, recal.step_reruns; tests/test_march_reruns.py;
        doc/notes.md 7.4; signoff/pending deck_time_step.
    * - B7

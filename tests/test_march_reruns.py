@@ -75,12 +75,50 @@ def test_other_failure_is_not_rerun(tmp_path, monkeypatch):
     assert calls == ["march.sp"]
 
 
-def test_second_collapse_fails(tmp_path, monkeypatch):
+def test_second_collapse_runs_with_half_the_step(tmp_path, monkeypatch):
     calls = []
-    setup(tmp_path, monkeypatch, [("Timestep too small", True), ("Timestep too small", True)], calls)
+    setup(tmp_path, monkeypatch, [("Timestep too small; time = 6.4e-09", True),
+                                  ("Timestep too small; time = 6.6e-09", True), ("SAMPLE vdd 1.08\n", False)], calls)
+    assert march.whole_macro(str(tmp_path)) == ("SAMPLE vdd 1.08\n", 2)
+    assert calls == ["march.sp", "march_shunts.sp", "march_shunts_half.sp"]
+    assert "6.4e-09" in (tmp_path / "march_first.log").read_text()
+    assert "6.6e-09" in (tmp_path / "march_shunts.log").read_text()
+    lines = (tmp_path / "march_shunts_half.sp").read_text().splitlines()
+    assert lines[3:5] == [".option cshunt=1e-17", ".tran 2n 3u 0 2.5e-10"]
+    assert ".tran 2n 3u 0 0.5n" in (tmp_path / "march_shunts.sp").read_text()
+
+
+def test_third_collapse_fails(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small", True)] * 3, calls)
+    with pytest.raises(fp_post.BadInput):
+        march.whole_macro(str(tmp_path))
+    assert calls == ["march.sp", "march_shunts.sp", "march_shunts_half.sp"]
+
+
+def test_other_failure_of_the_rerun_is_not_rerun(tmp_path, monkeypatch):
+    calls = []
+    setup(tmp_path, monkeypatch, [("Timestep too small", True), ("Error: no such model", True)], calls)
     with pytest.raises(fp_post.BadInput):
         march.whole_macro(str(tmp_path))
     assert calls == ["march.sp", "march_shunts.sp"]
+
+
+@pytest.mark.parametrize("tran, half", [(".tran 2n 3u 0 0.5n", ".tran 2n 3u 0 2.5e-10"),
+                                        (".tran 2n 2.4u 0 0.25n", ".tran 2n 2.4u 0 1.25e-10"),
+                                        (".tran 2n 1u", ".tran 2n 1u 0 1e-09"),
+                                        (".tran 50p 355n 10n uic", ".tran 50p 355n 10n 2.5e-11 uic"),
+                                        (".tran 1e-9 3e-6 0 5e-10", ".tran 1e-9 3e-6 0 2.5e-10")])
+def test_half_step_halves_the_largest_step(tran, half):
+    lines = march.with_half_step(DECK.replace(".tran 2n 3u 0 0.5n", tran)).splitlines()
+    assert lines[3] == half and lines[:3] == DECK.splitlines()[:3] and lines[4:] == DECK.splitlines()[4:]
+
+
+@pytest.mark.parametrize("deck", ["title\n.control\nrun\n.endc\n", DECK + ".TRAN 1n 2n\n",
+                                  DECK.replace("0.5n", "0.5x"), DECK.replace(" 3u 0 0.5n", "")])
+def test_half_step_needs_one_readable_analysis(deck):
+    with pytest.raises(fp_post.BadInput):
+        march.with_half_step(deck)
 
 
 def test_read_deck_reruns_under_its_own_names(tmp_path, monkeypatch):

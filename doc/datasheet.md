@@ -211,28 +211,25 @@ The same march runs carry the project's own timing rows, given below.
 | the dummy wordline's fall after it (ps), printed only | | 30 | 29 | 27 |
 
 The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), last run on commit
-487925b (the circuits of b37f810 with the RV-9 and RV-12 rows; its model bench still used the read
-path deck with a TMAX of 0.5 ns, doc/notes.md 7.8), with both slices extracted, in 55 minutes of two
-cores beside other runs. Its results are listed below.
+7c87fe7 (the mended circuits of section 5.1), with both slices extracted, in 64 minutes of two cores,
+beside other runs and, for its last half hour, a CI run. Its results are listed below.
 
 | figure | fs | sf |
 |---|---|---|
 | bit errors, read flips | 0, 0 | 0, 0 |
-| least bitline differential at SAE (mV) | 159.1 | 139.7 |
-| calibration cycles, calibrated code | 28, 3 | 31, 4 |
+| least bitline differential at SAE (mV) | 118.9 | 146.6 |
+| calibration cycles, calibrated code | 26, 2 | 30, 4 |
 | shortest passing code of the march's sweep | 1 | 3 |
-| calibrated code less (shortest pass + 1), printed only | 1 | 0 |
-| selected array wordline's far end at SAE_A (% of VDD) | 0 | 0.007 |
-| model's code less the transistors', printed only | -1 | 0 |
-| energy per read (pJ), printed only | 3.12 | 2.99 |
+| calibrated code less (shortest pass + 1), printed only | 0 | 0 |
+| selected array wordline's far end at SAE_A (% of VDD) | 0.001 | 0.007 |
+| model's code less the transistors', printed only | 0 | 0 |
+| energy per read (pJ), printed only | 3.09 | 3.04 |
 | standby current (uA), printed only | 0.37 | 0.039 |
-| model against transistors, worst read (%) | 1.08 | 3.81 |
+| model against transistors, worst read (%) | 1.43 | 1.20 |
 
-At fs the whole macro calibrated one code above its sweep's shortest pass + 1: its search failed code
-1, which the sweep's reads pass with 54.8-62.0 mV at SAE_R's 50 % point, close to where the replica
-path switches (50-56 mV, from the sf sweep's reads at code 2; doc/notes.md 3.12). The longer code costs
-pulse width, not function (errors 0, 159 mV at SAE); no row judges fs. The model follows the sweep
-and holds code 2 there. The sf case of the previous run (one code above) did not recur.
+Before the mend (commit 487925b) the fs march held code 3, one above its sweep's shortest pass + 1:
+its search failed code 1 in a read right after a rewrite, which the sweep's reads after reads passed
+(doc/notes.md 3.12, 3.13). The fs march ran on its rerun with node shunts (step_reruns 1).
 
 The recal bench at tt (CI) reads data back after idle cycles, a reset in the middle of a read, a
 recalibration and writes tried in test mode. It found 0 wrong bits, 0 Q bits that moved and 0 array

@@ -552,10 +552,12 @@ not kept.
     retiming flops and 10 fJ in the clock buffer; the other 32 fJ fell on groups that the change does
     not touch (bitlines 20, decoder 9 fJ), within the split deck's step-control error (item 7.11).
     Standby current is unchanged (the same flops leak). make skew's fs case (item 12) was the same
-    fault.
-    With the mend the cal bench held code 2 on a shortest pass of 1 at both crossings (code_error 0,
-    26 cycles, both decks at trtol 1, item 7.11; `signoff sim` on the mended tree, and the same
-    command in copies of its run folders). Code 1 at tt, 1.08 V, -40 C lies within about a millivolt
+    fault: on the mended circuits (commit 7c87fe7) the fs march holds code 2 on a shortest pass of 1
+    (code_error 0, errors 0) and sf code 4 on 3.
+    With both its decks at trtol 1 (item 7.11) the cal bench held code 3 on a shortest pass of 1 at both
+    crossings before the mend (code_error +1, 28 cycles; commit 875f7c4, march.py cal in copies of the
+    run folders of `signoff sim`) and code 2 after it (code_error 0, 26 cycles; `signoff sim` on the
+    tree of commit 7c87fe7, and the same command in a copy of its run folder). Code 1 at tt, 1.08 V, -40 C lies within about a millivolt
     of the replica path's switching point: the sweep's four code-1 reads carry 49.9-50.9 mV and read
     right, while the whole macro at reltol 1e-4 and trtol 7 read cell 0 at 49.4 mV right after its
     rewrite and failed it (a scratch copy of the cal deck). What a read right after a write still
@@ -704,7 +706,8 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
    where gear at 1e-3, and gear and trap at reltol 1e-4, fire every read (shortest pass 0 at tt and fs
    sample 2). So trap at 1e-3 misses sense enables and is not used. Fix, with the cause still open: the
    march bench runs a deck whose time step collapses once more with 1e-17 F node shunts and prints
-   step_reruns; a second collapse fails the bench. The read and recal decks, plain decks without
+   step_reruns (and, since item 12, a second time with half its largest step as well, before a
+   collapse fails the bench). The read and recal decks, plain decks without
    reruns, ran through in the clean-clone CI run of commit 7fa2bf0; they now run through march.py
    too (`python3 benches/march.py read` and `recal`, command benches), with the same rerun and
    step_reruns.
@@ -820,15 +823,29 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     with abstol 1e-13 nothing; trtol 1 at reltol 1e-3 1.3 ps, at 1.8 times the run time (437 against
     246 s, five runs side by side). At 0.4-0.8 mV/ps of bitline slew 30 ps is about a code step of
     differential. In the whole-macro deck of the cal bench at tt, 1.08 V, -40 C on the mended circuit
-    (reltol 1e-3, trtol 7, a scratch copy with the replica nodes saved) two code-1 reads after reads
-    came out 324 and 315 ps (48.6 mV, right; 42.2 mV, wrong) and the code-2 reads 352-383 ps, where
-    the sweep at reltol 1e-4 gives 331 ps and 50-51 mV at code 1 on every cell; the sweep at reltol
-    1e-3 and trtol 7 spread code 0 from -36.6 to 18.3 mV where 1e-4 gives 21-22 mV. So the pulse
-    bench and the cal bench run at trtol 1. The march, read, recal and split decks and the march's
-    sweep keep trtol 7: at 1.8 times their run time the CI run would not end within its 120 minutes.
+    (reltol 1e-3, trtol 7, a scratch copy with the replica nodes saved) the code-1 read of cell 1 came
+    out 330.8 ps wide with 45.6 mV at SAE_R and failed, after that of cell 0 had passed with 339.3 ps
+    and 51.9 mV, and the code-2 reads spread over 366-398 ps; the sweep at reltol 1e-4 gives 331 ps
+    and 49.9-50.9 mV at code 1 on every cell and 384-386 ps at code 2. The sweep at reltol 1e-3 and
+    trtol 7 spread code 0 over -36.6 to 18.3 mV where 1e-4 gives 21-22 mV. So the pulse bench and the
+    cal bench run at trtol 1. The march, read, recal and split decks and the march's sweep keep trtol
+    7: the whole-macro decks are most of the CI run's CPU time, and at 1.8 times that the run would
+    take well over its 120 minutes.
     Their pulse widths, bitline differentials and energies carry errors of this size, and the search
     and the sweep can each pass or fail a marginal code by the step sequence (signoff/pending
     pulse_step_control).
+
+12. **A collapse that node shunts did not pass.** In the clean-clone CI run of commit b7f46fa the march
+    of mismatch sample 1 at fs stopped on 'timestep too small' at 6.435 ns ("trouble with node
+    xckd.net1", the bench's clock buffer, 1.4 ns after the first CLK rise), and its rerun with 1e-17 F
+    node shunts at 6.579 ns, so that sample gave no figure and the mismatch rows failed. The mend of
+    item 3.13 moved the step sequence of a deck that had run through in every earlier CI run. Copies
+    of the deck (3 us, as run; a shorter stop time changes the step sequence, item 3) with a TMAX of
+    0.25 ns in place of 0.5 ns, with and without the shunts, ran past that instant, while the copy as
+    run stopped there again. TMAX 0.25 ns alone had not passed the collapse of item 4, which the shunts
+    passed. So a deck whose rerun with shunts collapses too runs once more with the shunts and half
+    its largest time step (benches/march.py, simulate_with_rerun), and a third collapse fails; a deck
+    that runs through costs what it did.
 
 ## 8. Energy and standby current per block
 
