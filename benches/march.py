@@ -282,8 +282,9 @@ def macro_bench(name):
 def replica_sweep(run_dir, reruns=None, xtrtol=7):
     """The replica sweep (benches/repsweep.sp): fp_post.sweep()'s figures, the shortest code that reads
     right without a flip among them. reruns as in block_simulate: the model bench and the march pass a
-    list, so that a collapsed time step is rerun once. xtrtol is the deck's trtol: 7 as in the march's
-    whole-macro deck, 1 for the cal bench, whose decks take the pulses to about a picosecond."""
+    list, so that a collapsed time step is rerun once. xtrtol is the deck's trtol: 1 for the march and
+    the cal bench, whose calibrations run at 1 and whose decks take the pulses to about a picosecond;
+    7, the default, for the model bench and make sweep, as their records were made."""
     vectors = os.path.join(run_dir, "sweep.vec")
     sweep_vectors(vectors)
     sweep_deck = deck("benches/repsweep.sp", run_dir, "repsweep.sp",
@@ -415,9 +416,10 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
 
     # Replica sweep: the shortest code that reads right without a flip; a collapsed time step is rerun
-    # (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4)
+    # (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4). trtol 1, as the
+    # calibration in the whole-macro deck that it is held against (doc/notes.md 7.13)
     sweep_reruns = []
-    sweep = replica_sweep(run_dir, sweep_reruns)
+    sweep = replica_sweep(run_dir, sweep_reruns, xtrtol=1)
     sweep["sweep_reruns"] = sum(sweep_reruns)
 
     # fp_model's parameters from block runs, before the long run so that a failure costs little

@@ -8,7 +8,12 @@ fatpulse march: calibration, checkerboard and inverse over 256 aged bits, standb
 .tran 2n 3u 0 0.5n
 .control
 set num_threads=1
-set xtrtol=7
+* Reset and calibration run at trtol 1, the march from CAL_DONE on at 7 (doc/notes.md 7.13): at 7 the
+* truncation error control moves single read pulses by tens of ps, about a code step of bitline
+* differential, so the search failed or passed a marginal code by the step sequence. ngspice applies
+* xtrtol again at resume. The CAL_DONE stop comes before every save, so it is debug number 1.
+set xtrtol=1
+stop when v(CAL_DONE) > 0.5
 save v(VDD) i(vdd) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(CEN) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 save v(xm.sae_a) v(xm.sae_r) v(xm.dwlf) v(xm.wl0) v(xm.wlen)
 foreach s codeq0 codeq1 codeq2 rselq0 rselq1 rselq2 rselq3
@@ -25,6 +30,13 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 stop when v(FIN) > 0.95
 run
+* Stopped at CAL_DONE: the rest at trtol 7. A calibration that never ends has run to FIN at trtol 1.
+let ndone = length(time) - 1
+if (v(CAL_DONE)[ndone] gt 0.5) and (v(FIN)[ndone] lt 0.5)
+  delete 1
+  set xtrtol=7
+  resume
+end
 source $ROOT/benches/post/samples.ctl
 
 * Cells at the CLK rise that ends reads 16 and 32

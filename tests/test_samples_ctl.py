@@ -56,13 +56,18 @@ def waveforms(drop=()):
     return "\n".join(lines + [".tran 0.2n 2.2u"]) + "\n"
 
 
-def run_march(tmp_path, drop=()):
+def run_march(tmp_path, drop=(), stops=False, log=None):
+    """The march deck's .control on the known waveforms, without its stops unless `stops`; ngspice's
+    output is appended to the list `log` where one is given."""
     deck = (ROOT / "benches" / "march.sp").read_text()
     control = deck[deck.index("\n.control\n") + 1:].replace("$ROOT", str(ROOT))
-    control = re.sub(r"(?m)^stop when .*\n", "", control)
+    if not stops:
+        control = re.sub(r"(?m)^stop when .*\n", "", control)
     path = tmp_path / "march_known.sp"
     path.write_text(waveforms(drop) + control)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    if log is not None:
+        log.append(done.stdout + done.stderr)
     return fp_post.march(fp_post.parse(done.stdout + done.stderr))
 
 
@@ -88,6 +93,28 @@ def test_march_sampling_known_answer(tmp_path):
     assert got["wl_at_sae_pct"] == pytest.approx(2.0, abs=0.01)
     assert got["wl_off_to_sae_ps"] == pytest.approx(604.1, abs=1.0)
     assert got["dwl_lag_ps"] == pytest.approx(101.5, abs=1.0)
+
+
+def test_march_stops_at_cal_done_and_resumes_to_fin(tmp_path):
+    # The deck's own stops: the run halts where CAL_DONE rises (500 ns), deletes that stop, resumes
+    # and halts again at FIN (2.1 us); the figures are those of the run without stops.
+    log = []
+    got = run_march(tmp_path, stops=True, log=log)
+    assert re.search(r"(?m)^1\s*: condition met: stop\s+when v\(cal_done\) > 0\.5", log[0], re.I)
+    assert re.search(r"condition met: stop\s+when v\(fin\) > 0\.95", log[0], re.I)
+    assert got["errors"] == 256 and got["flips"] == 256
+    assert got["cal_cycles"] == 21 and got["cal_code"] == 5
+    assert got["e_read_pj"] == pytest.approx(0.024, abs=2e-4)
+    assert got["i_leak_ua"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_march_cal_done_stop_is_the_first_debug():
+    # `delete 1` removes the CAL_DONE stop only while no save, trace or other stop comes before it.
+    deck = (ROOT / "benches" / "march.sp").read_text()
+    control = deck[deck.index("\n.control\n") + 1:]
+    debugs = re.findall(r"(?m)^\s*(save|stop|trace|iplot)\b(.*)$", control)
+    assert debugs[0] == ("stop", " when v(CAL_DONE) > 0.5")
+    assert re.search(r"(?m)^\s*delete 1\n\s*set xtrtol=7\n\s*resume$", control)
 
 
 @pytest.mark.parametrize("signal", ["xm.sae_a", "xm.sae_r", "FIN", "RST_N", "xm.xarr.wl7_15", "xm.dwlf"])
