@@ -847,6 +847,23 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     its largest time step (benches/march.py, simulate_with_rerun), and a third collapse fails; a deck
     that runs through costs what it did.
 
+13. **The march's search at trtol 7 held one code above its sweep at ss.** The CI run of commit 88bfe3c
+    (the mended circuits of item 3.13) and the clean-clone run of b7f46fa both gave, for the march at
+    ss, 1.08 V, -40 C, code 4 on a shortest pass of 2 (code_error +1, 30 cycles), so the locked rows
+    cal_code and rv12_model_code (the model holds 3) failed; before the mend the same march held 3.
+    The march's own sweep at trtol 7 shows the step-control error of item 11 on reads that the circuit
+    makes alike: at code 4 cell 0's pulse came out 668.5 ps and the other three 621.6 ps, at code 2
+    481.5 against 493.1 ps (51.9 against 54.9 mV at SAE_R). At trtol 1 the cal bench at that point
+    (a run folder of the same cells, `python3 benches/march.py cal`, 46 minutes on one core) gave a
+    sweep with code 2 at 493.1-495.5 ps and 57.9-59.1 mV on all four cells, code 1 at 425-428 ps and
+    39.3-40.3 mV, and a search that read code 2 at 491.9-495.9 ps and 58.1-59.6 mV and held code 3
+    (code_error 0, a scratch copy of its deck with RBL and RBLB saved). So the +1 came from the deck,
+    not from the circuit. Fix: the march deck runs reset and calibration at trtol 1 and stops at
+    CAL_DONE, deletes that stop and resumes at trtol 7 (ngspice takes xtrtol again at resume, in
+    CKTdoJob), and the march's replica sweep runs at trtol 1 (benches/march.sp, march.py); a known
+    waveform test runs the deck's own stops through. The read, recal and split decks keep trtol 7
+    throughout (signoff/pending pulse_step_control).
+
 ## 8. Energy and standby current per block
 
 The split bench (benches/split.sp: the read path of fp_macro with one supply source a block group,
