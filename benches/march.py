@@ -313,8 +313,9 @@ def replica_pulse():
 
 def calibration_bench():
     """The cal bench: the replica sweep, then reset and calibration of the whole macro (benches/cal.sp),
-    the held code against the sweep's shortest pass, both at trtol 1. Both decks rerun a collapsed time
-    step once."""
+    the held code against the sweep's shortest pass; the sweep at trtol 1, the whole macro at trtol 1 in
+    windows around each CLK rise of reset and calibration (doc/notes.md 7.14). Both decks rerun a
+    collapsed time step."""
     run_dir = os.environ["SIGNOFF_DIR"]
     sweep_reruns = []
     figures = replica_sweep(run_dir, sweep_reruns, xtrtol=1)
@@ -417,7 +418,7 @@ def main():
 
     # Replica sweep: the shortest code that reads right without a flip; a collapsed time step is rerun
     # (make model-access lost the sweep at ss and 0 C to one, doc/notes.md 7.4). trtol 1, as the
-    # calibration in the whole-macro deck that it is held against (doc/notes.md 7.13)
+    # windows of the whole-macro deck's calibration that it is held against (doc/notes.md 7.13, 7.14)
     sweep_reruns = []
     sweep = replica_sweep(run_dir, sweep_reruns, xtrtol=1)
     sweep["sweep_reruns"] = sum(sweep_reruns)

@@ -8,12 +8,21 @@ fatpulse march: calibration, checkerboard and inverse over 256 aged bits, standb
 .tran 2n 3u 0 0.5n
 .control
 set num_threads=1
-* Reset and calibration run at trtol 1, the march from CAL_DONE on at 7 (doc/notes.md 7.13): at 7 the
-* truncation error control moves single read pulses by tens of ps, about a code step of bitline
-* differential, so the search failed or passed a marginal code by the step sequence. ngspice applies
-* xtrtol again at resume. The CAL_DONE stop comes before every save, so it is debug number 1.
-set xtrtol=1
-stop when v(CAL_DONE) > 0.5
+* Windows at trtol 1 (doc/notes.md 7.14). These stops come before every save and other stop, so they
+* are debug numbers 1 to 144: window k opens 1 ns before the CLK rise at 5 + 20 k ns (macro_tb.spice)
+* and closes 5 ns after it, where a replica operation's pulse and sensing fall (WLEN rises 1.33 ns
+* after CLK at ss, and the longest pulse is 0.83 ns); 72 windows cover reset and the longest search
+* (63 cycles). At trtol 7 the truncation error control moves single read pulses by tens of ps, about a
+* code step of bitline differential (doc/notes.md 7.11), and trtol 1 throughout costs too much.
+set xtrtol=7
+let k = 0
+while k < 72
+  let ton = 4e-9 + 20e-9 * k
+  let toff = ton + 6e-9
+  stop when time > $&ton
+  stop when time > $&toff
+  let k = k + 1
+end
 save v(VDD) i(vdd) v(CLK) v(FIN) v(MARK) v(RST_N) v(CAL_DONE) v(CEN) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 save v(xm.sae_a) v(xm.sae_r) v(xm.dwlf) v(xm.wl0) v(xm.wlen)
 foreach s codeq0 codeq1 codeq2 rselq0 rselq1 rselq2 rselq3
@@ -30,12 +39,32 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 stop when v(FIN) > 0.95
 run
-* Stopped at CAL_DONE: the rest at trtol 7. A calibration that never ends has run to FIN at trtol 1.
-let ndone = length(time) - 1
-if (v(CAL_DONE)[ndone] gt 0.5) and (v(FIN)[ndone] lt 0.5)
-  delete 1
-  set xtrtol=7
-  resume
+* At each window stop: delete it (a stop on time stays true) and resume at trtol 1 inside a window
+* before CAL_DONE, at 7 otherwise; ngspice takes xtrtol again at resume. The FIN stop ends the run; a
+* run that reached the .tran's stop time (3e-6) is not resumed, since resume would start it again.
+* (`if` joins its words, so each test is a vector made by `let`.)
+let jstop = 1
+let opening = 1
+let more = 1
+while more > 0
+  let nlast = length(time) - 1
+  let ended = (v(FIN)[nlast] gt 0.95) or (jstop gt 144) or (time[nlast] gt 3e-6 - 1e-12)
+  let fine = (opening gt 0.5) and (v(CAL_DONE)[nlast] lt 0.5)
+  if ended
+    let more = 0
+  else
+    delete $&jstop
+    if fine
+      set xtrtol=1
+    else
+      set xtrtol=7
+    end
+    let tlast = time[nlast]
+    echo "WINDOW $&jstop $&tlast xtrtol $xtrtol"
+    let opening = 1 - opening
+    let jstop = jstop + 1
+    resume
+  end
 end
 source $ROOT/benches/post/samples.ctl
 

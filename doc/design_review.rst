@@ -112,7 +112,7 @@ A second reading of the plan worked the search and the port table through four c
    * - Case 2
      - A marginal re-read at c was taken for a flip.
      - A
-     - A wrong re-read is read once more at c+1; allowed once, 58 cycles worst.
+     - A wrong re-read is read once more at c+1; allowed once, 63 cycles worst (with the unused read after each rewrite, doc/notes.md 3.14).
      - tb_fp_cal "marginal re-read at c", "two marginal re-reads", "worst with marginal"; logic bench.
    * - Case 3
      - An array access in test mode could overwrite the word read.

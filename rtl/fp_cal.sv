@@ -2,8 +2,12 @@
 // fp_cal.sv: wordline-pulse calibration search
 // -----------------------------------------------------------------------------------------------------
 // Acts on the falling edge, so its outputs are stable half a cycle before kit flops retime them at the
-// next rise (DR-2). A second marginal re-read is taken as a flip, which bounds the search at 54
-// replica operations, 58 cycles from reset release (limit 64).
+// next rise (DR-2). The rewrite that follows a wrong read at c is followed by one more read of that
+// cell at c, whose result is not used, so the first trial read of c+1 follows a read at c, as in the
+// sweep of all eight codes: a read right after a write gets 0.6-1.9 mV less at SAE_R (doc/notes.md
+// 3.14). The extra read flips a cell only where c does, and then c+1 does too. A second marginal
+// re-read is taken as a flip, which bounds the search at 59 replica operations, 63 cycles from reset
+// release (limit 64).
 `timescale 1ns / 1ps
 module fp_cal (
     input  logic       clk,       // gated macro clock; this block acts on its falling edge
@@ -25,6 +29,7 @@ module fp_cal (
     S_INIT,    // write of cell i in flight
     S_READ,    // first read of cell i at c in flight
     S_REWR,    // rewrite of cell i after a wrong read at c in flight
+    S_SETTLE,  // read of cell i at c after its rewrite in flight; its result is not used
     S_REREAD,  // flip-check re-read of cell i at c in flight
     S_MARG,    // read of cell i at c+1 after a wrong re-read at c in flight
     S_UP,      // read of cell i at c+1 in flight
@@ -91,7 +96,8 @@ module fp_cal (
           else begin issue(1'b0, 2'd0, c); st <= S_REREAD; end
         S_REWR:
           if (c == 3'd6) finish(1'b1, 3'd7);                       // no code passed
-          else begin c <= c + 3'd1; issue(1'b0, 2'd0, c + 3'd1); st <= S_READ; end
+          else begin issue(1'b0, i, c); st <= S_SETTLE; end
+        S_SETTLE: begin c <= c + 3'd1; issue(1'b0, 2'd0, c + 3'd1); st <= S_READ; end
         S_REREAD:
           if (wrong) begin
             if (marg_used) finish(1'b1, c);                        // taken as a flip at c

@@ -95,12 +95,21 @@ def test_march_sampling_known_answer(tmp_path):
     assert got["dwl_lag_ps"] == pytest.approx(101.5, abs=1.0)
 
 
-def test_march_stops_at_cal_done_and_resumes_to_fin(tmp_path):
-    # The deck's own stops: the run halts where CAL_DONE rises (500 ns), deletes that stop, resumes
-    # and halts again at FIN (2.1 us); the figures are those of the run without stops.
+def test_march_windows_at_trtol_1_until_cal_done(tmp_path):
+    # The deck's own stops: 144 window stops, each deleted as it is met, the odd ones (1 ns before a
+    # CLK rise) resuming at trtol 1 until CAL_DONE rises (500 ns), every other one at 7, then FIN
+    # (2.1 us); the figures are those of the run without stops.
     log = []
     got = run_march(tmp_path, stops=True, log=log)
-    assert re.search(r"(?m)^1\s*: condition met: stop\s+when v\(cal_done\) > 0\.5", log[0], re.I)
+    windows = [(int(j), float(t), int(x)) for j, t, x in
+               re.findall(r"(?m)^WINDOW (\d+) (\S+) xtrtol (\d+)$", log[0])]
+    assert [j for j, _, _ in windows] == list(range(1, 145))
+    for j, t, x in windows:
+        k, closing = divmod(j - 1, 2)
+        edge = 4e-9 + 20e-9 * k + 6e-9 * closing
+        assert edge <= t < edge + 0.6e-9, (j, t)
+        assert x == (1 if not closing and t < 500e-9 else 7), (j, t, x)
+    assert sum(x == 1 for _, _, x in windows) == 25
     assert re.search(r"condition met: stop\s+when v\(fin\) > 0\.95", log[0], re.I)
     assert got["errors"] == 256 and got["flips"] == 256
     assert got["cal_cycles"] == 21 and got["cal_code"] == 5
@@ -108,13 +117,13 @@ def test_march_stops_at_cal_done_and_resumes_to_fin(tmp_path):
     assert got["i_leak_ua"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_march_cal_done_stop_is_the_first_debug():
-    # `delete 1` removes the CAL_DONE stop only while no save, trace or other stop comes before it.
+def test_march_window_stops_are_the_first_debugs():
+    # `delete N` removes window stop N only while no save, trace or other stop comes before the windows.
     deck = (ROOT / "benches" / "march.sp").read_text()
     control = deck[deck.index("\n.control\n") + 1:]
     debugs = re.findall(r"(?m)^\s*(save|stop|trace|iplot)\b(.*)$", control)
-    assert debugs[0] == ("stop", " when v(CAL_DONE) > 0.5")
-    assert re.search(r"(?m)^\s*delete 1\n\s*set xtrtol=7\n\s*resume$", control)
+    assert debugs[:2] == [("stop", " when time > $&ton"), ("stop", " when time > $&toff")]
+    assert re.search(r"(?m)^\s*delete \$&jstop$", control)
 
 
 @pytest.mark.parametrize("signal", ["xm.sae_a", "xm.sae_r", "FIN", "RST_N", "xm.xarr.wl7_15", "xm.dwlf"])

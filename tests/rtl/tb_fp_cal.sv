@@ -104,41 +104,47 @@ module tb_fp_cal;
     failures = 0; checks = 0;
     // Cycles from reset release to CAL_DONE = replica operations + 4: two falling edges of the reset
     // synchroniser, the falling edge that judges the last read, and the rise that retimes CAL_DONE.
+    // A code that fails on a first read costs that read, the rewrite and the unused read of the
+    // rewritten cell at the same code (3 operations, 2 at code 6, whose rewrite ends the search).
     // 1. every cell passes at code 0: 4 writes + 4 + 4 + 8 reads.
     setup(0, 0, 0, 0, 9, 9, 9, 9, 1'b0);
     calibrate("pass at 0", 1, 1'b0, 20 + 4);
     check("pass at 0: 20 replica operations", ops_wr == 4 && ops_rd == 16);
     // 2. pass at 6 with the wrong read always on the last cell: the worst count without a marginal read.
     setup(0, 0, 0, 6, 9, 9, 9, 9, 1'b0);
-    calibrate("pass at 6", 7, 1'b0, 4 + 6 * 5 + 16 + 4);
+    calibrate("pass at 6", 7, 1'b0, 4 + 6 * 6 + 16 + 4);
+    check("pass at 6: each rewrite is followed by one read of that cell at its code",
+          reads_at[3][0] == 2 && reads_at[3][5] == 2 && reads_at[2][0] == 1 && reads_at[3][6] == 2);
     // 3. flip at c+1: pass at 3, cell 1 flips (and reads wrong) at 4.
     setup(3, 3, 3, 3, 9, 4, 9, 9, 1'b0);
-    calibrate("flip at c+1", 3, 1'b1, 4 + 3 * 2 + 4 + 4 + 2 + 4);
+    calibrate("flip at c+1", 3, 1'b1, 4 + 3 * 3 + 4 + 4 + 2 + 4);
     // 4. flip at c: cell 2 flips late in its read at 3 (read right); its re-read at 3 and the read at 4
     //    are wrong.
     setup(3, 3, 3, 3, 9, 9, 3, 9, 1'b1);
-    calibrate("flip at c", 3, 1'b1, 4 + 3 * 2 + 4 + 3 + 1 + 4);
-    // 5. no code passes: hold 7 with CAL_FAIL after c = 0..6 fail on their first read (read + rewrite).
+    calibrate("flip at c", 3, 1'b1, 4 + 3 * 3 + 4 + 3 + 1 + 4);
+    // 5. no code passes: hold 7 with CAL_FAIL after c = 0..6 fail on their first read (read, rewrite
+    //    and the unused read; code 6's rewrite ends the search).
     setup(9, 9, 9, 9, 9, 9, 9, 9, 1'b0);
-    calibrate("no pass", 7, 1'b1, 4 + 7 * 2 + 4);
+    calibrate("no pass", 7, 1'b1, 4 + 6 * 3 + 2 + 4);
     // 6. second review, case 1: the c+1 pulse flips cell 2 late, after its read was decided right;
     //    the re-reads at c+1 find it.
     setup(3, 3, 3, 3, 9, 9, 4, 9, 1'b1);
-    calibrate("late flip at c+1", 3, 1'b1, 4 + 3 * 2 + 4 + 4 + 4 + 3 + 4);
+    calibrate("late flip at c+1", 3, 1'b1, 4 + 3 * 3 + 4 + 4 + 4 + 3 + 4);
     // 7. second review, case 2: cell 1's re-read at 3 is marginal (wrong once, by noise); its read at 4
     //    is right, so 3 did not pass and the search goes on at 4: code 5, no CAL_FAIL.
     setup(3, 3, 3, 3, 9, 9, 9, 9, 1'b0);
     noise_cell = 1; noise_code = 3; noise_nth = 2;
-    calibrate("marginal re-read at c", 5, 1'b0, 4 + 3 * 2 + 4 + 2 + 1 + 16 + 4);
+    calibrate("marginal re-read at c", 5, 1'b0, 4 + 3 * 3 + 4 + 2 + 1 + 16 + 4);
     check("marginal re-read at c: the noise event happened once", noise_seen == 1);
     // 8. two marginal re-reads (at 3 and at 4): the second is taken as a flip, CAL_FAIL, hold 4.
     setup(3, 3, 3, 3, 9, 9, 9, 9, 1'b0);
     noise_cell = 1; noise_code = 3; noise_nth = 2; noise2_code = 4; noise2_nth = 3;
-    calibrate("two marginal re-reads", 4, 1'b1, 4 + 3 * 2 + 4 + 2 + 1 + 4 + 2 + 4);
+    calibrate("two marginal re-reads", 4, 1'b1, 4 + 3 * 3 + 4 + 2 + 1 + 4 + 2 + 4);
     // 9. the worst case with the marginal re-read: c = 0..4 fail on the last cell, marginal at 5, pass at 6.
     setup(0, 0, 0, 5, 9, 9, 9, 9, 1'b0);
     noise_cell = 3; noise_code = 5; noise_nth = 2;
-    calibrate("worst with marginal", 7, 1'b0, 4 + 5 * 5 + 9 + 16 + 4);
+    calibrate("worst with marginal", 7, 1'b0, 4 + 5 * 6 + 9 + 16 + 4);
+    check("worst with marginal: the noise event happened once", noise_seen == 1);
     // 10. reset in the middle of a search: everything restarts and calibrates again.
     setup(2, 2, 2, 2, 9, 9, 9, 9, 1'b0);
     rst_n = 1'b0; repeat (2) @(posedge clk); @(negedge clk); #2 rst_n = 1'b1;
@@ -146,7 +152,7 @@ module tb_fp_cal;
     #2 rst_n = 1'b0;
     #3 check("reset mid-search: code 7 and nothing in flight at once", code === 3'd7 && ren === 1'b0 && !cal_done);
     setup(2, 2, 2, 2, 9, 9, 9, 9, 1'b0);
-    calibrate("after reset mid-search", 3, 1'b0, 4 + 2 * 2 + 16 + 4);
+    calibrate("after reset mid-search", 3, 1'b0, 4 + 2 * 3 + 16 + 4);
     // 11. test mode after calibration: trial at tm_code, restart on a change, array blocked, code back.
     // tm_en is sampled at a fall and acted on at the next; the first trial write runs from the rise after.
     tm_code = 3'd2; @(negedge clk); #2 tm_en = 1'b1;

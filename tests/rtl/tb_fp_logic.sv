@@ -222,7 +222,7 @@ module tb_fp_logic;
       check($sformatf("power-up reset: access %0d ignored", n), q_changes == 0);
     end
     release_and_wait("first calibration", 12, 4'd3);
-    calibration_result("first calibration", 4, 1'b0, 30);
+    calibration_result("first calibration", 4, 1'b0, 33);
     read(4'd3, 16'hxxxx, "first calibration: word written before CAL_DONE");
 
     // checkerboard and inverse
@@ -250,7 +250,7 @@ module tb_fp_logic;
       check($sformatf("reset: access %0d ignored", n), q_changes == 0);
     end
     release_and_wait("recalibration", 12, 4'd7);
-    calibration_result("recalibration", 4, 1'b0, 30);
+    calibration_result("recalibration", 4, 1'b0, 33);
     read(4'd0, checkerboard(0, 1'b1), "recalibration");
     for (int w = 0; w < 16; w++) read(4'(w), checkerboard(w, 1'b1), "data kept over reset");
 
@@ -285,28 +285,28 @@ module tb_fp_logic;
 
     // calibration cases
     calibration_case("pass at 0", "cal_pass_code0.txt", 1, 1'b0, 24);
-    calibration_case("pass at 6", "cal_pass_code6.txt", 7, 1'b0, 36);
-    calibration_case("flip at c", "cal_flip_at_c.txt", 3, 1'b1, 20);
-    calibration_case("flip at c+1", "cal_flip_at_next.txt", 3, 1'b1, 23);
-    calibration_case("late flip at c+1", "cal_late_flip_at_next.txt", 3, 1'b1, 27);
-    calibration_case("early flip", "cal_early_flip.txt", 7, 1'b1, 22);
-    calibration_case("no pass", "cal_no_pass.txt", 7, 1'b1, 22);
+    calibration_case("pass at 6", "cal_pass_code6.txt", 7, 1'b0, 42);
+    calibration_case("flip at c", "cal_flip_at_c.txt", 3, 1'b1, 23);
+    calibration_case("flip at c+1", "cal_flip_at_next.txt", 3, 1'b1, 26);
+    calibration_case("late flip at c+1", "cal_late_flip_at_next.txt", 3, 1'b1, 30);
+    calibration_case("early flip", "cal_early_flip.txt", 7, 1'b1, 28);
+    calibration_case("no pass", "cal_no_pass.txt", 7, 1'b1, 28);
 
     disturb_row = 1;
     disturb_code = '{3, -1};
     disturb_nth = '{2, 0};
-    calibration_case("marginal re-read", "model_typical.txt", 5, 1'b0, 37);
+    calibration_case("marginal re-read", "model_typical.txt", 5, 1'b0, 40);
     check("marginal re-read: one disturbed read", disturbed == 1);
     clear_disturbance();
 
     disturb_row = 1;
     disturb_code = '{3, 4};
     disturb_nth = '{2, 3};
-    calibration_case("two marginal re-reads", "model_typical.txt", 4, 1'b1, 27);
+    calibration_case("two marginal re-reads", "model_typical.txt", 4, 1'b1, 30);
     check("two marginal re-reads: two disturbed reads", disturbed == 2);
     clear_disturbance();
 
-    calibration_case("typical again", "model_typical.txt", 4, 1'b0, 30);
+    calibration_case("typical again", "model_typical.txt", 4, 1'b0, 33);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

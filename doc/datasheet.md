@@ -355,7 +355,10 @@ read starts its pulse on settled controls whatever the cycle before it was. Afte
 releases the search. It writes 0 into the four active replica cells at code 7, then tries codes c = 0,
 1, 2 and so on as follows:
 
-1. Cells 0 to 3 are read at c. A wrong read rewrites that cell and moves the search to c + 1.
+1. Cells 0 to 3 are read at c. A wrong read rewrites that cell, which is then read once more at c
+   with the result unused, and the search moves to c + 1. So the first read of every code follows a
+   read at the code below, as in a sweep of the codes; a read right after a write gets up to 1.9 mV
+   less at SAE_R.
 2. If all four read right, they are read again at c as a flip check.
 3. If the re-reads are right, all four are read at c + 1 and read once more at c + 1.
 4. If every read at c + 1 is right, the code c + 1 is held and CAL_DONE rises.
@@ -364,7 +367,7 @@ The first wrong re-read in step 2 is followed by one read of that cell at c + 1.
 c did not pass after all and the search moves on to c + 1. If it is wrong, the cell is taken to have
 flipped at c. A second wrong re-read, or a wrong read in step 3, is also taken as a flip. A flip ends
 the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends with CAL_FAIL and holds
-code 7, the longest pulse. The worst case is 54 replica operations, 58 cycles from reset release,
+code 7, the longest pulse. The worst case is 59 replica operations, 63 cycles from reset release,
 within the 64 allowed.
 
 In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code 2

@@ -566,6 +566,22 @@ not kept.
     6.4 ps earlier while RBL still slews by about 0.09 mV/ps (a scratch copy of the pulse bench with
     the bitlines saved; they start equal within 0.1 mV). So that crossing holds with almost no margin.
 
+14. **The search still read each new code first right after a write.** The clean-clone CI run of
+    commit b6bdf45 (the march's calibration and sweep at trtol 1, item 7.13) held code 3 at tt, 1.2 V,
+    27 C on a sweep whose shortest pass is 1 (code_error +1, model code 2, 28 cycles): the sweep read
+    code 1 at 53.6-54.4 mV on all four cells and passed it, and the search failed it. At ss the same run
+    held 3 on 2 (code_error 0), and the cal bench held 2 on 1 at ff, 1.08 V, 85 C and at tt, 1.08 V,
+    -40 C. The read right after a write still lacks 1.9 mV at SAE_R at tt after the mend of item 13
+    (reppulse, rep_dv_write_read_mv -1.896 in that run), and fp_cal tried every new code first right
+    after the rewrite of the cell that had failed the code before, while the sweep reads each code first
+    right after its reads of the code below. Fix: after that rewrite fp_cal reads the rewritten cell
+    once more at the failed code and does not use the result (state S_SETTLE), so the first trial read
+    of the next code follows a read at the code below, as in the sweep. The extra read flips a cell only
+    where the failed code does, and then the next code flips it as well. Cost: one cycle a failed code;
+    the worst search is 59 replica operations, 63 cycles from reset release (58 before; limit 64), and
+    tests/rtl/tb_fp_cal.sv and tb_fp_logic.sv count every case's cycles again. The first read at code 0
+    follows the four writes at code 7, in the search as in the sweep.
+
 ## 4. Layout of the column slice
 
 Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.toml).
@@ -863,6 +879,17 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     CKTdoJob), and the march's replica sweep runs at trtol 1 (benches/march.sp, march.py); a known
     waveform test runs the deck's own stops through. The read, recal and split decks keep trtol 7
     throughout (signoff/pending pulse_step_control).
+
+14. **trtol 1 for the whole calibration cost the CI its time budget.** The clean-clone CI run of
+    commit b6bdf45 (item 13's deck) took 125.5 minutes and 922 CPU-minutes (user and system time),
+    against 85 minutes for the project's run of 88bfe3c: the marches ran 91-100 minutes beside the
+    other whole-macro runs, of which the sweep at trtol 1 took about 15 and reset and calibration at
+    trtol 1 most of the rest. Fix: the march and cal decks keep trtol 7 and open a window at trtol 1
+    from 1 ns before each CLK rise to 5 ns after it, where a replica operation's pulse and sensing fall,
+    until CAL_DONE rises (72 windows, 144 stops on time, each deleted as it is met; benches/march.sp,
+    cal.sp). The replica sweep stays at trtol 1 throughout. A known-waveform test runs the march deck's
+    windows through (tests/test_samples_ctl.py). ngspice's `if` joins its words, so `if (opening gt
+    0.5)` read the vector "openinggt0": each test in the loop is a vector made by `let`.
 
 ## 8. Energy and standby current per block
 
