@@ -48,36 +48,38 @@ Accesses before CAL_DONE, during reset and in test mode are ignored and Q holds.
 
 The table below gives each locked figure and the run that made it. Whole-macro figures come from
 transistor-level runs with both column slices drawn and extracted (C only) and the other blocks as
-schematics; block figures name their own view. "CI" is the clean-clone run of commit 99be9e8
-(`.ci/run`, section 5; the run of ba272cd, after the make vmin merge, gave every figure equal), which
-ended green: colslice in SIGNOFF PASS, and fatpulse in SIGNOFF OPEN,
-every row met or standing in signoff/pending (spec: 40 of 41 items passed, the other one the pending
-row energy_per_read) and every planted fault caught (4 of 4).
+schematics; block figures name their own view. "CI" is the clean-clone run of commit 4a0d568
+(`.ci/run`, section 5), which ended with colslice in SIGNOFF PASS and fatpulse in SIGNOFF OPEN: every row met but the
+energy per read, which stands in signoff/pending (spec: 43 of 44 items passed), and every planted
+fault caught (4 of 4).
 
 | figure | limit | result | run |
 |---|---|---|---|
 | march errors and flips, 256 aged bits | 0 | 0 and 0 at tt, ss, ff and both fs samples | CI: march at tt, ss, ff; two mismatch samples at fs |
-| access time at 1.08 V | <= 5 ns | 4.39 ns at -40 C, 4.41 ns at 85 C | CI: read at ss, -40 and 85 C |
-| bitline differential at SAE | >= 80 mV | 151 mV at tt, 129 at ss, 163 at ff, 142 and 100 at fs samples 1 and 2 | CI: march |
-| calibrated code less (shortest pass + 1) | 0 | 0, 0, 0 at tt, ss, ff (code 3 against a shortest pass of 2 at each); -1 and 0 at fs samples 1 and 2, not judged (signoff/pending fs_sample_code) | CI: march, with its sweep of all eight codes on the replica path |
-| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0, 0, 0 at tt, ss, ff (code 3); +1 and 0 at fs samples 1 and 2, not judged | CI: march and fp_model on its stimulus |
-| selected array wordline's far end at SAE_A (own row, RV-9) | <= 10 % of VDD | 0.002, 0.004, 0.005 % at tt, ss, ff; it falls through 10 % 185-385 ps before SAE_A, and the dummy wordline 27-30 ps after it | CI: march |
-| shortest passing code of the sweep (own row, R5) | 1 to 5 | 2 at tt, ss and ff; 3 and 1 at the fs samples | CI: march's sweep |
-| calibration cycles | <= 64 | 28 at tt, ss, ff and fs sample 1; 26 at fs sample 2 | CI: march |
+| access time at 1.08 V | <= 5 ns | 4.44 ns at -40 C, 4.40 ns at 85 C | CI: read at ss, -40 and 85 C |
+| bitline differential at SAE | >= 80 mV | 122 mV at tt, 133 at ss, 168 at ff, 136 and 91 at fs samples 1 and 2 | CI: march |
+| calibrated code less (shortest pass + 1) | 0 | 0 at tt (code 2 on a shortest pass of 1), 0 at ss (code 3 on 2), 0 at ff (3 on 2); +1 and 0 at fs samples 1 and 2, not judged (signoff/pending fs_sample_code) | CI: march, with its sweep of all eight codes on the replica path |
+| the same at ff, 1.08 V, 85 C and tt, 1.08 V, -40 C (own rows, issue of the search against its sweep) | 0 | 0 and 0 (code 2 on a shortest pass of 1 at both, 27 cycles) | CI: cal bench (reset and calibration, with its sweep) |
+| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0 at tt, 0 at ss, 0 at ff; -1 and 0 at fs samples 1 and 2, not judged | CI: march and fp_model on its stimulus |
+| selected array wordline's far end at SAE_A (own row, RV-9) | <= 10 % of VDD | 0.003, 0.004, 0.004 % at tt, ss, ff | CI: march |
+| shortest passing code of the sweep (own row, R5) | 1 to 5 | 1 at tt, 2 at ss, 2 at ff; 1 at both fs samples | CI: march's sweep |
+| calibration cycles | <= 64 | 27 at tt, 30 at ss, 30 at ff; 30 and 27 at the fs samples | CI: march |
+| read pulse's spread over the cycle before it (own row) | <= 5 ps | 4.0 ps at sf (1.3-4.0 ps over the five corners) | CI: reppulse |
 | SA offset sigma, 50 samples a corner | <= 12 mV | 7.94-10.19 mV over the five corners (extracted slice, the array's column as load); mean offset -0.37 to -0.81 mV (own row, within 5 mV) | CI: offset, extracted slice |
-| energy per read at tt | <= 3 pJ | 3.78 pJ (missed; 4.48 before the redesign); 3.49 pJ with half the Q bits moving in the split bench | CI: march at tt; split per block and floor in doc/notes.md 8.6 |
+| energy per read at tt | <= 3 pJ | 3.78 pJ (missed; 4.48 before the redesign); 3.49 pJ with half the Q bits moving in the split bench of an earlier commit | CI: march at tt; split per block and floor in doc/notes.md 8.6 |
 | standby current at ff 85 C (stretch) | <= 0.3 uA | 2.41 uA (missed) | CI: march at ff |
-| model agreement | <= 15 % | 2.22 % at tt, 1.03 % at ss, 1.03 % at ff (worst read-by-read error; model 2.67, 4.41, 1.86 ns against 2.65, 4.40, 1.86 ns); 3.71 and 17.73 % at the fs samples, not judged | CI: march, its block runs and fp_model |
+| model agreement | <= 15 % | 3.52 % at tt, 1.26 % at ss, 1.03 % at ff (worst read-by-read error; model 2.62, 4.41, 1.86 ns against 2.60, 4.43, 1.86 ns); 3.38 and 18.66 % at the fs samples, not judged | CI: march, its block runs and fp_model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 (model) | CI: logic |
-| flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.56, 0.37, 4.35, 0.13 ns (routed layout) | CI: flow |
+| flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; >= 0 | 0; 3.29, 0.37, 4.24, 0.13 ns (routed layout) | CI: flow |
 
 Open items stand in signoff/pending with their reasons, among them the energy per read (R9, four
-attempts recorded and a floor analysis) and the CI's CPU time. The datasheet is doc/datasheet.md.
-Outside CI, recorded on the circuits of b37f810 (the commits that ran them are named in the
-datasheet): `make tpw` (runs/tpw.csv), `make sweep` (runs/sweep.csv), `make skew` (runs/skew.txt),
-`make offset` (runs/offset.csv), `make crossings` (runs/crossings_*), `make model-access`
-(runs/model_access.csv), `make model-cal` (runs/model_cal.csv) and `make flipmargin`
-(runs/flipmargin.csv).
+attempts recorded and a floor analysis), the CI's time and CPU budgets, and the fs samples' codes.
+The datasheet is doc/datasheet.md. Outside CI, recorded on earlier commits (the commits that ran them
+are named in the datasheet): `make tpw` (runs/tpw.csv), `make sweep` (runs/sweep.csv), `make skew`
+(runs/skew.txt), `make offset` (runs/offset.csv), `make crossings` (runs/crossings_*), `make
+model-access` (runs/model_access.csv), `make model-cal` (runs/model_cal.csv) and `make flipmargin`
+(runs/flipmargin.csv); `make skew` and `make model-cal` ran fp_cal before its unused read after a
+rewrite (doc/notes.md 3.14), whose search takes one cycle more a failed code.
 
 ## 4. Commands
 
@@ -105,30 +107,31 @@ crossings`, `make model-access`, `make model-cal`, `make flipmargin` and `make p
 
 ## 5. Run times
 
-Whole-macro runs cost about 17-27 s of one core a simulated cycle alone, more with the cores shared.
-CI holds eight of them: the march at tt, ss, ff and two mismatch samples at fs (about 104 cycles
-each, with the replica sweep of 40 cycles of the replica path), the read bench at ss at both
-temperature ends (about 42 cycles) and recal at tt (about 84 cycles), about 690 cycles in all. The
-times below are those of the last clean-clone CI run, on this machine's 8 cores with the other runs
-of the same command beside them; the earlier CI runs are listed in doc/notes.md 7.10.
+Whole-macro runs cost about 17-27 s of one core a simulated cycle alone at trtol 7, more with the cores
+shared and in the calibration windows at trtol 1 (doc/notes.md 7.14). CI holds ten of them: the march
+at tt, ss, ff and two mismatch samples at fs (about 104 cycles each, with the replica sweep of 40
+cycles of the replica path at trtol 1), the read bench at ss at both temperature ends (about 42
+cycles), recal at tt (about 84 cycles) and the cal bench at two crossings (about 32 cycles each, with
+its sweep), about 750 cycles in all. The times below are those of the last clean-clone CI run, on
+this machine's 8 cores; the earlier CI runs are listed in doc/notes.md 7.10.
 
 | run | wall time | CPU |
 |---|---|---|
-| CI, .ci/run on a clean clone of commit ba272cd (make crossings and make model-access beside it, at nice 19 for its first 35 minutes) | 69 min | 421 CPU-minutes (user and system time of .ci/run) |
-| march (one run, five side by side in CI) | 48 min for its whole-macro deck in that CI run, after 7 minutes of block runs | about 55 CPU-minutes |
-| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 16 min each | about 16 CPU-minutes a run |
-| recal at tt | 33 min, started 29 min in, after the 250 offset samples | about 33 CPU-minutes |
-| offset, 250 samples (two searches a sample) | from 3 to 45 min in, on the cores left by the whole-macro runs | about 48 CPU-minutes |
+| CI, .ci/run on a clean clone of commit 4a0d568 | 114 min | 833 CPU-minutes (user and system time of .ci/run) |
+| march (one run, five side by side in CI) | 64-72 min for its whole-macro deck in that CI run, after 16-18 minutes of block runs (the sweep at trtol 1 most of them) | |
+| cal bench (two runs) | 35-40 min each in that CI run, its sweep included, started 49 minutes in | |
+| read at ss, 1.08 V, -40 and 85 C (two runs, TMAX 0.25 ns) | 27-28 min each in that CI run | |
+| recal at tt | 44 min in that CI run, started 52 minutes in | |
 | split bench at tt (one core, two data patterns on two cores) | 6-7 min | 6-7 CPU-minutes a run |
-| make skew (march at fs and sf, two cores) | 55 min on commit 487925b, beside other runs | about 110 CPU-minutes |
+| make skew (march at fs and sf, two cores) | 64 min on commit 7c87fe7, beside other runs | about 110 CPU-minutes |
 | make crossings (one core) | 132 min on commit 9812335 beside a CI run at nice 19 (46 min alone on an earlier design) | |
-| make sweep (one core, six runs) | 4-5 min a run on commit 487925b | |
+| make sweep (one core, six runs) | 5-6 min a run on commit 7c87fe7 | |
 | make flipmargin (352 runs, two side by side) | 33 min | about 26 CPU-minutes of runs |
-| model bench (the march's block runs and fp_model, no whole macro), alone | 6-7 min (the replica sweep about 4 of them) | about the same |
+| model bench (the march's block runs and fp_model, no whole macro), alone | 6-7 min at trtol 7 (the replica sweep about 4 of them); the march's block runs now take the sweep at trtol 1 | about the same |
 
-CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, the CPU time does not
-(signoff/pending ci_cpu_budget). In the last CI runs recal waited for the offset bench's 250 samples
-and set the end; the whole-macro rows come first in signoff/fatpulse.toml (doc/notes.md 7.9).
+CI's budget is 120 minutes and 260 CPU-minutes: the wall time holds, with 6 minutes to spare, and
+the CPU time does not (signoff/pending ci_cpu_budget). In the last CI runs the marches set
+the end; the whole-macro rows come first in signoff/fatpulse.toml (doc/notes.md 7.9).
 
 ## 6. Layout of the repository
 

@@ -90,7 +90,7 @@ the clock through a kit and2 and buf_4 with 100 ps source edges. Shorter setup a
 simulated, so the macro's least setup and hold times are not characterised. TM_EN and TM_CODE must
 settle within 2 ns of the CLK rise, since fp_cal samples them again at the following CLK fall. The
 OpenROAD flow of fp_cal is constrained with that bound, and its worst setup slack at the slow corner
-is 3.56 ns (CI run of commit b37f810, routed layout, 5 % derate).
+is 3.29 ns (CI run of commit 4a0d568, routed layout, 5 % derate).
 
 ### 3.2 Access time
 
@@ -101,14 +101,14 @@ are given in the table below.
 
 | condition | access time | limit | view | run |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 4.39 ns | 5 ns, met | transistors, slices extracted | CI, read |
-| ss, 1.08 V, 85 C | 4.41 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, -40 C | 4.44 ns | 5 ns, met | transistors, slices extracted | CI, read |
+| ss, 1.08 V, 85 C | 4.40 ns | 5 ns, met | transistors, slices extracted | CI, read |
 | ff, 1.08 V, -40 C | 2.55 ns | | transistors, slices extracted | read bench at ff, outside CI |
 | ff, 1.08 V, 85 C | 2.60 ns | | transistors, slices extracted | read bench at ff, outside CI |
 
-"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 99be9e8, whose circuits equal
-the ones described here (those of b37f810; the benches of the offset, the read path and the march
-changed since, doc/notes.md 2.12, 3.10, 3.11, 7.8). The Q pins are driven by the slices' own output drivers, with no kit buffer
+"CI" in this datasheet is the clean-clone run of `.ci/run` on commit 4a0d568, whose circuits and
+benches are the ones described here (REN and RWE retimed on CLKI, fp_cal's unused read after a
+rewrite, the calibration windows at trtol 1; doc/notes.md 3.13, 3.14, 7.14). The Q pins are driven by the slices' own output drivers, with no kit buffer
 behind them. The read bench ran at ff once, outside CI, on the pulse generator's new start with the
 slices of the first mirrored layout (pair 2 x 2u a side, doc/notes.md 2.11), and found 0 wrong bits.
 No read bench runs at tt, fs or sf. The whole-macro decks run at reltol 1e-3;
@@ -144,6 +144,13 @@ five corners, beside other runs) repeated them digit for digit: the pulsegen ben
 from flops of its own, which the retiming of REN and RWE on CLKI (section 5.1) does not touch. The
 pulse generator does not see the bitline capacitors.
 
+A read's pulse does not depend on the cycle before it. The reppulse bench (benches/reppulse.sp, the
+replica path at codes 1 to 4 and the array path at code 3, each read after a read, a write and an
+idle cycle; reltol 1e-3 and trtol 1, replica slice extracted) gives a widest spread at one code of
+2.7, 2.9, 1.3, 2.5 and 4.0 ps at tt, ss, ff, fs and sf (own row read_pulse_history, at most 5 ps, a fifth of the least
+code step; CI). A replica read right after a write still gets 0.6-1.9 mV less at SAE_R than one after a
+read, and fp_cal reads each new code first after a read (section 5.1).
+
 ## 4. Electrical characteristics
 
 ### 4.1 Views and runs
@@ -166,52 +173,52 @@ extracted slices. Block figures name their own view. The corners are those of th
 
 The march bench resets the macro, waits for calibration, then writes and reads a checkerboard and its
 inverse over all 256 aged bits. The table below gives its figures at tt, ss and ff and in two
-fixed-seed mismatch samples at fs, all from the CI run of commit 99be9e8 (the circuits of b37f810;
-every transistor figure of the march equals that of b37f810's CI run, the model's and D's follow the
-new read path and offset decks).
+fixed-seed mismatch samples at fs, all from the CI run of commit 4a0d568.
 
 | figure | limit | tt | ss | ff | fs, sample 1 | fs, sample 2 | status |
 |---|---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | read flips | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| least bitline differential at SAE (mV) | >= 80 | 151.1 | 128.6 | 162.9 | 141.8 | 99.9 | met |
-| calibrated code |  | 3 | 3 | 3 | 3 | 2 |  |
-| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | -1 | 0 | met at tt, ss, ff (fs not judged) |
-| calibration cycles from reset release | <= 64 | 28 | 28 | 28 | 28 | 26 | met |
-| energy per read (pJ) | <= 3 at tt | 3.78 | 2.97 | 4.90 | 3.12 | 3.05 | missed at tt |
-| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.082 | 0.029 | 2.41 | 0.40 | 0.40 | missed at ff |
-| shortest passing code (own row) | 1 to 5 | 2 | 2 | 2 | 3 | 1 | met at tt, ss, ff |
-| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0 | 0 | 0 | +1 | 0 | met at tt, ss, ff (fs not judged) |
-| model against transistors, worst read (%) | <= 15 | 2.22 | 1.03 | 1.03 | 3.71 | 17.73 | met at tt, ss, ff (fs not judged) |
+| least bitline differential at SAE (mV) | >= 80 | 122.5 | 133.5 | 167.7 | 135.5 | 90.8 | met |
+| calibrated code |  | 2 | 3 | 3 | 3 | 2 |  |
+| calibrated code less (shortest pass + 1) | 0 | 0 | 0 | 0 | +1 | 0 | met at tt, ss, ff (fs not judged) |
+| calibration cycles from reset release | <= 64 | 27 | 30 | 30 | 30 | 27 | met |
+| energy per read (pJ) | <= 3 at tt | 3.78 | 3.01 | 4.98 | 3.14 | 3.09 | missed at tt |
+| standby current, clock stopped (uA) | <= 0.3 at ff (stretch) | 0.082 | 0.030 | 2.41 | 0.40 | 0.40 | missed at ff |
+| shortest passing code (own row) | 1 to 5 | 1 | 2 | 2 | 1 | 1 | met at tt, ss, ff |
+| model's calibrated code less the transistors' (own row, RV-12) | 0 | 0 | 0 | 0 | -1 | 0 | met at tt, ss, ff (fs not judged) |
+| model against transistors, worst read (%) | <= 15 | 3.52 | 1.26 | 1.03 | 3.38 | 18.66 | met at tt, ss, ff (fs not judged) |
 
 The energy per read is judged at tt and the standby current at ff. The other corners' values are
 printed by the same runs and judged by nothing. With data whose reads move half the Q bits in place
 of every bit, a read at tt takes 3.49 pJ against 3.65 pJ in the split bench (`signoff sim
-signoff/fatpulse.toml split --corner tt --at data=0,1`, the same circuits), about 0.17 pJ less than
-the march's 3.78 pJ. The split of that energy by block and its floor are in doc/notes.md 8.6.
+signoff/fatpulse.toml split --corner tt --at data=0,1`, on the circuits of b37f810 at code 3), about
+0.17 pJ less than that bench's every-bit figure. The march of this CI run reads at code 2; the CI run
+of commit b6bdf45, whose search held code 3 at tt, gave 3.84 pJ. The split of that
+energy by block and its floor are in doc/notes.md 8.6.
 
-Two results of the fs samples are judged by no row and are not analysed. Sample 1 calibrated to code
-3, one code below its own replica sweep's shortest pass + 1: the search passed code 2 on the whole
-macro, where the sweep's block run of the replica path failed it. Its reads kept 141.8 mV at SAE. The
-model follows the sweep there (code 4). In sample 2 the model and the transistors both hold code 2,
-but the model's access time came out 17.7 % long (3.89 against 3.35 ns). Its parameters come from
-block runs whose mismatch draws are their own, not the whole macro's; the gap is not analysed further. The model took code 4 there in the
-CI run of b37f810, before its replica threshold came from the sweep (section 6.1).
+Two results of the fs samples are judged by no row. Sample 1 calibrated to code 3, one code above its
+replica sweep's shortest pass + 1; the sweep is a block run whose mismatch draws are its own, not the
+whole macro's, so a sample's sweep does not give the macro's own shortest pass (signoff/pending
+fs_sample_code). Its reads kept 135.5 mV at SAE. In sample 2 the model and the transistors both hold
+code 2, but the model's access time came out 18.7 % long (3.89 against 3.40 ns); its parameters come
+from block runs whose mismatch draws are their own, and the gap is not analysed further.
 
 The same march runs carry the project's own timing rows, given below.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 2.68 | 2.20 | 3.12 |
-| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.436 | 0.690 | 0.336 |
-| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.019 | 0.011 | 0.009 |
-| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | -0.024 | -0.030 | 0.016 |
-| selected array wordline's far end at an array SAE rise (% of VDD, RV-9) | <= 10 | 0.002 | 0.004 | 0.005 |
-| its fall through 10 % of VDD before SAE_A (ps), printed only | | 255 | 385 | 185 |
-| the dummy wordline's fall after it (ps), printed only | | 30 | 29 | 27 |
+| BL or BLB below VDD at the WL rise of a read after a write (mV) | <= 20 | 2.70 | 2.20 | 3.17 |
+| CODE and RSEL settled before WLEN rises (ns) | >= 0.1 | 0.438 | 0.693 | 0.327 |
+| dummy wordline far end at an array SAE rise (% of VDD) | <= 10 | 0.021 | 0.011 | 0.015 |
+| dummy wordline far end at a replica SAE rise (% of VDD) | <= 10 | 0.064 | 0.033 | 0.114 |
+| selected array wordline's far end at an array SAE rise (% of VDD, RV-9) | <= 10 | 0.003 | 0.004 | 0.004 |
+| its fall through 10 % of VDD before SAE_A (ps), printed only | | 252 | 388 | 183 |
+| the dummy wordline's fall after it (ps), printed only | | 30 | 40 | 26 |
 
 The skewed corners run the whole macro outside CI in `make skew` (runs/skew.txt), last run on commit
-7c87fe7 (the mended circuits of section 5.1), with both slices extracted, in 64 minutes of two cores,
+7c87fe7 (the mended circuits of section 5.1, before fp_cal's unused read after a rewrite and the
+calibration windows at trtol 1), with both slices extracted, in 64 minutes of two cores,
 beside other runs and, for its last half hour, a CI run. Its results are listed below.
 
 | figure | fs | sf |
@@ -370,9 +377,13 @@ the search with CAL_FAIL, holding c. If no code up to 6 passes, the search ends 
 code 7, the longest pulse. The worst case is 59 replica operations, 63 cycles from reset release,
 within the 64 allowed.
 
-In the CI run of commit b37f810 the marches at tt, ss and ff failed code 0 and code 1, passed at code 2
-and held code 3, with CAL_DONE 28 cycles after the reset release. Of the fs samples, sample 1 passed at
-code 2 and held code 3 after 28 cycles, and sample 2 passed at code 1 and held code 2 after 26. Two
+In the CI run of commit 4a0d568 the march at tt passed code 1 and held code 2 after 27 cycles from the
+reset release, and those at ss and ff passed code 2 and held code 3 after 30, each one code above the
+shortest pass of its own sweep of all eight codes. The cal bench, reset and calibration against a
+sweep at the same point, held code 2 on a shortest pass of 1 at ff, 1.08 V, 85 C and at tt, 1.08 V,
+-40 C, after 27 cycles. Of the fs samples, sample 1 held code 3 after 30 cycles and sample 2 code 2
+after 27. At tt code 1 lies within about a millivolt of the replica path's switching point
+(doc/notes.md 3.14), so which of codes 2 and 3 the search holds there rests on that margin. Two
 cycles after the search ends, fp_cal gates its own clock and that of the CODE, RSEL and CAL_FAIL flops. The code then
 holds until the next reset.
 
@@ -474,11 +485,11 @@ gives the worst read-by-read error against the locked limit of 15 %.
 
 | corner | transistors, worst read (ns) | model (ns) | worst error (%) | calibrated code, model / transistors | run |
 |---|---|---|---|---|---|
-| tt | 2.65 | 2.67 | 2.22 | 3 / 3 | CI run of commit 99be9e8, march |
-| ss | 4.40 | 4.41 | 1.03 | 3 / 3 | CI run of commit 99be9e8, march |
-| ff | 1.86 | 1.86 | 1.03 | 3 / 3 | CI run of commit 99be9e8, march |
-| fs, sample 1 | 3.45 | 3.46 | 3.71 | 4 / 3 | CI run of commit 99be9e8, march (not judged) |
-| fs, sample 2 | 3.35 | 3.89 | 17.73 | 2 / 2 | CI run of commit 99be9e8, march (not judged) |
+| tt | 2.60 | 2.62 | 3.52 | 2 / 2 | CI run of commit 4a0d568, march |
+| ss | 4.43 | 4.41 | 1.26 | 3 / 3 | CI run of commit 4a0d568, march |
+| ff | 1.86 | 1.86 | 1.03 | 3 / 3 | CI run of commit 4a0d568, march |
+| fs, sample 1 | 3.43 | 3.31 | 3.38 | 2 / 3 | CI run of commit 4a0d568, march (not judged) |
+| fs, sample 2 | 3.40 | 3.89 | 18.66 | 2 / 2 | CI run of commit 4a0d568, march (not judged) |
 
 The model's parameters come from the schematic with the slices extracted, as the march does. The held
 replica cell does not flip within the block run's window, so t_flip is that window, a lower bound: at
@@ -560,7 +571,7 @@ Every figure above comes from one of the commands below, run from the project's 
 
 | command | figures | recorded in |
 |---|---|---|
-| `.ci/run` (`make test`, signoff run) | sections 3.2, 4.2, 4.3, 6.3, 7 | build/signoff/*/spec/table.md |
+| `.ci/run` (`make test`, signoff run) | sections 3.2, 3.3 (the pulse after a read, a write and an idle cycle), 4.2, 4.3, 5.1, 6.3, 7 | build/signoff/*/spec/table.md |
 | `make tpw` | section 3.3 | runs/tpw.csv |
 | `make offset` | the histogram of section 4.3 | runs/offset.csv |
 | `make sweep` | section 4.4 | runs/sweep.csv |

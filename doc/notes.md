@@ -571,7 +571,11 @@ not kept.
     27 C on a sweep whose shortest pass is 1 (code_error +1, model code 2, 28 cycles): the sweep read
     code 1 at 53.6-54.4 mV on all four cells and passed it, and the search failed it. At ss the same run
     held 3 on 2 (code_error 0), and the cal bench held 2 on 1 at ff, 1.08 V, 85 C and at tt, 1.08 V,
-    -40 C. The read right after a write still lacks 1.9 mV at SAE_R at tt after the mend of item 13
+    -40 C. A scratch copy of the cal deck at that point (trtol 1 throughout, RBL and RBLB saved; the
+    same sweep) read code 1 right after cell 0's rewrite at code 0 with a pulse of 260.5 ps and 52.97 mV
+    at SAE_R, and failed it, where the sweep's code-1 reads had 262.0-262.5 ps and 53.6-54.4 mV: the
+    replica path switches within 0.6 mV of the sweep's least code-1 read there, and code 2 came out
+    75.1-77.0 mV. The read right after a write still lacks 1.9 mV at SAE_R at tt after the mend of item 13
     (reppulse, rep_dv_write_read_mv -1.896 in that run), and fp_cal tried every new code first right
     after the rewrite of the cell that had failed the code before, while the sweep reads each code first
     right after its reads of the code below. Fix: after that rewrite fp_cal reads the rewritten cell
@@ -580,7 +584,12 @@ not kept.
     where the failed code does, and then the next code flips it as well. Cost: one cycle a failed code;
     the worst search is 59 replica operations, 63 cycles from reset release (58 before; limit 64), and
     tests/rtl/tb_fp_cal.sv and tb_fp_logic.sv count every case's cycles again. The first read at code 0
-    follows the four writes at code 7, in the search as in the sweep.
+    follows the four writes at code 7, in the search as in the sweep. In the clean-clone CI run of
+    commit 4a0d568 (with the windows of item 7.14) the march held code 2 on a shortest pass of 1 at tt
+    (27 cycles), 3 on 2 at ss and at ff (30 cycles), and the cal bench 2 on 1 at both crossings (27
+    cycles): code_error 0 and model_code_error 0 at all five. At tt that rests on a margin of about
+    a millivolt (code 1 within 0.6-1.4 mV of the switching point in the block sweep); no run here
+    measured the whole macro's code-1 reads after the change.
 
 ## 4. Layout of the column slice
 
@@ -829,6 +838,8 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     | CI, .ci/run on a clean clone of commit c1fed8a (documents, records and pending text on b37f810; every figure equal) | 52 min | 359 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit 99be9e8 (RV-9 and RV-12 rows, read path TMAX 0.1 ns, offset benches with two searches; make targets beside it at nice 19) | 84 min | 450 CPU-minutes (user and system time) |
     | CI, .ci/run on a clean clone of commit ba272cd (make vmin merged; make crossings and make model-access beside it, at nice 19 for its first 35 minutes; every figure equal to 99be9e8's) | 69 min | 421 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit b6bdf45 (the march's calibration at trtol 1 throughout, item 13; make skew beside it at nice 19) | 125.5 min | 922 CPU-minutes (user and system time) |
+    | CI, .ci/run on a clean clone of commit 4a0d568 (fp_cal's unused read, item 3.14; calibration windows at trtol 1, item 14; a scratch cal deck beside its first 15 minutes) | 114 min | 833 CPU-minutes (user and system time) |
 
 11. **trtol 7 moves the starved line's pulses by tens of picoseconds.** Every deck with an XSPICE
     device restores ngspice's trtol of 7 with xtrtol (item 1), and the replica decks also take reltol
@@ -890,6 +901,12 @@ Figures from the extracted layout of layout/fp_colslice.tcl (signoff/colslice.to
     cal.sp). The replica sweep stays at trtol 1 throughout. A known-waveform test runs the march deck's
     windows through (tests/test_samples_ctl.py). ngspice's `if` joins its words, so `if (opening gt
     0.5)` read the vector "openinggt0": each test in the loop is a vector made by `let`.
+    The clean-clone CI run of commit 4a0d568 took 114 minutes and 833 CPU-minutes: the marches' whole-
+    macro decks ran 64-72 minutes against 75-82 in the run of b6bdf45, so the windows saved less than
+    the trtol 1 share of the cycle suggests (the stops and the steps inside the windows cost most).
+    The march's sweep at trtol 1 throughout still takes most of its 16-18 minutes of block runs. A
+    `resume` after the analysis has reached its stop time starts it again, so the loop does not resume
+    a run that has reached the .tran's stop time (a known-waveform deck without FIN ran through once).
 
 ## 8. Energy and standby current per block
 
